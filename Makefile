@@ -1,0 +1,35 @@
+# dowqcal
+
+CONFIG := signoff/dowqcal.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+# Benches of signoff/dowqcal.toml; each runs alone at one corner with
+# `make BENCH CORNER=slow_hot`. SAMPLES=0 skips the mismatch samples of a row.
+BENCHES := convert convert_fixed isolation calibrate \
+	core_pole buffer_rout bias_levels replica_match \
+	dac_compliance dac_settle \
+	comparator_trip comparator_kickback comparator_decision comparator_offset \
+	logic_cosim
+SAMPLE_OPTION := $(if $(SAMPLES),--samples $(SAMPLES),)
+
+include mk/logic.mk
+
+.PHONY: all test lint signoff clean $(BENCHES)
+
+all: logic
+
+test: logic lint
+	$(PYTHON) -m pytest -q tests
+
+lint:
+	verilator --lint-only -Wall rtl/sar.sv
+
+$(BENCHES): logic
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(SAMPLE_OPTION)
+
+signoff: logic
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

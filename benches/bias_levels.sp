@@ -1,0 +1,55 @@
+bias levels and headroom with the trimmed tail
+
+.include benches/lib/core_fixture.spice
+
+* IF load behind DC blocks
+cout_p out_p load_p 10p
+cout_n out_n load_n 10p
+rload load_p load_n 100
+rbleed_p load_p 0 1meg
+rbleed_n load_n 0 1meg
+
+.control
+* trim the tail to 400 mV of load drop
+let current = 8m
+let pass = 0
+while pass < 4
+  alter itail dc = $&current
+  op
+  let drop = v(vdd) - (v(if_p) + v(if_n)) / 2
+  let current = current * 0.4 / drop
+  let pass = pass + 1
+  setplot const
+end
+op
+
+* levels
+let lo_bias_v = v(lo_bias)
+let lo_drop_v = v(vdd) - v(lo_bias)
+let rf_bias_v = v(rf_bias)
+let tail_v = v(tail)
+let out_p_v = v(out_p)
+let out_n_v = v(out_n)
+let out_cm_v = (v(out_p) + v(out_n)) / 2
+echo "lo_bias_v = $&lo_bias_v"
+echo "lo_drop_v = $&lo_drop_v"
+echo "rf_bias_v = $&rf_bias_v"
+echo "tail_v = $&tail_v"
+echo "out_p_v = $&out_p_v"
+echo "out_n_v = $&out_n_v"
+echo "out_cm_v = $&out_cm_v"
+
+* collector-emitter voltages
+let quad_vce_v = v(if_p) - v(xcore.qe_p)
+let transconductor_vce_v = v(xcore.qe_p) - v(xcore.ep1)
+let follower_vce_v = v(vdd) - v(xbuffer.fe_p)
+echo "quad_vce_v = $&quad_vce_v"
+echo "transconductor_vce_v = $&transconductor_vce_v"
+echo "follower_vce_v = $&follower_vce_v"
+
+* follower current
+let follower_ma = 1e3 * @n.xbuffer.xmt_p.nsg13_hv_nmos[ids]
+echo "follower_ma = $&follower_ma"
+.endc
+
+.end

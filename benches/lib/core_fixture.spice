@@ -1,0 +1,23 @@
+* core and buffer fixture
+
+* The core, the buffer and the bias block at the corner's supply, with the LO
+* and RF ports on their 50 ohm sources and DC blocks, and an ideal tail whose
+* current the deck trims until the load drop is 400 mV.
+vsupply vdd 0 {vdd}
+xbias vdd rf_p rf_n lo_p lo_n rf_bias lo_bias vg_tail vg_dac 0 bias
+xcore vdd if_p if_n rf_p rf_n lo_p lo_n tail 0 mixer_core
+xbuffer vdd if_p if_n out_p out_n vg_tail 0 if_buffer
+itail tail 0 8m
+
+* ports
+rrf_p rf_p rf_feed_p 50
+rrf_n rf_n rf_feed_n 50
+rlo_p lo_p lo_feed_p 50
+rlo_n lo_n lo_feed_n 50
+crf_p rf_feed_p 0 2p
+crf_n rf_feed_n 0 2p
+clo_p lo_feed_p 0 2p
+clo_n lo_feed_n 0 2p
+
+* DAC gate load
+cdac_gate vg_dac 0 100p

@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and a second review of the
+plan followed. Each finding below names the case that failed, how serious it was,
+what was changed, and the test or run in this project that covers it. Rows that
+name a bench refer to signoff/dowqcal.toml; rows that are still open stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The gain budget left out r_e, r_b and the level-shift diode; worked through, slow_hot came to 3.1 dB.
+     - high
+     - Eight Nx 1 transconductor instances a side with r_e counted; followers Nx 8 a side at 5 mA;
+       diode bypassed by a 5 pF MIM.
+     - convert at every corner (conv_gain); buffer_rout (buffer_output_resistance, at most 20 ohm at 12 GHz).
+   * - DR2
+     - The trim holds I_tail R_L, not R_L C; at slow_hot a 50 fF output node cost 3.1 to 3.5 dB at 12 GHz.
+     - high
+     - The node came to 46 to 57 fF, above the 35 fF aim, so the fallback was taken: R_L and R_E halved
+       (100 ohm and 19 ohm a side) at 8 mA of tail. The pole is 23 GHz at slow_hot.
+     - core_pole (core_output_pole, at least 16 GHz at every corner); gain_spread_db.
+   * - DR3
+     - A StrongARM with two input pairs trips off target as the two common modes differ (1 to 3 LSB).
+     - high
+     - Static preamplifier with two NMOS pairs, each with its own equal tail current, ahead of the latch.
+     - comparator_trip (comparator_trip_error over sense common modes 0.98 to 1.09 V, vdd_lv 1.08 and 1.32 V);
+       calibrate (cal_code_error).
+   * - DR4
+     - Latch kickback of about 0.4 V on the 43 kOhm divider taps.
+     - high
+     - The preamplifier isolates the taps.
+     - comparator_kickback with cells/sense.spice driving the inputs (comparator_kickback); calibrate.
+   * - DR5
+     - One instance a side leaks the transconductor offset to about 24 dB of LO-to-IF isolation.
+     - high
+     - Eight separate instances a side, no m copies.
+     - isolation with 20 fixed-seed samples (lo_if_isolation); tests/test_cells.py counts the instances.
+   * - DR6
+     - Follower V_CE reached 1.58 to 1.63 V during the MSB trial.
+     - high
+     - The core's tail conducts only after done drives en; reset code 0; hbt_vce over the whole run.
+     - convert (hbt_vce, every HBT from the ramp on). The crossing run at slow_hot with the DAC unit high
+       is not run yet.
+   * - DR7
+     - The replica current was stated as I_tail/8 and I_tail/16.
+     - medium
+     - I_rep = I_tail/8 into 4 R_L, stated once in cells/replica.spice and cells/tail_dac.spice.
+     - replica_match (replica_core_match); dac_compliance (dac_ratio).
+   * - DR8
+     - Convert at a fixed 0.5 ps step would take about 9 minutes a run.
+     - medium
+     - Coarse maximum step through ramp and search, RF and LO started after done, a 0.5 ps step over the
+       last 3 ns only.
+     - One convert run timed (README); .ci/run prints the time of each stage.
+   * - DR9
+     - A 1.2 V quad V_CE left the DAC 0.57 V at slow_cold.
+     - low
+     - LO bias near vdd minus 0.55 V; the DAC is shown working at 0.55 V.
+     - dac_compliance (dac_compliance); bias_levels (dac_headroom).
+   * - DR10
+     - The output common mode was misstated as 1.2 to 1.5 V.
+     - low
+     - The port range is 0.75 to 1.45 V; the hv tails are held in saturation there.
+     - bias_levels (output_common_mode, out_p and out_n printed).
+   * - DR11
+     - The divider current and the followers' base current load only one of the two loads.
+     - low
+     - Both terms are counted (about 5 mV and 2 to 4 mV); the ladder taps stay at vref/9 because the net
+       difference is below half an LSB.
+     - replica_match (replica_core_match, at most 8 mV) at every corner.
+   * - DR12
+     - Capacitance-only extraction hides the emitter wiring resistance.
+     - medium
+     - The layout script is to print each emitter path's resistance, added to R_E in the schematic.
+     - Not built yet; listed in signoff/pending (layout).
+   * - R1
+     - Gain and isolation rows are judged on the schematic core, never on the extracted one, so a 55 fF
+       drawn node at slow_hot would pass at 6.1 dB where the real gain is about 4.5 dB.
+     - high
+     - The drawn core and replica get a configuration of kind analog with DRC and LVS, and convert and
+       isolation take the extracted mixer_core and label their figures as extracted.
+     - Not built yet; listed in signoff/pending (layout, extracted_core).
+   * - R2
+     - comp had no stated polarity, and the benches' inverter belonged to neither part; a user wiring the
+       macro's comp straight to the logic would have inverted every decision and trimmed to code 31.
+     - high
+     - comp high means the replica drop is below target and the bit is kept, stated in both port lists;
+       the benches pass comp through a non-inverting kit buffer.
+     - convert, isolation and calibrate run the logic through sg13g2_buf_1 on comp (cal_code_error).

@@ -1,0 +1,75 @@
+import os
+import re
+
+import pytest
+
+from measure import netlist
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = os.path.join(ROOT, "cells")
+LEAVES = ["mixer_core", "if_buffer", "tail_dac", "replica", "sense", "comparator", "bias"]
+KIT_DEVICES = {"npn13g2", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
+               "rsil", "rhigh", "rppd", "cap_cmim"}
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+
+def cell_text(name):
+    return open(os.path.join(CELLS, f"{name}.spice")).read()
+
+
+def wire_load_lines(text):
+    """Lines after the estimated wire loads label, up to the end of the subcircuit."""
+    lines = text.lower().splitlines()
+    for index, line in enumerate(lines):
+        if line.strip() == "* estimated wire loads":
+            return [line for line in lines[index + 1:] if line.strip() and not line.startswith("*")]
+    return []
+
+
+@pytest.mark.parametrize("name", LEAVES)
+def test_leaf_holds_only_kit_devices(name):
+    text = cell_text(name)
+    library = netlist.subcircuits(text)
+    assert list(library) == [name]
+    for tokens in library[name]["instances"]:
+        cell = [token for token in tokens if "=" not in token][-1]
+        assert cell in KIT_DEVICES, f"{name}: {tokens[0]} is a {cell}"
+    loads = wire_load_lines(text)
+    for line in netlist.logical_lines(text):
+        first = line.split()[0]
+        if first.startswith((".", "x")):
+            continue
+        assert first.startswith("c") and line in loads, f"{name}: {line} is not a kit device"
+
+
+@pytest.mark.parametrize("name", LEAVES)
+def test_every_mos_has_junction_areas_and_no_copies(name):
+    for tokens in netlist.subcircuits(cell_text(name))[name]["instances"]:
+        cell = [token for token in tokens if "=" not in token][-1]
+        parameters = dict(token.split("=", 1) for token in tokens if "=" in token)
+        if cell in MOS:
+            for key in ("as", "ad", "ps", "pd"):
+                assert key in parameters, f"{name}: {tokens[0]} has no {key}"
+        assert parameters.get("m", "1") == "1", f"{name}: {tokens[0]} is made of m copies"
+
+
+@pytest.mark.parametrize("name", LEAVES)
+def test_leaf_keeps_its_wire_loads_apart(name):
+    loads = wire_load_lines(cell_text(name))
+    assert loads, f"{name} has no estimated wire loads"
+    assert all(re.match(r"cw_\S+ \S+ \S+ \S+$", line) for line in loads[:-1])
+
+
+def test_each_transconductor_side_has_eight_instances():
+    instances = netlist.subcircuits(cell_text("mixer_core"))["mixer_core"]["instances"]
+    sides = {"rf_p": 0, "rf_n": 0}
+    for tokens in instances:
+        if tokens[-2 if "=" in tokens[-1] else -1] == "npn13g2" and tokens[2] in sides:
+            sides[tokens[2]] += 1
+    assert sides["rf_p"] >= 8 and sides["rf_n"] >= 8
+
+
+def test_macro_uses_every_leaf_once():
+    library = netlist.subcircuits(cell_text("dowqcal"))
+    used = [[token for token in tokens if "=" not in token][-1] for tokens in library["dowqcal"]["instances"]]
+    assert sorted(used) == sorted(LEAVES)
