@@ -18,7 +18,7 @@ xlogic vdd_lv 0 clk rst_n comp code4 code3 code2 code1 code0 en sar_logic
 
 .control
 save time v(clk) v(rst_n) v(en) v(xlogic.en_logic) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd_lv)
-tran 1p 630n 0 20p
+tran 1p 630n 0 50p
 let half = v(vdd_lv)[length(v(vdd_lv))-1]/2
 meas tran release_time when v(rst_n)=half rise=1
 meas tran first_edge when v(clk)=half rise=1 td=release_time

@@ -29,7 +29,7 @@ save time v(load_p) v(load_n) v(rf_source_p) v(rf_source_n)
 + v(xdut.xbias.stack_mid) v(xdut.xbias.stack_low) v(xdut.rep_c) v(xdut.xreplica.rep_e)
 + v(xdut.xreplica.rep_t1) v(xdut.xreplica.rep_t2)
 * The stop time repeats the fixture's window, 3 ns after fine.
-tran 1p 710n 0 20p
+tran 1p 710n 0 50p
 write bench.raw
 .endc
 

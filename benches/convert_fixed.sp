@@ -33,7 +33,7 @@ ccomp comp 0 10f
 set filetype=binary
 save time v(load_p) v(load_n) v(rf_source_p) v(rf_source_n) v(en)
 * The stop time repeats the fixture's window, 3 ns after fine.
-tran 1p 260n 0 20p
+tran 1p 260n 0 50p
 write bench.raw
 .endc
 

@@ -40,6 +40,7 @@ let rep_low = 0
 let core_high = 0
 let rep_high = 0
 let core_off = 0
+let core_off_zero = 0
 
 * read the rail for the code bits
 op
@@ -85,11 +86,21 @@ let const.core_high = -i(vtail)
 let const.rep_high = -i(vrep)
 destroy
 
-* enable low at code 31, tail still at 0.9 V
+* enable low at code 31 and at code 0, tail still at 0.9 V
+* The fixed units bypass the enable switch, so the code units' share is the
+* difference between the two.
 echo "enable low"
 alter venable dc = 0
 op
 let const.core_off = -i(vtail)
+destroy
+alter vcode0 dc = 0
+alter vcode1 dc = 0
+alter vcode2 dc = 0
+alter vcode3 dc = 0
+alter vcode4 dc = 0
+op
+let const.core_off_zero = -i(vtail)
 destroy
 
 * figures
@@ -115,7 +126,7 @@ let i_min = 1e3 * core[0]
 let i_max = 1e3 * core[31]
 let i_unit = 1e3 * lsb_core
 let i_ref = 1e3 * ref_current
-let i_off = 1e6 * abs(core_off)
+let i_off = 1e6 * abs(core_off - core_off_zero)
 echo "gate_v = $&gate"
 echo "i_ref_ma = $&i_ref"
 echo "i_unit_ma = $&i_unit"

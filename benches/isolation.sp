@@ -20,7 +20,7 @@ xlogic vdd_lv 0 clk rst_n comp code4 code3 code2 code1 code0 en sar_logic
 set filetype=binary
 save time v(load_p) v(load_n) v(lo_source_p) v(lo_source_n) v(en)
 * The stop time repeats the fixture's window, 3 ns after fine.
-tran 1p 710n 0 20p
+tran 1p 710n 0 50p
 write bench.raw
 .endc
 

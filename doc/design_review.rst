@@ -47,7 +47,9 @@ signoff/pending.
    * - DR6
      - Follower V_CE reached 1.58 to 1.63 V during the MSB trial.
      - high
-     - The core's tail conducts only after done drives en; reset code 0; hbt_vce over the whole run.
+     - The core's code units conduct only after done drives en, so the core carries only the DAC's fixed
+       13 units through the search; reset code 0; hbt_vce over the whole run. An idle core put 1.5 V across
+       the quad instead (doc/failures/quad-vce-idle-core.md), which is why the fixed units stay on.
      - convert (hbt_vce, every HBT from the ramp on). The crossing run at slow_hot with the DAC unit high
        is not run yet.
    * - DR7
@@ -58,9 +60,9 @@ signoff/pending.
    * - DR8
      - Convert at a fixed 0.5 ps step would take about 9 minutes a run.
      - medium
-     - Coarse maximum step through ramp and search, RF and LO started after done, a 0.5 ps step over the
-       last 3 ns only.
-     - One convert run timed (README); .ci/run prints the time of each stage.
+     - 50 ps maximum step through ramp and search, RF and LO started 120 ns after done, a 0.5 ps step over
+       the last 3 ns only. One run took 177 s at tt.
+     - One convert run timed at 20, 50 and 100 ps (README); .ci/run prints the time of each stage.
    * - DR9
      - A 1.2 V quad V_CE left the DAC 0.57 V at slow_cold.
      - low
@@ -96,3 +98,37 @@ signoff/pending.
      - comp high means the replica drop is below target and the bit is kept, stated in both port lists;
        the benches pass comp through a non-inverting kit buffer.
      - convert, isolation and calibrate run the logic through sg13g2_buf_1 on comp (cal_code_error).
+
+Changes made during design
+--------------------------
+
+The first full runs of the circuit found these cases, which the review had not. Each changed the
+plan as stated and is covered as shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - D1
+     - With the whole core DAC off during the search the quad saw 1.49 V at tt and more at fast_cold.
+     - high
+     - The DAC's fixed 13 units bypass en; the LO bias drop is 0.51 V instead of 0.55 V.
+     - convert (hbt_vce over the whole run).
+   * - D2
+     - The comparator's preamplifier took 52 ns to recover from the 16 LSB trial, so the MSB was judged on
+       the old input and the search ended on code 16.
+     - high
+     - Faster first three preamplifier stages, and the logic waits 5 cycles instead of 4 before each
+       decision; done rises at cycle 38, within the 40 allowed.
+     - calibrate at every corner (cal_code_error, cal_cycles).
+   * - D3
+     - The search keeps the highest code whose drop is below its trip point, so with the trip at 400 mV it
+       picked the code below the closest one (1 LSB at tt).
+     - medium
+     - The ladder puts the trip half an LSB above 400 mV (5 of 44 units).
+     - calibrate (cal_code_error).

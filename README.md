@@ -1,0 +1,113 @@
+# dowqcal
+
+dowqcal is a Q-band down-converter macro for IHP SG13G2. A double-balanced Gilbert mixer converts 35 to 50 GHz RF against a 27 to 34 GHz LO at -6 dBm to an 8 to 16 GHz IF, and emitter followers drive the IF into 100 ohm differential. At power-up a successive-approximation loop sets a 5-bit tail-current DAC until a replica half-cell drops 400 mV across its rsil load. Because the core's load and degeneration are rsil units matched to the replica's, the trimmed gain is left with the drift of v_T and r_e alone. The macro is meant for the warm stage of radio-astronomy receivers, one macro per polarization and sub-band across many antennas.
+
+The circuit is hand-written SPICE on the kit's devices, the search logic is SystemVerilog run in ngspice through d_cosim and Verilator, and the measurement code is Python.
+
+## Block diagram
+
+```
+ vdd 3.15-3.45 V                                              vdd_lv 1.08-1.32 V
+ rf_p,rf_n --->+------------+  if  +-----------+
+               | mixer_core |----->| if_buffer |---> out_p,out_n (100 ohm diff.)
+ lo_p,lo_n --->+------------+      +-----------+
+                     | tail                          code[4:0], en
+               +------------+ <=== kit buffers ===+-------+        +------------+
+               |  tail_dac  |                     | sar   |<= buf =| comparator |<== clk
+               +------------+                     | logic |  comp  | preamp and |
+                     | tail_rep                   +-------+        | latch      |
+               +------------+  rep_c  +-------+  vdd/3, rep_c/3    +------------+
+               |  replica   |-------->| sense |----------------------^   ^ ladder taps
+               +------------+         +-------+<--- vref 1.2 V ----------+
+ bias: LO bias (vdd - 0.5 V), RF bias, follower tail and DAC gate references
+```
+
+| Cell | File | Contents |
+|---|---|---|
+| mixer_core | cells/mixer_core.spice | 8 + 8 separate Nx 1 transconductors with 150 ohm rsil each, Nx 2 quad, 100 ohm rsil loads, all from one 50 ohm rsil unit |
+| if_buffer | cells/if_buffer.spice | Nx 8 followers at 5 mA a side, Nx 8 level-shift diodes bypassed by 5 pF MIM, sg13_hv tails |
+| tail_dac | cells/tail_dac.spice | I_tail = 0.33 mA x (13 + code); every cell has a core part and an eighth for the replica; en gates the core's code units |
+| replica | cells/replica.spice | two transconductor units, one switch held on, 400 ohm load, at I_tail/8 |
+| sense | cells/sense.spice | rhigh dividers vdd/3 and rep_c/3, a 44-unit rhigh ladder on vref |
+| comparator | cells/comparator.spice | four-stage static preamplifier with two degenerated input pairs, StrongARM latch, SR latch |
+| bias | cells/bias.spice | resistor-fed diode stack for the LO and RF bias, 2 k base feeds, hv gate references |
+| dowqcal | cells/dowqcal.spice | the macro, which instantiates the seven leaves |
+| sar | rtl/sar.sv | the search, with its d_cosim wrapper in rtl/sar_cosim.sv |
+
+## Results
+
+Every figure below comes from a schematic simulation with estimated wire loads; nothing is extracted yet, and the model does not exist yet. Each names the bench of signoff/dowqcal.toml that produced it.
+
+RESULTS_TABLE
+
+## Running it
+
+You need the sign-off command `signoff`, ngspice 45 with XSPICE and d_cosim, Verilator, make, g++, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its row and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing stands in signoff/pending.
+
+Run the whole circuit at typical, with the logic in the loop, and print its gain:
+
+```
+make convert
+```
+
+Run the tests:
+
+```
+make test
+```
+
+Each bench of signoff/dowqcal.toml runs alone with `make BENCH`, at the corner that `CORNER` names (tt, slow_cold, slow_hot, fast_cold), for example `make calibrate CORNER=slow_hot`. `SAMPLES=0` leaves out the mismatch samples of a row, so `make isolation SAMPLES=0` runs the nominal circuit once. `make signoff` runs every check, which is what CI does. Runs land in build/signoff/.
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| vdd | supply | 3.15 to 3.45 V | core, replica, buffers, DAC, bias, dividers |
+| vdd_lv | supply | 1.08 to 1.32 V | comparator and DAC switches |
+| vss | ground | 0 V | ground and substrate |
+| rf_p, rf_n | input | biased on chip | RF bases, unterminated; 100 ohm differential source through off-chip DC blocks |
+| lo_p, lo_n | input | biased on chip | LO bases, unterminated; -6 dBm available |
+| out_p, out_n | output | common mode 0.75 to 1.45 V | IF into 100 ohm differential through off-chip DC blocks |
+| vref | input | 1.2 V | reference for the trim, 4 uA |
+| clk | input | vdd_lv | comparator clock, 100 MHz |
+| code4 to code0 | input | vdd_lv | DAC code from the logic |
+| en | input | vdd_lv | turns on the code units of the core's tail; driven by done |
+| comp | output | vdd_lv | high when the replica drop is below target, so the trial bit is kept; valid before the next rising clk |
+
+The logic has these ports:
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | input | 100 MHz, the comparator's clock |
+| rst_n | input | asynchronous, active low; reset gives code 0 and done 0 |
+| comp | input | high keeps the trial bit; connect it to the macro's comp directly or through non-inverting buffers |
+| code[4:0] | output | to code4 to code0 |
+| done | output | to en; rises 38 cycles after reset release |
+
+After reset release the logic waits 2 cycles, then for each bit from the MSB sets it, waits 5 cycles and keeps or clears it on the decision that the comparator latched in the cycle before. The macro must see the supplies, vref and the DC blocks of the RF and LO inputs settled before reset is released; the benches release it 100 ns after the end of a 100 ns supply ramp. Until en rises, the core carries only the DAC's fixed 13 units.
+
+## Benches
+
+| Bench | Runs | Prints |
+|---|---|---|
+| convert | supplies ramped from 0 V, calibration with RF and LO idle, then 42 GHz at -40 dBm against 30 GHz at -6 dBm | gain_db, power_mw, vce_max_v |
+| convert_fixed | the same with no calibration, the code held at 11 (typical's) and en high | gain_db |
+| isolation | calibration, then the LO alone; 20 fixed-seed mismatch samples | lo_if_db |
+| calibrate | the search with the logic, then the replica at each of the 32 codes | cycles, code, best_code, code_error_lsb |
+| core_pole | core, buffer and bias with the tail trimmed to 400 mV | pole_ghz, node_ff |
+| buffer_rout | the same, output impedance at 12 GHz | rout_ohm, follower_ma |
+| bias_levels | the same, DC levels | bias levels, out_cm_v, tail_v, V_CE of each stage |
+| replica_match | the macro at every code with en high | drop_difference_mv |
+| dac_compliance, dac_settle | the DAC with its gate reference | compliance, range, steps, ratio, settling |
+| comparator_trip, comparator_kickback, comparator_decision, comparator_offset | the comparator, with the real dividers for kickback | trip error, kickback, decision time, offset |
+| logic_cosim | the logic through d_cosim and kit buffers against a stand-in comparator | cycles, code_error |
+
+Sources have 50 ohm a side and real edges, DC blocks are bench parts, and the IF load is 100 ohm differential. The spectrum is taken over the last 1 ns of a run, which holds whole periods of 42, 30 and 12 GHz. The ramp and the search run with a 50 ps maximum step, and a source of breakpoints holds the step near 0.5 ps over the last 3 ns only. One convert run at tt was timed at each maximum step on one core: 263 s at 20 ps, 177 s at 50 ps and 147 s at 100 ps, with the same code and gains of 7.1258, 7.1264 and 7.1235 dB.
+
+## Documents
+
+- doc/design_review.rst: the review of the plan, each finding with its fix and the run that covers it.
+- doc/failures/: each design failure met so far, with its cause and fix.
+- signoff/pending: every row not met yet, with its best figure, and every part of the specification not built yet.
+
+The macro has no feedback amplifier and no self-biased block: the bias is resistor-fed and the comparator's preamplifier is open loop, so there is no stability or start-up case to show.
