@@ -10,17 +10,6 @@ rbleed_p load_p 0 1meg
 rbleed_n load_n 0 1meg
 
 .control
-* trim the tail to 400 mV of load drop
-let current = 8m
-let pass = 0
-while pass < 4
-  alter itail dc = $&current
-  op
-  let drop = v(vdd) - (v(if_p) + v(if_n)) / 2
-  let current = current * 0.4 / drop
-  let pass = pass + 1
-  setplot const
-end
 op
 
 * levels

@@ -7,17 +7,6 @@ iprobe_p 0 out_p dc 0 ac 0.5
 iprobe_n 0 out_n dc 0 ac -0.5
 
 .control
-* trim the tail to 400 mV of load drop
-let current = 8m
-let pass = 0
-while pass < 4
-  alter itail dc = $&current
-  op
-  let drop = v(vdd) - (v(if_p) + v(if_n)) / 2
-  let current = current * 0.4 / drop
-  let pass = pass + 1
-  setplot const
-end
 op
 let follower_ma = 1e3 * @n.xbuffer.xmt_p.nsg13_hv_nmos[ids]
 echo "follower_ma = $&follower_ma"

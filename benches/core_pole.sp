@@ -14,17 +14,6 @@ iprobe_p 0 if_p dc 0 ac 0.5
 iprobe_n 0 if_n dc 0 ac -0.5
 
 .control
-* trim the tail to 400 mV of load drop
-let current = 8m
-let pass = 0
-while pass < 4
-  alter itail dc = $&current
-  op
-  let drop = v(vdd) - (v(if_p) + v(if_n)) / 2
-  let current = current * 0.4 / drop
-  let pass = pass + 1
-  setplot const
-end
 let tail_ma = 1e3 * current
 echo "tail_ma = $&tail_ma"
 

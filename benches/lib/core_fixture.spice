@@ -2,7 +2,8 @@
 
 * The core, the buffer and the bias block at the corner's supply, with the LO
 * and RF ports on their 50 ohm sources and DC blocks, and an ideal tail whose
-* current the deck trims until the load drop is 400 mV.
+* current the control block below trims until the load drop is 400 mV. The
+* deck's own control block runs after it.
 vsupply vdd 0 {vdd}
 xbias vdd rf_p rf_n lo_p lo_n rf_bias lo_bias vg_tail vg_dac 0 bias
 xcore vdd if_p if_n rf_p rf_n lo_p lo_n tail 0 mixer_core
@@ -21,3 +22,17 @@ clo_n lo_feed_n 0 2p
 
 * DAC gate load
 cdac_gate vg_dac 0 100p
+
+.control
+* trim the tail to 400 mV of load drop
+let current = 8m
+let pass = 0
+while pass < 4
+  alter itail dc = $&current
+  op
+  let drop = v(vdd) - (v(if_p) + v(if_n)) / 2
+  let current = current * 0.4 / drop
+  let pass = pass + 1
+  setplot const
+end
+.endc
