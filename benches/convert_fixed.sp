@@ -10,6 +10,10 @@ convert with no calibration, code held at the typical corner's
 .param rf_dbm=-40 lo_dbm=-6 rf_on=1 lo_on=1
 .include benches/lib/converter_fixture.spice
 
+* A tighter tolerance: with the fixture's alone this run stopped at slow_hot
+* on a clock edge 150 ns after en, and at tt it moves the gain by 0.002 dB.
+.option reltol=1e-4
+
 * code and enable through kit buffers
 vcode4 code4_source 0 pwl(0 0 {ramp} {vdd_lv*(floor(fixed_code/16)%2)})
 vcode3 code3_source 0 pwl(0 0 {ramp} {vdd_lv*(floor(fixed_code/8)%2)})
