@@ -27,7 +27,7 @@ xmt vg_tail vg_tail vss vss sg13_hv_nmos w=5e-6 l=0.5e-6 ng=1 as=1.7e-12 ad=1.7e
 
 * DAC gate reference
 * four DAC units at 1.4 mA, so that vg recovers from the switching charge of
-* the replica cells within the 40 ns that each trial allows
+* the replica cells well within each 50 ns trial
 xrd vdd vg_dac vss rppd w=8e-6 l=50e-6
 xmd vg_dac vg_dac vss vss sg13_hv_nmos w=768e-6 l=5e-6 ng=128 as=147.7e-12 ad=145.9e-12 ps=829.2e-6 pd=816.6e-6
 

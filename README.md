@@ -36,9 +36,33 @@ The circuit is hand-written SPICE on the kit's devices, the search logic is Syst
 
 ## Results
 
-Every figure below comes from a schematic simulation with estimated wire loads; nothing is extracted yet, and the model does not exist yet. Each names the bench of signoff/dowqcal.toml that produced it.
+The figures come from the CI run of commit 7bb48d2 on a clean clone (`signoff run signoff/dowqcal.toml`). Every figure is from a schematic simulation with estimated wire loads: nothing is extracted yet, and the Verilog-A model does not exist yet. The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The first nine rows are the specification's, the rest the project's own.
 
-RESULTS_TABLE
+| Row | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | Bench |
+|---|---|---|---|---|---|---|---|
+| conv_gain | Conversion gain, 42 GHz RF, 30 GHz LO, 12 GHz IF | at least 5 dB | 7.1 | 6.23 | 5.14 | 8.41 | convert |
+| gain_spread_db | Largest distance of a corner's gain from typical's | at most 2 dB | 1.96 |  |  |  | convert (goal) |
+| conv_gain_uncalibrated | The same, no calibration, code 11 | printed | 7.1 | 5.86 | 5.47 | 8.28 | convert_fixed |
+| lo_if_isolation | LO-to-IF isolation at 30 GHz, worst of 20 fixed-seed mismatch samples | at least 30 dB | 21.8 (not met) |  |  |  | isolation |
+| hbt_vce | Highest V_CE of any HBT, whole run | at most 1.5 V | 1.4 | 1.43 | 1.36 | 1.44 | convert |
+| power | Total power while converting | at most 100 mW at tt | 71.2 |  |  |  | convert |
+| cal_cycles | Cycles from reset release to done | at most 40 | 38 | 38 | 38 | 38 | calibrate |
+| cal_code_error | Code against the best of an exhaustive sweep | at most 1 LSB | 0 | 0 | 0 | 0 | calibrate |
+| p1db_input, model rows | Input compression and the model's gain, flatness and low-LO gain | see the specification | not built |  |  |  | model |
+| core_output_pole | Core output node pole | at least 16 GHz | 33 | 32.3 | 22.6 | 48.3 | core_pole |
+| buffer_output_resistance | Buffer output impedance at 12 GHz | at most 20 ohm | 11.5 | 12.5 | 16.5 | 8.5 | buffer_rout |
+| dac_headroom | Voltage across the DAC | at least 0.55 V | 0.8 | 0.65 | 0.743 | 0.855 | bias_levels |
+| output_common_mode | Output common mode | 0.75 to 1.45 V | 1.2 | 0.963 | 1.13 | 1.28 | bias_levels |
+| replica_core_match | Core drop against the replica's | at most 8 mV | 4.48 | 2.9 | 4.1 | 4.7 | replica_match |
+| dac_compliance | DAC current, 0.55 V against 0.9 V | at most 1 % | 0.714 | 0.723 | 0.724 | 0.706 | dac_compliance |
+| dac_settle | Replica settling after a 16 LSB step | at most 40 ns | 29.5 | 31.8 | 36 | 26 | dac_settle |
+| comparator_trip_error | Comparator trip error, vdd_lv 1.08 / 1.32 V | at most 1.4 mV | 0.689 / 0.424 | 0.229 / 0.432 | 0.635 / 0.904 | 1.12 / 0.275 | comparator_trip |
+| comparator_kickback | Kickback at the next decision | at most 1.4 mV | 0.0264 | 0.0641 | 0.0487 | 0.0159 | comparator_kickback |
+| comparator_power | Comparator power | at most 1 mW | 0.534 | 0.393 | 0.354 | 0.784 | comparator_kickback |
+
+The comparator's decision time is 0.61 ns at slow_cold (at most 2 ns), its offset sigma 1.99 mV over 30 samples at tt (at most 2 mV), and the logic reaches done in 38 cycles with the right code through d_cosim (logic_cosim). The DAC spans 4.4 to 14.7 mA at tt.
+
+Calibration does not narrow the gain's spread over the corners: the uncalibrated gain with the code held at 11 spans 5.5 to 8.3 dB, the calibrated 5.1 to 8.4 dB. The trim holds the low-frequency gain, but at 12 GHz the output pole follows R_L, so slow_hot, where R_L is highest and the trim lowers the tail, keeps the lowest gain. LO-to-IF isolation is short of its row, see doc/failures/isolation-offset.md.
 
 ## Running it
 
