@@ -2,12 +2,7 @@ bias levels and headroom with the trimmed tail
 
 .include benches/lib/core_fixture.spice
 
-* IF load behind DC blocks
-cout_p out_p load_p 10p
-cout_n out_n load_n 10p
-rload load_p load_n 100
-rbleed_p load_p 0 1meg
-rbleed_n load_n 0 1meg
+.include benches/lib/if_load.spice
 
 .control
 op

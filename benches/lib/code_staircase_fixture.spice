@@ -26,21 +26,8 @@ xbuffer0 code0 code0_source vdd_lv 0 sg13g2_buf_2
 vclock clk 0 0
 ccomp comp 0 10f
 
-* bases held by their DC blocks and 50 ohm sources
-rrf_p rf_p rf_feed_p 50
-rrf_n rf_n rf_feed_n 50
-rlo_p lo_p lo_feed_p 50
-rlo_n lo_n lo_feed_n 50
-crf_p rf_feed_p 0 2p
-crf_n rf_feed_n 0 2p
-clo_p lo_feed_p 0 2p
-clo_n lo_feed_n 0 2p
+.include benches/lib/idle_ports.spice
 
-* IF load behind DC blocks
-cout_p out_p load_p 10p
-cout_n out_n load_n 10p
-rload load_p load_n 100
-rbleed_p load_p 0 1meg
-rbleed_n load_n 0 1meg
+.include benches/lib/if_load.spice
 
 xdut vdd vdd_lv 0 rf_p rf_n lo_p lo_n out_p out_n vref clk code4 code3 code2 code1 code0 en comp dowqcal

@@ -36,12 +36,7 @@ crf_n rf_feed_n rf_n 2p
 clo_p lo_feed_p lo_p 2p
 clo_n lo_feed_n lo_n 2p
 
-* IF load, 100 ohm differential behind DC blocks
-cout_p out_p load_p 10p
-cout_n out_n load_n 10p
-rload load_p load_n 100
-rbleed_p load_p 0 1meg
-rbleed_n load_n 0 1meg
+.include benches/lib/if_load.spice
 
 * fine step over the last nanoseconds
 * A breakpoint every 2 ps holds the step near 0.5 ps where the spectrum is taken,

@@ -10,15 +10,7 @@ xcore vdd if_p if_n rf_p rf_n lo_p lo_n tail 0 mixer_core
 xbuffer vdd if_p if_n out_p out_n vg_tail 0 if_buffer
 itail tail 0 8m
 
-* ports
-rrf_p rf_p rf_feed_p 50
-rrf_n rf_n rf_feed_n 50
-rlo_p lo_p lo_feed_p 50
-rlo_n lo_n lo_feed_n 50
-crf_p rf_feed_p 0 2p
-crf_n rf_feed_n 0 2p
-clo_p lo_feed_p 0 2p
-clo_n lo_feed_n 0 2p
+.include benches/lib/idle_ports.spice
 
 * DAC gate load
 cdac_gate vg_dac 0 100p
