@@ -36,7 +36,7 @@ The circuit is hand-written SPICE on the kit's devices, the search logic is Syst
 
 ## Results
 
-The figures come from the CI run of commit 7bb48d2 on a clean clone (`signoff run signoff/dowqcal.toml`). Every figure is from a schematic simulation with estimated wire loads: nothing is extracted yet, and the Verilog-A model does not exist yet. The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The first nine rows are the specification's, the rest the project's own.
+The figures come from the CI run of commit 574f4d9 on a clean clone (`signoff run signoff/dowqcal.toml`). Every figure is from a schematic simulation with estimated wire loads: nothing is extracted yet, and the Verilog-A model does not exist yet. The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The first nine rows are the specification's, the rest the project's own.
 
 | Row | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | Bench |
 |---|---|---|---|---|---|---|---|
