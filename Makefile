@@ -7,13 +7,16 @@ PYTHON ?= python3
 # Benches of signoff/dowqcal.toml; each runs alone at one corner with
 # `make BENCH CORNER=slow_hot`. SAMPLES=0 skips the mismatch samples of a row.
 BENCHES := convert convert_fixed isolation calibrate \
-	core_pole buffer_rout bias_levels replica_match \
+	core_gain core_pole buffer_rout bias_levels replica_match \
 	dac_compliance dac_settle \
 	comparator_trip comparator_kickback comparator_decision comparator_offset \
+	trim_offset \
 	logic_cosim
 SAMPLE_OPTION := $(if $(SAMPLES),--samples $(SAMPLES),)
 
 include mk/logic.mk
+include mk/crossings.mk
+include mk/layout.mk
 
 .PHONY: all test lint signoff clean $(BENCHES)
 
@@ -25,7 +28,14 @@ test: logic lint
 lint:
 	verilator --lint-only -Wall rtl/sar.sv
 
+# rough minutes of one run on one core, at tt
+MINUTES_convert := 3
+MINUTES_convert_fixed := 1.5
+MINUTES_isolation := 12 (20 samples of 0.6)
+MINUTES_calibrate := 4
+
 $(BENCHES): logic
+	@echo "make: $@ at $(CORNER), about $(or $(MINUTES_$@),1) min of simulation; signoff prints its figures at the end"
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(SAMPLE_OPTION)
 
 signoff: logic

@@ -1,6 +1,7 @@
 bias levels and headroom with the trimmed tail
 
 .include benches/lib/core_fixture.spice
+.include benches/lib/idle_ports.spice
 
 .include benches/lib/if_load.spice
 
@@ -11,7 +12,10 @@ op
 let lo_bias_v = v(lo_bias)
 let lo_drop_v = v(vdd) - v(lo_bias)
 let rf_bias_v = v(rf_bias)
-let tail_v = v(tail)
+let tail_v = v(tail_p)
+if v(tail_n) lt tail_v
+  let tail_v = v(tail_n)
+end
 let out_p_v = v(out_p)
 let out_n_v = v(out_n)
 let out_cm_v = (v(out_p) + v(out_n)) / 2

@@ -1,6 +1,7 @@
 IF buffer output resistance at 12 GHz with the trimmed core behind it
 
 .include benches/lib/core_fixture.spice
+.include benches/lib/idle_ports.spice
 
 * test current into the outputs, no load
 iprobe_p 0 out_p dc 0 ac 0.5

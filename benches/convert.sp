@@ -22,14 +22,11 @@ save time v(load_p) v(load_n) v(rf_source_p) v(rf_source_n)
 + vsupply#branch vlow#branch v(vdd) v(vdd_lv) v(en) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(out_p) v(out_n) v(xdut.if_p) v(xdut.if_n) v(xdut.xcore.qe_p) v(xdut.xcore.qe_n)
 + v(xdut.xcore.ep1) v(xdut.xcore.ep2) v(xdut.xcore.ep3) v(xdut.xcore.ep4)
-+ v(xdut.xcore.ep5) v(xdut.xcore.ep6) v(xdut.xcore.ep7) v(xdut.xcore.ep8)
 + v(xdut.xcore.en1) v(xdut.xcore.en2) v(xdut.xcore.en3) v(xdut.xcore.en4)
-+ v(xdut.xcore.en5) v(xdut.xcore.en6) v(xdut.xcore.en7) v(xdut.xcore.en8)
 + v(xdut.xbuffer.fe_p) v(xdut.xbuffer.fe_n) v(xdut.lo_bias) v(xdut.rf_bias)
 + v(xdut.xbias.stack_mid) v(xdut.xbias.stack_low) v(xdut.rep_c) v(xdut.xreplica.rep_e)
-+ v(xdut.xreplica.rep_t1) v(xdut.xreplica.rep_t2)
-* The stop time repeats the fixture's window, 3 ns after fine.
-tran 1p 710n 0 50p
++ v(xdut.xreplica.rep_t)
+tran 1p $&stop_time 0 50p
 write bench.raw
 .endc
 

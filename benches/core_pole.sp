@@ -1,6 +1,7 @@
 core output node pole with the trimmed tail
 
 .include benches/lib/core_fixture.spice
+.include benches/lib/idle_ports.spice
 
 .include benches/lib/if_load.spice
 

@@ -19,10 +19,11 @@ vcode0 code0 0 0
 venable en 0 {vdd_lv}
 
 * forced tail voltages
-vtail tail 0 0.7
+vtail_p tail_p 0 0.7
+vtail_n tail_n 0 0.7
 vrep tail_rep 0 0.7
 
-xdac tail tail_rep code4 code3 code2 code1 code0 en vg vdd_lv 0 tail_dac
+xdac tail_p tail_n tail_rep code4 code3 code2 code1 code0 en vg vdd_lv 0 tail_dac
 
 .control
 set num_threads=1
@@ -35,6 +36,7 @@ let ref_current = 0
 let gate = 0
 let core = vector(32)
 let rep = vector(32)
+let half = vector(32)
 let core_low = 0
 let rep_low = 0
 let core_high = 0
@@ -65,24 +67,27 @@ while k < 32
   alter vcode3 dc = $&bit3
   alter vcode4 dc = $&bit4
   op
-  let const.core[const.k] = -i(vtail)
+  let const.core[const.k] = -(i(vtail_p) + i(vtail_n))
   let const.rep[const.k] = -i(vrep)
+  let const.half[const.k] = (i(vtail_p) - i(vtail_n)) / (i(vtail_p) + i(vtail_n))
   destroy
   let const.k = const.k + 1
 end
 
 * compliance at code 31, 0.55 V against 0.9 V
 echo "compliance at code 31"
-alter vtail dc = 0.55
+alter vtail_p dc = 0.55
+alter vtail_n dc = 0.55
 alter vrep dc = 0.55
 op
-let const.core_low = -i(vtail)
+let const.core_low = -(i(vtail_p) + i(vtail_n))
 let const.rep_low = -i(vrep)
 destroy
-alter vtail dc = 0.9
+alter vtail_p dc = 0.9
+alter vtail_n dc = 0.9
 alter vrep dc = 0.9
 op
-let const.core_high = -i(vtail)
+let const.core_high = -(i(vtail_p) + i(vtail_n))
 let const.rep_high = -i(vrep)
 destroy
 
@@ -92,7 +97,7 @@ destroy
 echo "enable low"
 alter venable dc = 0
 op
-let const.core_off = -i(vtail)
+let const.core_off = -(i(vtail_p) + i(vtail_n))
 destroy
 alter vcode0 dc = 0
 alter vcode1 dc = 0
@@ -100,7 +105,7 @@ alter vcode2 dc = 0
 alter vcode3 dc = 0
 alter vcode4 dc = 0
 op
-let const.core_off_zero = -i(vtail)
+let const.core_off_zero = -(i(vtail_p) + i(vtail_n))
 destroy
 
 * figures
@@ -122,6 +127,7 @@ let comp_error = comp_core
 if comp_rep > comp_core
   let comp_error = comp_rep
 end
+let half_error = 100 * vecmax(abs(half))
 let i_min = 1e3 * core[0]
 let i_max = 1e3 * core[31]
 let i_unit = 1e3 * lsb_core
@@ -134,6 +140,7 @@ echo "compliance_core_pct = $&comp_core"
 echo "compliance_rep_pct = $&comp_rep"
 echo "compliance_error_pct = $&comp_error"
 echo "i_min_ma = $&i_min"
+echo "half_imbalance_pct = $&half_error"
 echo "i_max_ma = $&i_max"
 echo "dnl_min_lsb = $&dnl_min"
 echo "ratio_error_pct = $&ratio_error"

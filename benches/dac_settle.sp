@@ -35,9 +35,10 @@ xbuf_en en in_en vdd_lv 0 sg13g2_buf_2
 * replica load and the core's emitters
 rload vdd tail_rep 400
 vemitter emitter 0 0.8
-remitter emitter tail 10
+remitter_p emitter tail_p 20
+remitter_n emitter tail_n 20
 
-xdac tail tail_rep code4 code3 code2 code1 code0 en vg vdd_lv 0 tail_dac
+xdac tail_p tail_n tail_rep code4 code3 code2 code1 code0 en vg vdd_lv 0 tail_dac
 
 .control
 set num_threads=1

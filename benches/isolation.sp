@@ -1,26 +1,23 @@
-LO to IF isolation at 30 GHz after calibration
+LO to IF isolation at 30 GHz, code held at the typical corner's
 
 .include cells/dowqcal.spice
-.include benches/lib/sar_logic.spice
 
-.param ramp=100n start=703n fine=707n
+* code held, no search
+* Each mismatch sample holds the code that calibration picks at the typical
+* corner instead of searching for its own, so that a sample simulates 70 ns and
+* not 710 ns. A sample whose own search would end one code away carries 4 %
+* more or less tail current than this one.
+.param ramp=20n enable_at=30n start=60n fine=64n
 .param rf_dbm=-40 lo_dbm=-6 rf_on=0 lo_on=1
 .include benches/lib/converter_fixture.spice
+.include benches/lib/fixed_code.spice
 
-* reset, released once the supplies and the input DC blocks have settled
-.param release=202n
-vreset reset_source 0 pwl(0 0 {release} 0 {release+100p} {vdd_lv})
-rreset reset_source rst_n 50
-
-* macro and logic
 xdut vdd vdd_lv 0 rf_p rf_n lo_p lo_n out_p out_n vref clk code4 code3 code2 code1 code0 en comp dowqcal
-xlogic vdd_lv 0 clk rst_n comp code4 code3 code2 code1 code0 en sar_logic
 
 .control
 set filetype=binary
 save time v(load_p) v(load_n) v(lo_source_p) v(lo_source_n) v(en)
-* The stop time repeats the fixture's window, 3 ns after fine.
-tran 1p 710n 0 50p
+tran 1p $&stop_time 0 50p
 write bench.raw
 .endc
 

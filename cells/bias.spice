@@ -21,7 +21,7 @@ xrblp lo_bias lo_p vss rppd w=1e-6 l=7.5e-6
 xrbln lo_bias lo_n vss rppd w=1e-6 l=7.5e-6
 
 * follower tail reference
-* one 5u finger against the tails' thirty, 0.17 mA for 5 mA a side
+* one 5u finger against the tails' forty-two, 0.17 mA for 7 mA a side
 xrt vdd vg_tail vss rppd w=1e-6 l=49.6e-6
 xmt vg_tail vg_tail vss vss sg13_hv_nmos w=5e-6 l=0.5e-6 ng=1 as=1.7e-12 ad=1.7e-12 ps=10.68e-6 pd=10.68e-6
 

@@ -1,16 +1,25 @@
 * tail current dac
 
-.subckt tail_dac tail tail_rep code4 code3 code2 code1 code0 en vg vdd_lv vss
+.subckt tail_dac tail_p tail_n tail_rep code4 code3 code2 code1 code0 en vg vdd_lv vss
 
 * core current cells
 * Every hv device is built of 6u x 5u fingers, 32 to a core unit of 0.33 mA. The 5u
 * length holds the current within 1% from 0.9 V down to 0.55 V across the cell.
-xcore_fixed tail vg core_fixed vss sg13_hv_nmos w=2496u l=5u ng=416 as=476p ad=474.2p ps=2667u pd=2654u
-xcore_b0 tail vg core_b0 vss sg13_hv_nmos w=192u l=5u ng=32 as=38.28p ad=36.48p ps=216.8u pd=204.2u
-xcore_b1 tail vg core_b1 vss sg13_hv_nmos w=384u l=5u ng=64 as=74.76p ad=72.96p ps=420.9u pd=408.3u
-xcore_b2 tail vg core_b2 vss sg13_hv_nmos w=768u l=5u ng=128 as=147.7p ad=145.9p ps=829.2u pd=816.6u
-xcore_b3 tail vg core_b3 vss sg13_hv_nmos w=1536u l=5u ng=256 as=293.6p ad=291.8p ps=1646u pd=1633u
-xcore_b4 tail vg core_b4 vss sg13_hv_nmos w=3072u l=5u ng=512 as=585.5p ad=583.7p ps=3279u pd=3267u
+* Each unit is split into two matched halves, one for each transconductor side,
+* behind one switch, so that each side's DC current is set here and not by the
+* transconductors' offset.
+xcore_fixed_p tail_p vg core_fixed vss sg13_hv_nmos w=1248u l=5u ng=208 as=238.9p ad=237.1p ps=1340u pd=1327u
+xcore_fixed_n tail_n vg core_fixed vss sg13_hv_nmos w=1248u l=5u ng=208 as=238.9p ad=237.1p ps=1340u pd=1327u
+xcore_b0_p tail_p vg core_b0 vss sg13_hv_nmos w=96u l=5u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xcore_b0_n tail_n vg core_b0 vss sg13_hv_nmos w=96u l=5u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xcore_b1_p tail_p vg core_b1 vss sg13_hv_nmos w=192u l=5u ng=32 as=38.28p ad=36.48p ps=216.8u pd=204.2u
+xcore_b1_n tail_n vg core_b1 vss sg13_hv_nmos w=192u l=5u ng=32 as=38.28p ad=36.48p ps=216.8u pd=204.2u
+xcore_b2_p tail_p vg core_b2 vss sg13_hv_nmos w=384u l=5u ng=64 as=74.76p ad=72.96p ps=420.9u pd=408.3u
+xcore_b2_n tail_n vg core_b2 vss sg13_hv_nmos w=384u l=5u ng=64 as=74.76p ad=72.96p ps=420.9u pd=408.3u
+xcore_b3_p tail_p vg core_b3 vss sg13_hv_nmos w=768u l=5u ng=128 as=147.7p ad=145.9p ps=829.2u pd=816.6u
+xcore_b3_n tail_n vg core_b3 vss sg13_hv_nmos w=768u l=5u ng=128 as=147.7p ad=145.9p ps=829.2u pd=816.6u
+xcore_b4_p tail_p vg core_b4 vss sg13_hv_nmos w=1536u l=5u ng=256 as=293.6p ad=291.8p ps=1646u pd=1633u
+xcore_b4_n tail_n vg core_b4 vss sg13_hv_nmos w=1536u l=5u ng=256 as=293.6p ad=291.8p ps=1646u pd=1633u
 
 * replica current cells, 4 fingers a unit
 xrep_fixed tail_rep vg rep_fixed vss sg13_hv_nmos w=312u l=5u ng=52 as=61.08p ad=59.28p ps=344.4u pd=331.8u
@@ -57,7 +66,8 @@ xswitch_rep_b4 rep_b4 code4 rep_common vss sg13_lv_nmos w=128u l=0.13u ng=32 as=
 xenable_rep rep_common vdd_lv vss vss sg13_lv_nmos w=256u l=0.13u ng=64 as=49.84p ad=48.64p ps=288.9u pd=280.3u
 
 * estimated wire loads
-cw_tail tail vss 60f
+cw_tail_p tail_p vss 30f
+cw_tail_n tail_n vss 30f
 cw_tail_rep tail_rep vss 20f
 cw_vg vg vss 40f
 cw_core_common core_common vss 30f

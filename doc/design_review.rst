@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, and a second review of the
-plan followed. Each finding below names the case that failed, how serious it was,
+plan followed (R1, R2). After the first build the plan's second revision was reviewed
+again (DR13 to DR15). Each finding below names the case that failed, how serious it was,
 what was changed, and the test or run in this project that covers it. Rows that
 name a bench refer to signoff/dowqcal.toml; rows that are still open stand in
 signoff/pending.
@@ -44,14 +45,15 @@ signoff/pending.
      - high
      - Eight separate instances a side, no m copies.
      - isolation with 20 fixed-seed samples (lo_if_isolation); tests/test_cells.py counts the instances.
+       The split tail of DR14 later removed the offset's path, and the count fell to four (DR13).
    * - DR6
      - Follower V_CE reached 1.58 to 1.63 V during the MSB trial.
      - high
      - The core's code units conduct only after done drives en, so the core carries only the DAC's fixed
        13 units through the search; reset code 0; hbt_vce over the whole run. An idle core put 1.5 V across
        the quad instead (doc/failures/quad-vce-idle-core.md), which is why the fixed units stay on.
-     - convert (hbt_vce, every HBT from the ramp on). The crossing run at slow_hot with the DAC unit high
-       is not run yet.
+     - convert (hbt_vce, every HBT from the ramp on); `make crossings` runs convert at slow_hot with the
+       DAC reference a fifth high (doc/crossings.md).
    * - DR7
      - The replica current was stated as I_tail/8 and I_tail/16.
      - medium
@@ -82,15 +84,46 @@ signoff/pending.
    * - DR12
      - Capacitance-only extraction hides the emitter wiring resistance.
      - medium
-     - The layout script is to print each emitter path's resistance, added to R_E in the schematic.
-     - Not built yet; listed in signoff/pending (layout).
+     - Emitter, tail and load wiring is drawn wide and short, and layout/core.py counts each emitter
+       path's squares and fails above 1 ohm.
+     - `make gds` (layout/core.py prints the table of emitter paths; doc/layout.md).
+   * - DR13
+     - The slow_hot gain falls to about 4.6 dB once the drawn core's wiring is added; with wire loads on
+       every drawn net the first build's schematic gave 4.39 dB at slow_hot at its trimmed tail.
+     - high
+     - Four Nx 1 transconductor instances a side with one 50 ohm unit each (12.5 ohm a side), followers at
+       7 mA, a 1 pF bridge; wire loads on every net the core carries until the layout replaced them.
+       The schematic reached 6.43 dB at slow_hot and 1.78 dB of spread (doc/gain-margin.md).
+     - core_gain at every corner (signal_path_gain, stage gains printed); convert (conv_gain,
+       gain_spread_db) on the extracted core; signoff/core.toml (wiring_if at most 10 fF, wiring_rf_lo at
+       most 8 fF).
+   * - DR14
+     - After the split tail the quad's C_BC mismatch leaves about 35 dB in the worst sample, and 1.5 fF of
+       unpaired LO-to-IF wiring would bring it to 30 dB.
+     - high
+     - Split DAC halves and two tail ports bridged by a MIM; each quad device two Nx 1 instances; LO and IF
+       cross only in mirrored pairs. The worst of 20 samples came to 34.2 dB on the schematic with four
+       transconductor instances a side (doc/failures/isolation-offset.md gives each group's share).
+     - isolation with 20 samples on the extracted core (lo_if_isolation); core_feedthrough in
+       signoff/core.toml, the core alone with no mismatch; dac_compliance (dac_half_balance).
+   * - DR15
+     - Sense-divider mismatch puts about 7 % of parts 2 LSB or more off the best code, which calibrate,
+       run without mismatch, cannot show.
+     - medium
+     - Four times the area still left one sample at 1.08 LSB, so the rhigh divider units have sixteen
+       times the first build's area, a MIM across each unit so that a step divides at once, and ladder
+       units of four times the area (doc/trim-accuracy.md). The comparator's offset is now the larger share.
+     - trim_offset with 20 fixed-seed samples (trim_trip_point, within 1 LSB of load drop; divider_settle,
+       at most 10 ns at every corner).
    * - R1
      - Gain and isolation rows are judged on the schematic core, never on the extracted one, so a 55 fF
        drawn node at slow_hot would pass at 6.1 dB where the real gain is about 4.5 dB.
      - high
      - The drawn core and replica get a configuration of kind analog with DRC and LVS, and convert and
        isolation take the extracted mixer_core and label their figures as extracted.
-     - Not built yet; listed in signoff/pending (layout, extracted_core).
+     - signoff/core.toml (DRC, LVS, core_feedthrough, wiring rows); signoff/dowqcal.toml gives mixer_core
+       and replica their layout, so convert, convert_fixed, isolation and calibrate simulate the extracted
+       netlist, and the README labels each figure.
    * - R2
      - comp had no stated polarity, and the benches' inverter belonged to neither part; a user wiring the
        macro's comp straight to the logic would have inverted every decision and trimmed to code 31.

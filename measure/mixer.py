@@ -55,6 +55,22 @@ def isolation_db(data, source, load, lo, source_ohms, load_ohms):
         delivered_power(output, load_ohms))
 
 
+def stage_gains_db(data, source, base, core, load, rf, intermediate):
+    """Voltage gain of each stage in dB: EMF to base at RF, base at RF to core at IF, core to load at IF."""
+    emf = differential_tone(data, *source, rf)
+    rf_base = differential_tone(data, *base, rf)
+    core_output = differential_tone(data, *core, intermediate)
+    output = differential_tone(data, *load, intermediate)
+    for name, value in (("source", emf), ("base", rf_base), ("core", core_output)):
+        if value <= 0:
+            raise MeasureError(f"the {name} tone is zero, so its stage gain is undefined")
+    return {
+        "input_db": 20 * np.log10(rf_base / emf),
+        "core_db": 20 * np.log10(core_output / rf_base),
+        "buffer_db": 20 * np.log10(output / core_output) if output > 0 else -np.inf,
+    }
+
+
 def supply_power(data, supplies):
     """Mean power from the listed supply sources over the last window, in W."""
     time, start, length = last_window(data)

@@ -9,7 +9,7 @@ from measure import mixer, rawfile, spectrum
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.post")
-    parser.add_argument("kind", choices=["convert", "isolation"])
+    parser.add_argument("kind", choices=["convert", "isolation", "stages"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."),
                         help="run folder holding the raw file and the netlists (default: $SIGNOFF_DIR)")
     parser.add_argument("--raw", default="bench.raw")
@@ -22,6 +22,8 @@ def main(arguments=None):
     parser.add_argument("--source", default="rf_source_p,rf_source_n",
                         help="the two EMF nodes of the driven port")
     parser.add_argument("--load", default="load_p,load_n", help="the two nodes of the IF load")
+    parser.add_argument("--base", default="rf_p,rf_n", help="the two RF base nodes, for stages")
+    parser.add_argument("--core", default="if_p,if_n", help="the two core output nodes, for stages")
     parser.add_argument("--source-ohms", type=float, default=100.0)
     parser.add_argument("--load-ohms", type=float, default=100.0)
     parser.add_argument("--supply", action="append", default=[],
@@ -38,10 +40,18 @@ def main(arguments=None):
         if len(source) != 2 or len(load) != 2:
             raise mixer.MeasureError("--source and --load each take two nodes")
 
-        if options.kind == "convert":
+        if options.kind in ("convert", "stages"):
             gain = mixer.conversion_gain_db(data, source, load, options.rf, options.intermediate,
                                             options.source_ohms, options.load_ohms)
             print(f"gain_db = {gain:.4f}")
+            if options.kind == "stages":
+                pairs = [options.base.split(","), options.core.split(",")]
+                if any(len(pair) != 2 for pair in pairs):
+                    raise mixer.MeasureError("--base and --core each take two nodes")
+                stages = mixer.stage_gains_db(data, source, pairs[0], pairs[1], load,
+                                              options.rf, options.intermediate)
+                for name, value in stages.items():
+                    print(f"{name} = {value:.4f}")
         else:
             isolation = mixer.isolation_db(data, source, load, options.lo,
                                            options.source_ohms, options.load_ohms)

@@ -8,6 +8,7 @@ from measure import netlist
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = os.path.join(ROOT, "cells")
 LEAVES = ["mixer_core", "if_buffer", "tail_dac", "replica", "sense", "comparator", "bias"]
+DRAWN = ["mixer_core", "replica"]
 KIT_DEVICES = {"npn13g2", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
                "rsil", "rhigh", "rppd", "cap_cmim"}
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
@@ -53,20 +54,29 @@ def test_every_mos_has_junction_areas_and_no_copies(name):
         assert parameters.get("m", "1") == "1", f"{name}: {tokens[0]} is made of m copies"
 
 
-@pytest.mark.parametrize("name", LEAVES)
+@pytest.mark.parametrize("name", [leaf for leaf in LEAVES if leaf not in DRAWN])
 def test_leaf_keeps_its_wire_loads_apart(name):
     loads = wire_load_lines(cell_text(name))
     assert loads, f"{name} has no estimated wire loads"
     assert all(re.match(r"cw_\S+ \S+ \S+ \S+$", line) for line in loads[:-1])
 
 
-def test_each_transconductor_side_has_eight_instances():
+@pytest.mark.parametrize("name", DRAWN)
+def test_drawn_cell_has_no_wire_loads(name):
+    # the extracted netlist carries the drawn wiring, so estimates would count it twice
+    assert not wire_load_lines(cell_text(name))
+    assert not any(line.split()[0].startswith("c") for line in netlist.logical_lines(cell_text(name)))
+
+
+def test_core_devices_are_separate_instances_on_split_tails():
     instances = netlist.subcircuits(cell_text("mixer_core"))["mixer_core"]["instances"]
-    sides = {"rf_p": 0, "rf_n": 0}
+    bases = {"rf_p": 0, "rf_n": 0, "lo_p": 0, "lo_n": 0}
     for tokens in instances:
-        if tokens[-2 if "=" in tokens[-1] else -1] == "npn13g2" and tokens[2] in sides:
-            sides[tokens[2]] += 1
-    assert sides["rf_p"] >= 8 and sides["rf_n"] >= 8
+        if tokens[-2 if "=" in tokens[-1] else -1] == "npn13g2":
+            bases[tokens[2]] += 1
+    assert bases == {"rf_p": 4, "rf_n": 4, "lo_p": 4, "lo_n": 4}
+    bridge = [tokens for tokens in instances if "cap_cmim" in tokens]
+    assert len(bridge) == 1 and sorted(bridge[0][1:3]) == ["tail_n", "tail_p"]
 
 
 def test_macro_uses_every_leaf_once():

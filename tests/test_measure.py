@@ -80,6 +80,34 @@ def test_conversion_gain_ignores_other_tones():
     assert gain == pytest.approx(12.041, abs=0.01)
 
 
+def test_stage_gains_of_known_amplitudes():
+    # EMF 10 mV, base 6 mV at RF, core 30 mV and load 15 mV at IF
+    data = sine_run({
+        "source_p": [(5e-3, 42e9, 0.0)], "source_n": [(-5e-3, 42e9, 0.0)],
+        "base_p": [(3e-3, 42e9, 0.2)], "base_n": [(-3e-3, 42e9, 0.2)],
+        "core_p": [(15e-3, 12e9, 0.0), (0.1, 30e9, 0.0)], "core_n": [(-15e-3, 12e9, 0.0)],
+        "load_p": [(7.5e-3, 12e9, 0.5)], "load_n": [(-7.5e-3, 12e9, 0.5)],
+    })
+    stages = mixer.stage_gains_db(data, ["source_p", "source_n"], ["base_p", "base_n"],
+                                  ["core_p", "core_n"], ["load_p", "load_n"], 42e9, 12e9)
+    assert stages["input_db"] == pytest.approx(20 * np.log10(0.6), abs=0.01)
+    assert stages["core_db"] == pytest.approx(20 * np.log10(5), abs=0.01)
+    assert stages["buffer_db"] == pytest.approx(20 * np.log10(0.5), abs=0.01)
+
+
+def test_stage_gains_need_every_node_and_a_signal():
+    data = sine_run({"source_p": [(5e-3, 42e9, 0.0)], "source_n": [(-5e-3, 42e9, 0.0)],
+                     "base_p": [(0.0, 42e9, 0.0)], "base_n": [(0.0, 42e9, 0.0)],
+                     "core_p": [(1e-3, 12e9, 0.0)], "core_n": [(-1e-3, 12e9, 0.0)]})
+    with pytest.raises(mixer.MeasureError):
+        mixer.stage_gains_db(data, ["source_p", "source_n"], ["base_p", "base_n"],
+                             ["core_p", "core_n"], ["load_p", "load_n"], 42e9, 12e9)
+    data["base_p"] = data["core_p"].copy()
+    with pytest.raises(mixer.MeasureError):
+        mixer.stage_gains_db(data, ["source_p", "source_n"], ["base_p", "base_n"],
+                             ["core_p", "core_n"], ["load_p", "load_n"], 42e9, 12e9)
+
+
 def test_isolation_of_a_known_leak():
     # LO EMF 0.45 V peak differential, 4.5 mV peak across the load at 30 GHz
     data = sine_run({
@@ -165,8 +193,10 @@ def test_macro_holds_every_hbt():
     hbts = mixer.hbt_list(texts, "xdut")
     names = [path for path, _, _ in hbts]
     assert len(names) == len(set(names))
-    assert sum(name.startswith("xdut.xcore.xq1") for name in names) >= 8
-    assert sum(name.startswith("xdut.xcore.xq2") for name in names) >= 8
+    assert sum(name.startswith("xdut.xcore.xq1") for name in names) == 4
+    assert sum(name.startswith("xdut.xcore.xq2") for name in names) == 4
+    assert sum(name.startswith(("xdut.xcore.xq3", "xdut.xcore.xq4", "xdut.xcore.xq5", "xdut.xcore.xq6"))
+               for name in names) == 8
     assert ("xdut.xbuffer.xqf_p", "vdd", "xdut.xbuffer.fe_p") in hbts
 
 

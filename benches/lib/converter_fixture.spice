@@ -3,9 +3,14 @@
 * Decks set ramp, start, fine, rf_dbm, lo_dbm, rf_on and lo_on.
 .param period=10n
 
-* Gear integration: the trapezoidal rule stopped at slow_hot where the LO
-* starts, and gear moved the typical gain by only 0.03 dB.
-.option method=gear
+* run window
+* The spectrum is taken over the last nanosecond of a run that stops 3 ns after fine.
+.csparam stop_time={fine+3n}
+
+* Gear integration and a tighter tolerance: the trapezoidal rule, and gear with
+* the default tolerance on the extracted core, stopped at slow_hot where the LO
+* starts. Gear moved the typical gain by only 0.03 dB.
+.option method=gear reltol=1e-4
 .param rf_emf={rf_on*sqrt(8*100*1e-3*10**(rf_dbm/10))/2}
 .param lo_emf={lo_on*sqrt(8*100*1e-3*10**(lo_dbm/10))/2}
 

@@ -1,0 +1,45 @@
+signal path gain at the trimmed tail, stage by stage
+
+.include benches/lib/core_fixture.spice
+.include benches/lib/if_load.spice
+
+* the IF run to the followers, as in the macro
+cw_if_run_p if_p 0 8f
+cw_if_run_n if_n 0 8f
+
+* RF and LO on 50 ohm a side behind DC blocks
+.param rf_dbm=-40 lo_dbm=-6 start=2n fine=6n
+.param rf_emf={sqrt(8*100*1e-3*10**(rf_dbm/10))/2}
+.param lo_emf={sqrt(8*100*1e-3*10**(lo_dbm/10))/2}
+.csparam stop_time={fine+3n}
+vrf_p rf_source_p 0 dc 0 sin(0 {rf_emf} 42g {start})
+vrf_n rf_source_n 0 dc 0 sin(0 {-rf_emf} 42g {start})
+vlo_p lo_source_p 0 dc 0 sin(0 {lo_emf} 30g {start})
+vlo_n lo_source_n 0 dc 0 sin(0 {-lo_emf} 30g {start})
+rrf_p rf_source_p rf_feed_p 50
+rrf_n rf_source_n rf_feed_n 50
+rlo_p lo_source_p lo_feed_p 50
+rlo_n lo_source_n lo_feed_n 50
+crf_p rf_feed_p rf_p 2p
+crf_n rf_feed_n rf_n 2p
+clo_p lo_feed_p lo_p 2p
+clo_n lo_feed_n lo_n 2p
+
+* Gear integration, as in the converter benches; the trapezoidal rule stopped
+* at slow_hot where the LO starts.
+.option method=gear reltol=1e-4
+
+* fine step from fine on
+vstep step 0 pwl(0 0 2p 0 r=0 td={fine})
+rstep step 0 1meg
+
+.control
+let tail_ma = 1e3 * current
+echo "tail_ma = $&tail_ma"
+set filetype=binary
+save time v(load_p) v(load_n) v(rf_source_p) v(rf_source_n) v(rf_p) v(rf_n) v(if_p) v(if_n) v(vdd)
+tran 1p $&stop_time 0 50p
+write bench.raw
+.endc
+
+.end

@@ -11,7 +11,7 @@ The circuit is hand-written SPICE on the kit's devices, the search logic is Syst
  rf_p,rf_n --->+------------+  if  +-----------+
                | mixer_core |----->| if_buffer |---> out_p,out_n (100 ohm diff.)
  lo_p,lo_n --->+------------+      +-----------+
-                     | tail                          code[4:0], en
+            tail_p | | tail_n   (bridged by a MIM)         code[4:0], en
                +------------+ <=== kit buffers ===+-------+        +------------+
                |  tail_dac  |                     | sar   |<= buf =| comparator |<== clk
                +------------+                     | logic |  comp  | preamp and |
@@ -24,11 +24,11 @@ The circuit is hand-written SPICE on the kit's devices, the search logic is Syst
 
 | Cell | File | Contents |
 |---|---|---|
-| mixer_core | cells/mixer_core.spice | 8 + 8 separate Nx 1 transconductors with 150 ohm rsil each, Nx 2 quad, 100 ohm rsil loads, all from one 50 ohm rsil unit |
-| if_buffer | cells/if_buffer.spice | Nx 8 followers at 5 mA a side, Nx 8 level-shift diodes bypassed by 5 pF MIM, sg13_hv tails |
-| tail_dac | cells/tail_dac.spice | I_tail = 0.33 mA x (13 + code); every cell has a core part and an eighth for the replica; en gates the core's code units |
-| replica | cells/replica.spice | two transconductor units, one switch held on, 400 ohm load, at I_tail/8 |
-| sense | cells/sense.spice | rhigh dividers vdd/3 and rep_c/3, a 44-unit rhigh ladder on vref |
+| mixer_core | cells/mixer_core.spice, drawn by layout/core.py | 4 + 4 separate Nx 1 transconductors with one 50 ohm rsil unit each, on two tail ports bridged by a 1 pF MIM; each quad device two Nx 1 instances; 100 ohm rsil loads, all from one 50 ohm rsil unit |
+| if_buffer | cells/if_buffer.spice | Nx 8 followers at 7 mA a side, Nx 8 level-shift diodes bypassed by 5 pF MIM, sg13_hv tails |
+| tail_dac | cells/tail_dac.spice | I_tail = 0.33 mA x (13 + code); every cell has a core part, split into two matched halves for tail_p and tail_n, and an eighth for the replica; en gates the core's code units |
+| replica | cells/replica.spice, drawn by layout/core.py | one transconductor unit, one switch held on, 400 ohm load, at I_tail/8 |
+| sense | cells/sense.spice | rhigh dividers vdd/3 and rep_c/3 with a MIM across each unit, a 44-unit rhigh ladder on vref |
 | comparator | cells/comparator.spice | four-stage static preamplifier with two degenerated input pairs, StrongARM latch, SR latch |
 | bias | cells/bias.spice | resistor-fed diode stack for the LO and RF bias, 2 k base feeds, hv gate references |
 | dowqcal | cells/dowqcal.spice | the macro, which instantiates the seven leaves |

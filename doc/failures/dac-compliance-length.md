@@ -8,4 +8,4 @@ The loss comes from the hv device's output conductance, not from its saturation 
 
 ## Fix
 
-The current cells use fingers of 6 µm by 5 µm, 16 to a core unit and 2 to a replica unit. The loss at code 31 is 0.70 to 0.72% over the four corners, with about 8 mV dropped in the code and enable switches. The core's hv gate area is about 21,000 µm².
+The current cells use fingers of 6 µm by 5 µm, 32 to a core unit of 0.33 mA and 4 to a replica unit. Each core unit is drawn as two halves of 16 fingers, one for each transconductor side. The loss at code 31 is 0.70 to 0.72% over the four corners, with about 8 mV dropped in the code and enable switches. The core's hv devices hold 1,408 fingers, about 42,000 µm² of gate, and the replica's 176 fingers, about 5,300 µm².

@@ -1,0 +1,52 @@
+# Gain margin and spread
+
+The gain rows are judged on the extracted core, so the schematic carries estimated wire loads on every net that the drawn core will carry: 8 fF on each of rf_p, rf_n, lo_p and lo_n, 10 fF on each core output node, 8 fF more on the IF run to the followers, 6 fF on each quad emitter node and 15 fF on each tail node. With those in place the schematic must reach 5.6 dB at every corner with at most 1.7 dB of spread from tt, so that the drawn core has room for its wiring.
+
+## Stage by stage
+
+The core_gain bench (benches/core_gain.sp) drives the core, the buffer and the bias block at an ideal tail trimmed to 400 mV of load drop, and splits the gain into three voltage ratios: EMF to the RF bases at 42 GHz (input), RF bases to the core's output at 12 GHz (core), and core output to the 100 ohm load (buffer). Rerun it with `make core_gain CORNER=slow_hot`.
+
+| Design | Corner | Input (dB) | Core (dB) | Buffer (dB) | Gain (dB) |
+|---|---|---|---|---|---|
+| split tail, 8 × 150 ohm a side, followers 5 mA | tt | −2.28 | 5.18 | −2.39 | 6.53 |
+| | slow_hot | −2.70 | 4.00 | −2.93 | 4.39 |
+| as built: 4 × 50 ohm a side, followers 7 mA | tt | −1.47 | 5.76 | −2.11 | 8.20 |
+| | slow_hot | −1.74 | 4.67 | −2.51 | 6.44 |
+| | slow_cold | −1.64 | 5.06 | −2.29 | 7.16 |
+| | fast_cold | −1.24 | 6.44 | −1.80 | 9.42 |
+
+At slow_hot the first design lost 2.1 dB against tt: 0.4 dB at the input, where the transconductors' input capacitance grows with the wcs corner, 1.2 dB in the core, and 0.5 dB in the followers. About 0.3 dB of the core's share is the trimmed low-frequency gain, R_L/(R_E + r_e + v_T/I) a side, because v_T rises and the trimmed current falls. The rest is the output pole, whose R_L is 35 % higher at slow_hot, and the slower HBTs at 85 C and a quarter less current.
+
+## Levers, measured
+
+Each line is one run of the core and buffer at tt and slow_hot at the trimmed tail, with the wire loads above (a scratch copy of the cells, not committed).
+
+| Change from the first design | tt (dB) | slow_hot (dB) | tt − slow_hot (dB) |
+|---|---|---|---|
+| none | 6.53 | 4.39 | 2.14 |
+| R_E 100 ohm, 8 instances a side | 8.06 | 5.75 | 2.31 |
+| the same, followers Nx 4 | 7.56 | 5.30 | 2.26 |
+| the same, followers Nx 6 | 7.91 | 5.64 | 2.27 |
+| R_E 100 ohm, followers at 1.2 times the current | 8.17 | 5.93 | 2.24 |
+| R_E 100 ohm, followers at 1.5 times the current | 8.26 | 6.07 | 2.19 |
+| R_E 100 ohm, 6 instances a side | 7.21 | 5.16 | 2.05 |
+| R_E 50 ohm, 4 instances a side | 8.03 | 6.14 | 1.89 |
+| the same, followers at 1.3 times the current | 8.14 | 6.34 | 1.80 |
+| the same, followers at 1.6 times the current | 8.18 | 6.42 | 1.76 |
+| the same, followers Nx 12 at 1.6 times | 8.26 | 6.38 | 1.88 |
+| 4 instances, followers 1.3 times, 0.5 pF bridge | 8.20 | 6.37 | 1.83 |
+
+Cutting R_E buys absolute gain but widens the spread, because r_e and v_T/I then weigh more. What narrows it is current density in the transconductors: four Nx 1 instances at 1 mA each instead of eight at 0.5 mA halve the RF input capacitance and run each HBT nearer its fastest f_T, which helps most at 85 C. The split tail keeps their DC offset out of the LO leak, so fewer instances cost isolation only through the quad-emitter path (doc/failures/isolation-offset.md). The follower current helps slow_hot more than tt, with diminishing returns past 7 mA; the design takes 7 mA a side (13 mW more at tt). Larger followers load the core's output node and lose more than they gain.
+
+## Whole circuit
+
+The convert bench (ramp, calibration and conversion) on this schematic with its wire loads:
+
+| Corner | Code | Core drop (mV) | Gain (dB) |
+|---|---|---|---|
+| tt | 11 | 401.9 | 8.21 |
+| slow_cold | 17 | 399.2 | 7.16 |
+| slow_hot | 8 | 387.2 | 6.43 |
+| fast_cold | 13 | 395.3 | 9.36 |
+
+The spread from tt is 1.78 dB (tt to slow_hot), 0.08 dB above the 1.7 dB aim and within the specification's 2 dB. Of it, 0.27 dB is the trim's quantization at slow_hot, where code 9 would put the replica 0.6 mV above its trip point and the core ends 13 mV below 400 mV. Power at tt is 84.5 mW. The figures above were made by `signoff sim signoff/dowqcal.toml convert` on the schematic with estimated wire loads, before the core was drawn.
