@@ -34,6 +34,8 @@ def rows_of(folder, result):
     """Rows from the run's table, or the error that stopped it."""
     table = os.path.join(folder, "spec", "table.md")
     if not os.path.exists(table):
+        if result is None:
+            return [("no table", "", "", "", f"no earlier run in {folder}")]
         lines = (result.stdout + result.stderr).strip().splitlines()
         return [("no table", "", "", "", lines[0] if lines else f"exit status {result.returncode}")]
     rows = []
@@ -66,6 +68,8 @@ def main():
     parser = argparse.ArgumentParser(prog="python3 crossings/run.py")
     parser.add_argument("--jobs", type=int, default=4, help="signoff runs at once (default 4)")
     parser.add_argument("--report", default="doc/crossings.md")
+    parser.add_argument("--only", default="",
+                        help="BENCH,BENCH: rerun these and take the others from the earlier runs in build/crossings")
     options = parser.parse_args()
     if subprocess.run(["signoff", "validate", "crossings/crossings.toml"], capture_output=True).returncode:
         raise SystemExit("crossings: crossings/crossings.toml does not validate")
@@ -73,8 +77,22 @@ def main():
     dac_high_bias()
     jobs = [("crossings/crossings.toml", bench, corner) for corner in CORNERS for bench in BENCHES]
     jobs.append(("crossings/dac_high.toml", "convert", "slow_hot"))
+    only = [name for name in options.only.split(",") if name]
+    unknown = [name for name in only if name not in BENCHES + ["convert"]]
+    if unknown:
+        raise SystemExit(f"crossings: no bench {', '.join(unknown)} in the crossing runs")
+
+    def run_or_reuse(job):
+        config, bench, corner = job
+        if only and bench not in only:
+            command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0",
+                       "--out", f"{OUT}/{corner}/{bench}"]
+            print(f"crossings: taking {bench} at {corner} from the earlier run", flush=True)
+            return bench, corner, " ".join(command), f"{OUT}/{corner}/{bench}", None
+        return run(*job)
+
     with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
+        results = list(pool.map(run_or_reuse, jobs))
 
     lines = ["# Crossings", "",
              "Each block's shortest bench was run once at the crossings of the specification's ranges, "
@@ -89,10 +107,10 @@ def main():
     for bench, corner, command, folder, result in results:
         label = "slow_hot, DAC high" if "dac_high" in command else corner
         for about, limit, worst, unit, status in rows_of(folder, result):
-            if not status.startswith("met"):
+            if not status.startswith(("met", "measured")):
                 misses += 1
             lines.append(f"| {label} | {bench} | {about} | {limit} | {worst} | {unit} | {status} | `{command}` |")
-    lines += ["", f"{misses} of the rows above are not met."]
+    lines += ["", f"{misses} of the rows above are not met; rows marked measured have no limit."]
     with open(options.report, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"crossings: wrote {options.report}, {misses} rows not met")

@@ -78,8 +78,9 @@ signoff/pending.
    * - DR11
      - The divider current and the followers' base current load only one of the two loads.
      - low
-     - Both terms are counted (about 5 mV and 2 to 4 mV); the ladder taps stay at vref/9 because the net
-       difference is below half an LSB.
+     - Both terms are counted (about 5 mV and 2 to 4 mV). The ladder at first kept its taps and left the
+       core's trip a quarter LSB above 400 mV; once the extracted core made slow_hot's quantization decide
+       the spread, the ladder went to 5 of 43.5 units, which puts the core's trip half an LSB above 400 mV.
      - replica_match (replica_core_match, at most 8 mV) at every corner.
    * - DR12
      - Capacitance-only extraction hides the emitter wiring resistance.
@@ -163,5 +164,6 @@ plan as stated and is covered as shown.
      - The search keeps the highest code whose drop is below its trip point, so with the trip at 400 mV it
        picked the code below the closest one (1 LSB at tt).
      - medium
-     - The ladder puts the trip half an LSB above 400 mV (5 of 44 units).
+     - The ladder puts the trip half an LSB above 400 mV (5 of 44 units, later 5 of 43.5 for the core's drop,
+       see DR11).
      - calibrate (cal_code_error).

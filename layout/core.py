@@ -25,19 +25,45 @@ REPLICA_LOAD_UNITS = 8
 BRIDGE_SIDE = 25.8          # cap_cmim w and l, um
 EMITTER_LIMIT_OHM = 1.0
 
-# DC currents at fast_cold, the highest the trimmed macro reaches, mA
-TAIL_MA = 10.7              # trimmed tail, both sides
+# DC currents at the hottest operating point, 85 C with the fastest rsil (res corner bcs), mA.
+# Electromigration acts at high temperature, so the check takes the highest current that flows
+# hot and not fast_cold's 10.7 mA, which flows at -20 C where it does not act.
+# The trimmed tail is 0.8 V over R_L. rsil at bcs and 85 C is 6.02 / 7.0 of typical sheet
+# resistance times 1 + 3100e-6 * 58 + 0.3e-6 * 58^2 (1.181), so R_L is 101.5 ohm a side; the
+# kit's model, whose head resistance keeps its typical value, gives 104.3 ohm and 3.83 mA,
+# and the figures below keep 3 % above that.
+TAIL_MA = 7.88              # trimmed tail, both sides
 SIDE_MA = TAIL_MA / 2       # one transconductor side, one qe node, one IF node
 GM_MA = SIDE_MA / TRANSCONDUCTORS_PER_SIDE
 QUAD_MA = SIDE_MA / 2       # one quad instance at the LO peak
 STRING_MA = SIDE_MA / LOAD_STRINGS_PER_SIDE
 REPLICA_MA = GM_MA          # the replica carries one transconductor's current
 
-# kit's DC limits, SG13G2 process specification rev 1.2, section 2.15, for 11 years at 105 C:
+# kit's DC limits, SG13G2 process specification rev 1.2, section 2.15, for 11 years at 105 C,
+# conservative against the macro's 85 C:
 # metal (narrow width um, mA up to it, mA per um above it), mA per cut
 LINE_LIMITS = {"M1": (0.36, 0.36, 1.0), "M2": (0.3, 0.6, 2.0), "M3": (0.3, 0.6, 2.0), "M4": (0.3, 0.6, 2.0),
                "M5": (0.3, 0.6, 2.0), "TM1": (0.0, 0.0, 15.0)}
 CUT_LIMITS = {"V1": 0.4, "V2": 0.4, "V3": 0.4, "V4": 0.4, "TV1": 1.4}
+
+
+def width_for(layer, current):
+    """Narrowest width on a 0.05 um step that carries current within the kit's limit."""
+    import math
+    narrow, narrow_ma, per_um = LINE_LIMITS[layer]
+    if current <= narrow_ma:
+        return narrow
+    return round(math.ceil(current / per_um / 0.05 - 1e-9) * 0.05, 3)
+
+
+def quad_share(names):
+    """Largest DC current of a wire that serves the quad instances names, over the LO's phase.
+
+    An instance on lo_p carries QUAD_MA times the LO's share a, one on lo_n QUAD_MA times 1 - a,
+    so their sum peaks at QUAD_MA times the larger count.
+    """
+    lo = [QUAD_NETS[name[2]][1] for name in names]
+    return QUAD_MA * max(lo.count("lo_p"), lo.count("lo_n"))
 
 
 # quad rows, north to south, (west, east) instances; rows 1 and 3 are flipped
@@ -81,7 +107,7 @@ LEG_IN = 1.6
 NECK = 1.6                 # leg width under the RF lines
 STRING_TOP = 6.8           # first degeneration pad, south of the device centre
 BAND_TRIM = 0.3            # emitter band top, below the emitter's top
-LINK_OVERHANG = 0.45       # Metal1 between stacked units, 1.9 um wide for a load string's 1.8 mA
+LINK_OVERHANG = 0.45       # Metal1 between stacked units, 1.9 um wide, above a load string's 1.31 mA
 
 
 def fail(message):
@@ -524,30 +550,28 @@ IF_CHANNEL = 0.8
 QUAD_BOTTOM_ROW = 8.0
 # quad emitter straps in the channel between the columns, one a net: each takes
 # the upper pair of one column and the lower pair of the other, so the two
-# straps change sides once, between rows 2 and 3, each on its own metal. Above
-# the lower pair a strap carries one quad instance's current at most, below it
-# the whole side's, so the lower stretch is twice as wide and the two lower
-# stretches overlap on their two metals.
+# straps change sides once, between rows 2 and 3, each on its own metal. Each
+# segment is as wide as the current of the emitters north of it, which is one
+# quad instance's down to the first emitter of the lower pair and two below it.
 STRAP_METAL = {"qe_p": "M2", "qe_n": "M4"}
 STRAP_OUTER = {"M2": 2.0, "M4": 1.49}   # outer edges; Metal4 here keeps qe_n within 0.2 fF of qe_p
-STRAP_WIDTH = 1.4           # 2.7 mA at 2 mA per um
-# below the lower pair, 5.35 mA: (metals in parallel, width, outer edge); the feedthrough
-# follows the balance of qe_p against qe_n, which a parallel Metal5 on qe_n alone upset
-LOWER_STRAP = {"qe_p": (["M2"], 2.7, 2.0), "qe_n": (["M4"], 2.7, 1.49)}
+# lower stretch (metals, outer edge); a parallel Metal5 on qe_n alone upset the balance
+# of qe_p against qe_n, which the feedthrough follows
+LOWER_STRAP = {"qe_p": (["M2"], 2.0), "qe_n": (["M4"], 1.49)}
 TURN_GAP = 1.0              # between the two straps' turns, where they cross
-BAND_HEIGHT = 1.4           # quad emitter bands, Metal2, 2.7 mA
-JOINT_PAD = 1.25            # 3 by 3 cuts a level in each joint, for 2.7 mA at 0.4 mA a cut
+BAND_HEIGHT = 1.4           # quad emitter bands, Metal2, above one quad instance's 1.97 mA
+JOINT_PAD = 1.25            # 3 by 3 cuts a level in each joint, 1.97 mA at 0.4 mA a cut and 1 ohm a level
 JOINT_GAP = 0.21            # Metal2 band end to Metal2 strap, under a Metal3 bridge
 JOINT_STACK_X = 1.27        # inner edge of a Metal4 strap's joint stack, outside the other lower strap
 # qe bars over the transconductor row, on two metals with 1.2 um between them
 QE_BARS = {"qe_p": ("M3", (3.1, 4.5)), "qe_n": ("M5", (0.5, 1.9))}
 BAR_MIN_HEIGHT = 0.8        # holds a riser's 2 by 3 cuts
-RISER_WIDTH = 1.4           # transconductor collector risers, Metal1, 1.34 mA at 1 mA per um
+RISER_WIDTH = 1.4           # transconductor collector risers, Metal1, 0.99 mA at 1 mA per um
 RAIL_GAP = 0.5              # shield rails keep this far from a Metal4 strap
 LO_ENDS = {"lo_n": 10.6, "lo_p": 12.6}
 TIE_X = (14.0, 15.0)
 LOAD_PITCH = 2.8
-REPLICA_STRIP = 1.4         # replica's Metal1 strips, for its 1.34 mA at 1 mA per um
+REPLICA_STRIP = 1.4         # replica's Metal1 strips, for its 0.99 mA at 1 mA per um
 
 
 def pin(box, x, y, flip):
@@ -710,12 +734,12 @@ def draw_quad(drawing, kit):
                 drawing.vias("V1", base[0], line[1] + 0.05, base[2], base[1] - 0.3)
             drawing.vias("V2", base[0], line[0], base[2], line[1])
 
-            straps.setdefault(emitter_net, []).append((x, y))
+            straps.setdefault(emitter_net, []).append((x, y, name))
 
             # collector onto its IF line: Metal2 across, then a narrow stack to Metal5.
             # West to east the lines are if_p, if_n, if_p, if_n; the axis mirror swaps them.
             line_x = x + (-IF_OFFSET if collector_net == "if_p" else IF_OFFSET)
-            # the Metal1 above the collector strip is wider than the strip, for 2.7 mA
+            # the Metal1 above the collector strip is as wide as its current needs, which covers the strip
             c = pin(NPN_COLLECTOR, x, y, flip)
             jog = (y - 2.7, y - 1.3) if flip else (y + 1.3, y + 2.7)
             drawing.box("M1", x - COLLECTOR_WIDTH / 2, min(c[1], jog[0]), x + COLLECTOR_WIDTH / 2, max(c[3], jog[1]))
@@ -723,17 +747,23 @@ def draw_quad(drawing, kit):
             jog_cuts = drawing.vias("V1", c[0], jog[0], c[2], jog[1])
             line_cuts = drawing.stack("M2", "M5", line_x - IF_WIDTH / 2, jog[0], line_x + IF_WIDTH / 2, jog[1])
             currents = drawing.currents
-            currents.wire("quad collector, Metal1", ["M1"], COLLECTOR_WIDTH, QUAD_MA)
+            currents.wire("quad collector riser, Metal1", ["M1"], COLLECTOR_WIDTH, QUAD_MA)
             currents.cuts("quad collector onto Metal2", "V1", jog_cuts, QUAD_MA)
             currents.wire("quad collector jog", ["M2"], jog[1] - jog[0], QUAD_MA)
             currents.stack("quad collector up to its IF line", line_cuts, QUAD_MA)
-            if_lines.setdefault(line_x, (collector_net, []))[1].append(jog)
+            if_lines.setdefault(line_x, (collector_net, []))[1].append((jog, name))
 
-    # IF lines north over the quad to the loads
+    # IF lines north over the quad to the loads, each segment as wide as the
+    # current of the collectors south of it
     bars = if_bars()
     for x, (net, jogs) in if_lines.items():
-        drawing.box("M5", x - IF_WIDTH / 2, min(j[0] for j in jogs), x + IF_WIDTH / 2, bars[net][1])
-        drawing.currents.wire("IF line", ["M5"], IF_WIDTH, QUAD_MA)
+        jogs.sort()
+        ends = [jog[0] for jog, _ in jogs] + [bars[net][1]]
+        for k in range(len(jogs)):
+            current = quad_share([name for _, name in jogs[:k + 1]])
+            width = width_for("M5", current)
+            drawing.box("M5", x - width / 2, ends[k], x + width / 2, ends[k + 1])
+            drawing.currents.wire(f"IF line north of {k + 1} collectors", ["M5"], width, current)
 
     # shields: a grounded Metal4 plate under every IF line where it crosses an LO
     # line, joined beside the line to a Metal4 rail that runs to the substrate ties
@@ -778,26 +808,48 @@ def draw_qe_wiring(drawing, collectors, straps):
         outer = STRAP_OUTER[strap_metal]
         upper = -1 if max(emitters, key=lambda e: e[1])[0] < 0 else 1
         lower = -upper
-        upper_span = sorted((upper * outer, upper * (outer - STRAP_WIDTH)))
-        lower_metals, lower_width, lower_outer = LOWER_STRAP[net]
-        lower_span = sorted((lower * lower_outer, lower * (lower_outer - lower_width)))
+        lower_metals, lower_outer = LOWER_STRAP[net]
         turn = crossing + (TURN_GAP / 2 if net == "qe_n" else -TURN_GAP / 2)
-        top = max(y for _, y in emitters) + BAND_HEIGHT / 2
+        emitters = sorted(emitters, key=lambda e: -e[1])
+        upper_pair = [e for e in emitters if (e[0] < 0) == (upper < 0)]
+        lower_pair = [e for e in emitters if (e[0] < 0) != (upper < 0)]
 
-        # upper stretch, turn, and the lower stretch down to the bar
-        drawing.box(strap_metal, upper_span[0], turn - STRAP_WIDTH / 2, upper_span[1], top)
-        drawing.box(strap_metal, min(upper_span[0], lower_span[0]), turn - STRAP_WIDTH / 2,
-                    max(upper_span[1], lower_span[1]), turn + STRAP_WIDTH / 2)
-        for layer in lower_metals:
-            drawing.box(layer, lower_span[0], bar[0], lower_span[1], turn + STRAP_WIDTH / 2)
-        if len(lower_metals) > 1:
-            counts = drawing.stack(lower_metals[0], lower_metals[-1], lower_span[0], turn - STRAP_WIDTH / 2,
-                                   lower_span[1], turn + STRAP_WIDTH / 2)
-            currents.stack(f"{net} strap onto its parallel metal", counts, SIDE_MA / len(lower_metals))
-        for x, y in emitters:
-            band_joint(drawing, strap_metal, x, y, upper_span if (x < 0) == (upper < 0) else lower_span)
-        currents.wire(f"{net} strap above its lower pair", [strap_metal], STRAP_WIDTH, QUAD_MA)
-        currents.wire(f"{net} strap below its lower pair", lower_metals, lower_width, SIDE_MA)
+        def span(side, edge, width):
+            return sorted((side * edge, side * (edge - width)))
+
+        # upper stretch, one segment below each emitter, down to the turn
+        ends = [upper_pair[0][1] + BAND_HEIGHT / 2] + [e[1] for e in upper_pair[1:]]
+        spans = {}
+        for k, (x, y, name) in enumerate(upper_pair):
+            current = quad_share([e[2] for e in upper_pair[:k + 1]])
+            width = width_for(strap_metal, current)
+            spans[name] = span(upper, outer, width)
+            bottom = ends[k + 1] if k + 1 < len(upper_pair) else turn - width / 2
+            drawing.box(strap_metal, spans[name][0], bottom, spans[name][1], ends[k])
+            currents.wire(f"{net} strap below {k + 1} of its upper pair", [strap_metal], width, current)
+
+        # turn, as wide as the upper pair's current
+        carried = [e[2] for e in upper_pair]
+        turn_width = width_for(strap_metal, quad_share(carried))
+        upper_span = span(upper, outer, turn_width)
+        first_lower = span(lower, lower_outer, width_for(lower_metals[0], quad_share(carried)))
+        drawing.box(strap_metal, min(upper_span[0], first_lower[0]), turn - turn_width / 2,
+                    max(upper_span[1], first_lower[1]), turn + turn_width / 2)
+        currents.wire(f"{net} strap turn", [strap_metal], turn_width, quad_share(carried))
+
+        # lower stretch, from the turn past each emitter down to the bar
+        ends = [turn + turn_width / 2] + [e[1] for e in lower_pair] + [bar[0]]
+        for k in range(len(lower_pair) + 1):
+            current = quad_share(carried + [e[2] for e in lower_pair[:k]])
+            width = width_for(lower_metals[0], current)
+            lower_span = span(lower, lower_outer, width)
+            if k < len(lower_pair):
+                spans[lower_pair[k][2]] = lower_span
+            for layer in lower_metals:
+                drawing.box(layer, lower_span[0], ends[k + 1], lower_span[1], ends[k])
+            currents.wire(f"{net} strap below {k} of its lower pair", lower_metals, width, current)
+        for x, y, name in emitters:
+            band_joint(drawing, strap_metal, x, y, spans[name])
 
         # landing on the bar over the strap's whole width
         low, high = sorted((strap_metal, metal), key=METALS.index)
@@ -898,14 +950,16 @@ def check_qe_layers():
     for what, (first, second) in crossings.items():
         if first == second:
             fail(f"{what} cross on {first}; give them different metals in STRAP_METAL and QE_BARS")
+    if any(len(metals) != 1 for metals, _ in LOWER_STRAP.values()):
+        fail("draw_qe_wiring draws each lower strap stretch on one metal; give LOWER_STRAP one metal a net")
     if sorted(STRAP_METAL.values()) != ["M2", "M4"]:
         fail("band_joint draws two via levels for straps on Metal2 and Metal4 only")
 
 
-IF_WIDTH = 1.4             # IF lines, Metal5, one quad column's 2.7 mA at 2 mA per um
-COLLECTOR_WIDTH = 2.8       # Metal1 over a quad collector, 2.7 mA at 1 mA per um
-LOAD_TAP = 1.9              # Metal1 from a load string to its bar, 1.8 mA
-IF_BAR = 1.26               # IF bar height, 1.8 mA at 2 mA per um, and 3 rows of cuts under each IF line
+IF_WIDTH = width_for("M5", QUAD_MA)          # widest IF line segment, one quad instance's current
+COLLECTOR_WIDTH = width_for("M1", QUAD_MA)   # Metal1 riser over a quad collector
+LOAD_TAP = 1.9              # Metal1 from a load string to its bar, 1.31 mA
+IF_BAR = 1.26               # IF bar height, a load string's 1.31 mA at 2 mA per um, and 3 rows of cuts under each IF line
 IF_BAR_METAL = {"if_p": "M2", "if_n": "M3"}
 
 
@@ -998,7 +1052,7 @@ def substrate_tie(drawing, x1, y1, x2, y2):
 
 def current_report(title, check):
     """Worst DC current against the kit's limit on each metal and via level; returns the worst ratio."""
-    print(f"{title}: worst DC current density per layer, fast_cold currents, limits at 105 C")
+    print(f"{title}: worst DC current density per layer, currents at 85 C and res bcs, limits at 105 C")
     order = METALS + list(CUT_LIMITS)
     worst = 0.0
     for layer in order:

@@ -66,21 +66,22 @@ Calibration does not narrow the gain's spread over the corners: the uncalibrated
 
 ## Running it
 
-You need the sign-off command `signoff`, ngspice 45 with XSPICE and d_cosim, Verilator, make, g++, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its row and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing stands in signoff/pending.
+You need the sign-off command `signoff`, ngspice 45 with XSPICE and d_cosim, Verilator, KLayout with its Python module (`$PYTHON_EXE`), Magic and netgen (signoff calls them for DRC, LVS and extraction), make, g++, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its row and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing stands in signoff/pending.
 
-Run the whole circuit at typical, with the logic in the loop, and print its gain:
+Draw the core and the replica, then run the whole circuit at typical, with the logic in the loop, and print its gain:
 
 ```
+make gds
 make convert
 ```
 
-Run the tests:
+`make gds` writes build/gds/mixer_core.gds and build/gds/replica.gds in seconds and prints each emitter path's wiring resistance and the worst DC current density on each layer; every bench that holds mixer_core or replica simulates their extracted netlists, so draw them first. One convert run takes about 5 minutes on one core. Run the tests:
 
 ```
 make test
 ```
 
-Each bench of signoff/dowqcal.toml runs alone with `make BENCH`, at the corner that `CORNER` names (tt, slow_cold, slow_hot, fast_cold), for example `make calibrate CORNER=slow_hot`. `SAMPLES=0` leaves out the mismatch samples of a row, so `make isolation SAMPLES=0` runs the nominal circuit once. `make signoff` runs every check, which is what CI does. Runs land in build/signoff/.
+Each bench of signoff/dowqcal.toml runs alone with `make BENCH`, at the corner that `CORNER` names (tt, slow_cold, slow_hot, fast_cold), for example `make calibrate CORNER=slow_hot`. `SAMPLES=0` leaves out the mismatch samples of a row, so `make isolation SAMPLES=0` runs the nominal circuit once. The drawn blocks' own benches run the same way (`make core_feedthrough`, `make replica_drop`, `make wiring`). To see the schematic figures beside the extracted ones, run signoff directly, for example `signoff sim signoff/dowqcal.toml convert --schematic --corner slow_hot`. `make signoff` runs every check of signoff/dowqcal.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md). Runs land in build/signoff/.
 
 ## Ports
 
@@ -92,7 +93,7 @@ Each bench of signoff/dowqcal.toml runs alone with `make BENCH`, at the corner t
 | rf_p, rf_n | input | biased on chip | RF bases, unterminated; 100 ohm differential source through off-chip DC blocks |
 | lo_p, lo_n | input | biased on chip | LO bases, unterminated; -6 dBm available |
 | out_p, out_n | output | common mode 0.75 to 1.45 V | IF into 100 ohm differential through off-chip DC blocks |
-| vref | input | 1.2 V | reference for the trim, 4 uA |
+| vref | input | 1.2 V | reference for the trim, 4.3 uA |
 | clk | input | vdd_lv | comparator clock, 100 MHz |
 | code4 to code0 | input | vdd_lv | DAC code from the logic |
 | en | input | vdd_lv | turns on the code units of the core's tail; driven by done |
@@ -116,22 +117,31 @@ After reset release the logic waits 2 cycles, then for each bit from the MSB set
 |---|---|---|
 | convert | supplies ramped from 0 V, calibration with RF and LO idle, then 42 GHz at -40 dBm against 30 GHz at -6 dBm | gain_db, power_mw, vce_max_v |
 | convert_fixed | the same with no calibration, the code held at 11 (typical's) and en high | gain_db |
-| isolation | calibration, then the LO alone; 20 fixed-seed mismatch samples | lo_if_db |
+| isolation | the code held at 11 and en high, then the LO alone; 20 fixed-seed mismatch samples | lo_if_db |
 | calibrate | the search with the logic, then the replica at each of the 32 codes | cycles, code, best_code, code_error_lsb |
-| core_pole | core, buffer and bias with the tail trimmed to 400 mV | pole_ghz, node_ff |
+| core_gain | core, buffer and bias with ideal tails trimmed to 400 mV, RF and LO as in convert | gain_db and the input, core and buffer stage gains |
+| core_pole | the same, output node impedance | pole_ghz, node_ff |
 | buffer_rout | the same, output impedance at 12 GHz | rout_ohm, follower_ma |
 | bias_levels | the same, DC levels | bias levels, out_cm_v, tail_v, V_CE of each stage |
 | replica_match | the macro at every code with en high | drop_difference_mv |
-| dac_compliance, dac_settle | the DAC with its gate reference | compliance, range, steps, ratio, settling |
+| dac_compliance, dac_settle | the DAC with its gate reference | compliance, range, steps, ratio, balance of the two core halves, settling |
 | comparator_trip, comparator_kickback, comparator_decision, comparator_offset | the comparator, with the real dividers for kickback | trip error, kickback, decision time, offset |
+| trim_offset | sense and comparator, rep_c through 400 ohm; 20 fixed-seed samples | trip point in LSB of load drop and its shares, divider settling |
 | logic_cosim | the logic through d_cosim and kit buffers against a stand-in comparator | cycles, code_error |
+| core_feedthrough (signoff/core.toml) | the extracted mixer_core alone, LO at 30 GHz, no mismatch | feedthrough_db |
+| replica_drop (signoff/core.toml) | the extracted replica alone at 1 mA | drop_mv |
+| wiring (signoff/core.toml) | the extracted mixer_core's capacitors | capacitance of the IF, RF, LO and quad-emitter nodes |
 
-Sources have 50 ohm a side and real edges, DC blocks are bench parts, and the IF load is 100 ohm differential. The spectrum is taken over the last 1 ns of a run, which holds whole periods of 42, 30 and 12 GHz. The ramp and the search run with a 50 ps maximum step, and a source of breakpoints holds the step near 0.5 ps over the last 3 ns only. One convert run at tt was timed at each maximum step on one core: 263 s at 20 ps, 177 s at 50 ps and 147 s at 100 ps, with the same code and gains of 7.1258, 7.1264 and 7.1235 dB.
+Sources have 50 ohm a side and real edges, DC blocks are bench parts, and the IF load is 100 ohm differential. The spectrum is taken over the last 1 ns of a run, which holds whole periods of 42, 30 and 12 GHz. The ramp and the search run with a 50 ps maximum step, and a source of breakpoints holds the step near 0.5 ps over the last 3 ns only. The isolation bench holds the code that calibration picks at typical instead of searching for it, so that each of its 20 samples simulates 70 ns instead of 710 ns.
 
 ## Documents
 
-- doc/design_review.rst: the review of the plan, each finding with its fix and the run that covers it.
-- doc/failures/: each design failure met so far, with its cause and fix.
+- doc/design_review.rst: the reviews of the plan, each finding with its fix and the run that covers it.
+- doc/gain-margin.md: the gain stage by stage at tt and slow_hot, and the levers measured for the spread.
+- doc/layout.md: the drawn core and replica, their floorplan, wiring resistance, current density and extracted capacitance.
+- doc/trim-accuracy.md: the trim's trip point over mismatch.
+- doc/crossings.md: each block's shortest bench at the crossings of the specification's ranges, written by `make crossings`.
+- doc/failures/: each design failure met so far, with its cause and fix; doc/attempts/: rows missed after three attempts.
 - signoff/pending: every row not met yet, with its best figure, and every part of the specification not built yet.
 
 The macro has no feedback amplifier and no self-biased block: the bias is resistor-fed and the comparator's preamplifier is open loop, so there is no stability or start-up case to show.

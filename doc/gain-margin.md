@@ -38,7 +38,7 @@ Each line is one run of the core and buffer at tt and slow_hot at the trimmed ta
 
 Cutting R_E buys absolute gain but widens the spread, because r_e and v_T/I then weigh more. What narrows it is current density in the transconductors: four Nx 1 instances at 1 mA each instead of eight at 0.5 mA halve the RF input capacitance and run each HBT nearer its fastest f_T, which helps most at 85 C. The split tail keeps their DC offset out of the LO leak, so fewer instances cost isolation only through the quad-emitter path (doc/failures/isolation-offset.md). The follower current helps slow_hot more than tt, with diminishing returns past 7 mA; the design takes 7 mA a side (13 mW more at tt). Larger followers load the core's output node and lose more than they gain.
 
-## Whole circuit
+## Whole circuit, schematic with wire loads
 
 The convert bench (ramp, calibration and conversion) on this schematic with its wire loads:
 
@@ -50,3 +50,21 @@ The convert bench (ramp, calibration and conversion) on this schematic with its 
 | fast_cold | 13 | 395.3 | 9.36 |
 
 The spread from tt is 1.78 dB (tt to slow_hot), 0.08 dB above the 1.7 dB aim and within the specification's 2 dB. Of it, 0.27 dB is the trim's quantization at slow_hot, where code 9 would put the replica 0.6 mV above its trip point and the core ends 13 mV below 400 mV. Power at tt is 84.5 mW. The figures above were made by `signoff sim signoff/dowqcal.toml convert` on the schematic with estimated wire loads, before the core was drawn.
+
+## Extracted core
+
+Once drawn, mixer_core and replica lost their estimated wire loads and every bench simulates their extracted netlists. The drawn core carries more than the estimates on two nets that had no budget: the quad-emitter nodes qe_p and qe_n, and the IF lines once they were widened for the kit's current density (doc/attempts/core-wiring.md). A scratch copy of the schematic with the first drawing's qe capacitance (16.5 fF to ground and 11.7 fF between qe_p and qe_n, against 6 fF) lost 0.46 dB at tt and 0.82 dB at slow_hot, 0.31 and 0.56 dB of it from the coupling alone, because the differential RF current into the quad's emitters sees the coupling twice. The core_gain bench on the extracted core of the current drawing gives 7.69 dB at tt and 5.58 dB at slow_hot at the ideal trimmed tail, with the core stage 1.43 dB apart against 1.09 dB on the schematic.
+
+The buffer was tried again on the extracted core (core_gain at the ideal trimmed tail, tt and slow_hot):
+
+| Follower | tt (dB) | slow_hot (dB) | tt − slow_hot (dB) |
+|---|---|---|---|
+| Nx 8 at 7 mA (as built) | 7.69 | 5.58 | 2.10 |
+| Nx 6 at 7 mA | 7.52 | 5.46 | 2.06 |
+| Nx 8 at 8.5 mA | 7.74 | 5.68 | 2.05 |
+| Nx 6 at 8.5 mA | 7.58 | 5.56 | 2.02 |
+| Nx 4 at 7 mA | 7.13 | 5.08 | 2.06 |
+
+None moves the spread by more than 0.08 dB, and each costs gain or 10 mW, so the buffer stays as built.
+
+The trim also decides the spread: one code moves the gain by about 0.35 dB, and the replica drops about 4.7 mV more than the core's loads because the divider current flows only through it. With the ladder's trip at 409 mV of replica drop, the core's own trip sat only a quarter LSB above 400 mV, and slow_hot ended on code 8 with 387 mV across the core's loads. The ladder now trips at 413.8 mV (5 of 43.5 units), half an LSB above 400 mV for the core, and slow_hot ends on code 9 with about 405 mV. The replica's own drop at code 9 is 409.5 mV, so calibrate reports that code as 1 LSB from the replica's closest code (8, 392.3 mV), within the specification's 1 LSB.
