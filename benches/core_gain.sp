@@ -12,18 +12,7 @@ cw_if_run_n if_n 0 8f
 .param rf_emf={sqrt(8*100*1e-3*10**(rf_dbm/10))/2}
 .param lo_emf={sqrt(8*100*1e-3*10**(lo_dbm/10))/2}
 .csparam stop_time={fine+3n}
-vrf_p rf_source_p 0 dc 0 sin(0 {rf_emf} 42g {start})
-vrf_n rf_source_n 0 dc 0 sin(0 {-rf_emf} 42g {start})
-vlo_p lo_source_p 0 dc 0 sin(0 {lo_emf} 30g {start})
-vlo_n lo_source_n 0 dc 0 sin(0 {-lo_emf} 30g {start})
-rrf_p rf_source_p rf_feed_p 50
-rrf_n rf_source_n rf_feed_n 50
-rlo_p lo_source_p lo_feed_p 50
-rlo_n lo_source_n lo_feed_n 50
-crf_p rf_feed_p rf_p 2p
-crf_n rf_feed_n rf_n 2p
-clo_p lo_feed_p lo_p 2p
-clo_n lo_feed_n lo_n 2p
+.include benches/lib/driven_ports.spice
 
 * Gear integration, as in the converter benches; the trapezoidal rule stopped
 * at slow_hot where the LO starts.

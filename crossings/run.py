@@ -68,13 +68,15 @@ def main():
     parser = argparse.ArgumentParser(prog="python3 crossings/run.py")
     parser.add_argument("--jobs", type=int, default=4, help="signoff runs at once (default 4)")
     parser.add_argument("--report", default="doc/crossings.md")
+    parser.add_argument("--reuse", action="store_true", help="run nothing; write the report from the earlier runs")
     parser.add_argument("--only", default="",
                         help="BENCH,BENCH: rerun these and take the others from the earlier runs in build/crossings")
     options = parser.parse_args()
     if subprocess.run(["signoff", "validate", "crossings/crossings.toml"], capture_output=True).returncode:
         raise SystemExit("crossings: crossings/crossings.toml does not validate")
 
-    dac_high_bias()
+    if not options.reuse:
+        dac_high_bias()
     jobs = [("crossings/crossings.toml", bench, corner) for corner in CORNERS for bench in BENCHES]
     jobs.append(("crossings/dac_high.toml", "convert", "slow_hot"))
     only = [name for name in options.only.split(",") if name]
@@ -84,7 +86,7 @@ def main():
 
     def run_or_reuse(job):
         config, bench, corner = job
-        if only and bench not in only:
+        if options.reuse or (only and bench not in only):
             command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0",
                        "--out", f"{OUT}/{corner}/{bench}"]
             print(f"crossings: taking {bench} at {corner} from the earlier run", flush=True)
@@ -111,6 +113,9 @@ def main():
                 misses += 1
             lines.append(f"| {label} | {bench} | {about} | {limit} | {worst} | {unit} | {status} | `{command}` |")
     lines += ["", f"{misses} of the rows above are not met; rows marked measured have no limit."]
+    if os.path.exists("crossings/findings.md"):
+        with open("crossings/findings.md") as handle:
+            lines += ["", handle.read().strip()]
     with open(options.report, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"crossings: wrote {options.report}, {misses} rows not met")

@@ -25,22 +25,7 @@ vclock clock_source 0 pulse(0 {vdd_lv} {period/2} 50p 50p {period/2-50p} {period
 rclock clock_source clock_in 50
 xclock_buffer clk clock_in vdd_lv 0 sg13g2_buf_4
 
-* RF and LO, 50 ohm a side in antiphase, idle until start
-vrf_p rf_source_p 0 dc 0 sin(0 {rf_emf} 42g {start})
-vrf_n rf_source_n 0 dc 0 sin(0 {-rf_emf} 42g {start})
-vlo_p lo_source_p 0 dc 0 sin(0 {lo_emf} 30g {start})
-vlo_n lo_source_n 0 dc 0 sin(0 {-lo_emf} 30g {start})
-rrf_p rf_source_p rf_feed_p 50
-rrf_n rf_source_n rf_feed_n 50
-rlo_p lo_source_p lo_feed_p 50
-rlo_n lo_source_n lo_feed_n 50
-
-* input DC blocks
-crf_p rf_feed_p rf_p 2p
-crf_n rf_feed_n rf_n 2p
-clo_p lo_feed_p lo_p 2p
-clo_n lo_feed_n lo_n 2p
-
+.include benches/lib/driven_ports.spice
 .include benches/lib/if_load.spice
 
 * fine step over the last nanoseconds

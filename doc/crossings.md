@@ -12,9 +12,9 @@ Each block's shortest bench was run once at the crossings of the specification's
 
 | Crossing | Bench | Row | Limit | Value | Unit | Status | Command |
 |---|---|---|---|---|---|---|---|
-| slow_cold_high | core_gain | Gain of core and buffer at an ideal tail trimmed to 400 mV of load drop, 42 GHz RF, 30 GHz LO at -6 dBm, 12 GHz IF; the stage gains are printed beside it | at least 5 | 6.7714 | dB | met on the schematic | `signoff sim crossings/crossings.toml core_gain --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/core_gain` |
-| slow_cold_high | core_pole | Pole of each core output node with the buffer and the trimmed tail, so that the IF pole costs little at 12 GHz | at least 16 | 25.945 | GHz | met on the schematic | `signoff sim crossings/crossings.toml core_pole --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/core_pole` |
-| slow_cold_high | buffer_rout | Output impedance of each IF buffer side at 12 GHz, with the trimmed core behind it | at most 20 | 10.473 | ohm | met on the schematic | `signoff sim crossings/crossings.toml buffer_rout --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/buffer_rout` |
+| slow_cold_high | core_gain | Gain of core and buffer at an ideal tail trimmed to 400 mV of load drop, 42 GHz RF, 30 GHz LO at -6 dBm, 12 GHz IF; the stage gains are printed beside it | at least 5 | 6.8911 | dB | met on the schematic | `signoff sim crossings/crossings.toml core_gain --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/core_gain` |
+| slow_cold_high | core_pole | Pole of each core output node with the buffer and the trimmed tail, so that the IF pole costs little at 12 GHz | at least 16 | 27.009 | GHz | met on the schematic | `signoff sim crossings/crossings.toml core_pole --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/core_pole` |
+| slow_cold_high | buffer_rout | Output impedance of each IF buffer side at 12 GHz, with the trimmed core behind it | at most 20 | 10.453 | ohm | met on the schematic | `signoff sim crossings/crossings.toml buffer_rout --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/buffer_rout` |
 | slow_cold_high | bias_levels | Voltage across the tail DAC with the trimmed tail, at least the 0.55 V at which the DAC is shown to work | at least 0.55 | 0.80324 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/bias_levels` |
 | slow_cold_high | bias_levels | Common mode of out_p and out_n with the trimmed tail, within the macro's port range | at least 0.75, at most 1.45 | 1.2188 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/bias_levels` |
 | slow_cold_high | replica_match | Core load drop against the replica's at the code whose replica drop is closest to 400 mV, en high; half an LSB | at most 8 | 2.663 | mV | met on the schematic | `signoff sim crossings/crossings.toml replica_match --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/replica_match` |
@@ -33,9 +33,9 @@ Each block's shortest bench was run once at the crossings of the specification's
 | slow_cold_high | comparator_kickback | Comparator power from vdd_lv, clocked at 100 MHz | at most 1 | 0.63117 | mW | met on the schematic | `signoff sim crossings/crossings.toml comparator_kickback --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/comparator_kickback` |
 | slow_cold_high | comparator_decision | Rising clk to comp at vdd_lv/2, input 1.4 mV beyond the trip point | at most 2 | 0.3506 | ns | met on the schematic | `signoff sim crossings/crossings.toml comparator_decision --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/comparator_decision` |
 | slow_cold_high | trim_offset | Settling of rep_c/3 at the comparator input to within a quarter LSB of load drop of its operating point after a 0.4 V step of rep_c through 400 ohm, clock stopped; the first decision comes 50 ns after a code change, and the replica itself takes up to 40 ns | at most 10 | 5.5199 | ns | met on the schematic | `signoff sim crossings/crossings.toml trim_offset --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/trim_offset` |
-| fast_hot_low | core_gain | Gain of core and buffer at an ideal tail trimmed to 400 mV of load drop, 42 GHz RF, 30 GHz LO at -6 dBm, 12 GHz IF; the stage gains are printed beside it | at least 5 | 8.196 | dB | met on the schematic | `signoff sim crossings/crossings.toml core_gain --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/core_gain` |
-| fast_hot_low | core_pole | Pole of each core output node with the buffer and the trimmed tail, so that the IF pole costs little at 12 GHz | at least 16 | 26.057 | GHz | met on the schematic | `signoff sim crossings/crossings.toml core_pole --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/core_pole` |
-| fast_hot_low | buffer_rout | Output impedance of each IF buffer side at 12 GHz, with the trimmed core behind it | at most 20 | 9.807 | ohm | met on the schematic | `signoff sim crossings/crossings.toml buffer_rout --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/buffer_rout` |
+| fast_hot_low | core_gain | Gain of core and buffer at an ideal tail trimmed to 400 mV of load drop, 42 GHz RF, 30 GHz LO at -6 dBm, 12 GHz IF; the stage gains are printed beside it | at least 5 | 8.3149 | dB | met on the schematic | `signoff sim crossings/crossings.toml core_gain --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/core_gain` |
+| fast_hot_low | core_pole | Pole of each core output node with the buffer and the trimmed tail, so that the IF pole costs little at 12 GHz | at least 16 | 27.255 | GHz | met on the schematic | `signoff sim crossings/crossings.toml core_pole --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/core_pole` |
+| fast_hot_low | buffer_rout | Output impedance of each IF buffer side at 12 GHz, with the trimmed core behind it | at most 20 | 9.7824 | ohm | met on the schematic | `signoff sim crossings/crossings.toml buffer_rout --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/buffer_rout` |
 | fast_hot_low | bias_levels | Voltage across the tail DAC with the trimmed tail, at least the 0.55 V at which the DAC is shown to work | at least 0.55 | 0.78551 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/bias_levels` |
 | fast_hot_low | bias_levels | Common mode of out_p and out_n with the trimmed tail, within the macro's port range | at least 0.75, at most 1.45 | 1.1316 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/bias_levels` |
 | fast_hot_low | replica_match | Core load drop against the replica's at the code whose replica drop is closest to 400 mV, en high; half an LSB | at most 8 | 7.2496 | mV | met on the schematic | `signoff sim crossings/crossings.toml replica_match --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/replica_match` |
@@ -54,9 +54,9 @@ Each block's shortest bench was run once at the crossings of the specification's
 | fast_hot_low | comparator_kickback | Comparator power from vdd_lv, clocked at 100 MHz | at most 1 | 0.44245 | mW | met on the schematic | `signoff sim crossings/crossings.toml comparator_kickback --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/comparator_kickback` |
 | fast_hot_low | comparator_decision | Rising clk to comp at vdd_lv/2, input 1.4 mV beyond the trip point | at most 2 | 0.4303 | ns | met on the schematic | `signoff sim crossings/crossings.toml comparator_decision --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/comparator_decision` |
 | fast_hot_low | trim_offset | Settling of rep_c/3 at the comparator input to within a quarter LSB of load drop of its operating point after a 0.4 V step of rep_c through 400 ohm, clock stopped; the first decision comes 50 ns after a code change, and the replica itself takes up to 40 ns | at most 10 | 6.3408 | ns | met on the schematic | `signoff sim crossings/crossings.toml trim_offset --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/trim_offset` |
-| slow_devices_fast_passives | core_gain | Gain of core and buffer at an ideal tail trimmed to 400 mV of load drop, 42 GHz RF, 30 GHz LO at -6 dBm, 12 GHz IF; the stage gains are printed beside it | at least 5 | 5.8554 | dB | met on the schematic | `signoff sim crossings/crossings.toml core_gain --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/core_gain` |
-| slow_devices_fast_passives | core_pole | Pole of each core output node with the buffer and the trimmed tail, so that the IF pole costs little at 12 GHz | at least 16 | 32.166 | GHz | met on the schematic | `signoff sim crossings/crossings.toml core_pole --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/core_pole` |
-| slow_devices_fast_passives | buffer_rout | Output impedance of each IF buffer side at 12 GHz, with the trimmed core behind it | at most 20 | 10.154 | ohm | met on the schematic | `signoff sim crossings/crossings.toml buffer_rout --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/buffer_rout` |
+| slow_devices_fast_passives | core_gain | Gain of core and buffer at an ideal tail trimmed to 400 mV of load drop, 42 GHz RF, 30 GHz LO at -6 dBm, 12 GHz IF; the stage gains are printed beside it | at least 5 | 5.945 | dB | met on the schematic | `signoff sim crossings/crossings.toml core_gain --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/core_gain` |
+| slow_devices_fast_passives | core_pole | Pole of each core output node with the buffer and the trimmed tail, so that the IF pole costs little at 12 GHz | at least 16 | 33.427 | GHz | met on the schematic | `signoff sim crossings/crossings.toml core_pole --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/core_pole` |
+| slow_devices_fast_passives | buffer_rout | Output impedance of each IF buffer side at 12 GHz, with the trimmed core behind it | at most 20 | 10.136 | ohm | met on the schematic | `signoff sim crossings/crossings.toml buffer_rout --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/buffer_rout` |
 | slow_devices_fast_passives | bias_levels | Voltage across the tail DAC with the trimmed tail, at least the 0.55 V at which the DAC is shown to work | at least 0.55 | 0.61192 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/bias_levels` |
 | slow_devices_fast_passives | bias_levels | Common mode of out_p and out_n with the trimmed tail, within the macro's port range | at least 0.75, at most 1.45 | 0.91684 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/bias_levels` |
 | slow_devices_fast_passives | replica_match | Core load drop against the replica's at the code whose replica drop is closest to 400 mV, en high; half an LSB | at most 8 | 3.7402 | mV | met on the schematic | `signoff sim crossings/crossings.toml replica_match --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/replica_match` |
@@ -75,9 +75,9 @@ Each block's shortest bench was run once at the crossings of the specification's
 | slow_devices_fast_passives | comparator_kickback | Comparator power from vdd_lv, clocked at 100 MHz | at most 1 | 0.45348 | mW | met on the schematic | `signoff sim crossings/crossings.toml comparator_kickback --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/comparator_kickback` |
 | slow_devices_fast_passives | comparator_decision | Rising clk to comp at vdd_lv/2, input 1.4 mV beyond the trip point | at most 2 | 0.6252 | ns | met on the schematic | `signoff sim crossings/crossings.toml comparator_decision --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/comparator_decision` |
 | slow_devices_fast_passives | trim_offset | Settling of rep_c/3 at the comparator input to within a quarter LSB of load drop of its operating point after a 0.4 V step of rep_c through 400 ohm, clock stopped; the first decision comes 50 ns after a code change, and the replica itself takes up to 40 ns | at most 10 | 5.8617 | ns | met on the schematic | `signoff sim crossings/crossings.toml trim_offset --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/trim_offset` |
-| fast_devices_slow_passives | core_gain | Gain of core and buffer at an ideal tail trimmed to 400 mV of load drop, 42 GHz RF, 30 GHz LO at -6 dBm, 12 GHz IF; the stage gains are printed beside it | at least 5 | 8.2834 | dB | met on the schematic | `signoff sim crossings/crossings.toml core_gain --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/core_gain` |
-| fast_devices_slow_passives | core_pole | Pole of each core output node with the buffer and the trimmed tail, so that the IF pole costs little at 12 GHz | at least 16 | 20.922 | GHz | met on the schematic | `signoff sim crossings/crossings.toml core_pole --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/core_pole` |
-| fast_devices_slow_passives | buffer_rout | Output impedance of each IF buffer side at 12 GHz, with the trimmed core behind it | at most 20 | 10.287 | ohm | met on the schematic | `signoff sim crossings/crossings.toml buffer_rout --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/buffer_rout` |
+| fast_devices_slow_passives | core_gain | Gain of core and buffer at an ideal tail trimmed to 400 mV of load drop, 42 GHz RF, 30 GHz LO at -6 dBm, 12 GHz IF; the stage gains are printed beside it | at least 5 | 8.451 | dB | met on the schematic | `signoff sim crossings/crossings.toml core_gain --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/core_gain` |
+| fast_devices_slow_passives | core_pole | Pole of each core output node with the buffer and the trimmed tail, so that the IF pole costs little at 12 GHz | at least 16 | 21.907 | GHz | met on the schematic | `signoff sim crossings/crossings.toml core_pole --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/core_pole` |
+| fast_devices_slow_passives | buffer_rout | Output impedance of each IF buffer side at 12 GHz, with the trimmed core behind it | at most 20 | 10.265 | ohm | met on the schematic | `signoff sim crossings/crossings.toml buffer_rout --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/buffer_rout` |
 | fast_devices_slow_passives | bias_levels | Voltage across the tail DAC with the trimmed tail, at least the 0.55 V at which the DAC is shown to work | at least 0.55 | 0.96989 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/bias_levels` |
 | fast_devices_slow_passives | bias_levels | Common mode of out_p and out_n with the trimmed tail, within the macro's port range | at least 0.75, at most 1.45 | 1.4342 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/bias_levels` |
 | fast_devices_slow_passives | replica_match | Core load drop against the replica's at the code whose replica drop is closest to 400 mV, en high; half an LSB | at most 8 | 5.521 | mV | met on the schematic | `signoff sim crossings/crossings.toml replica_match --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/replica_match` |
@@ -96,7 +96,17 @@ Each block's shortest bench was run once at the crossings of the specification's
 | fast_devices_slow_passives | comparator_kickback | Comparator power from vdd_lv, clocked at 100 MHz | at most 1 | 0.60567 | mW | met on the schematic | `signoff sim crossings/crossings.toml comparator_kickback --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/comparator_kickback` |
 | fast_devices_slow_passives | comparator_decision | Rising clk to comp at vdd_lv/2, input 1.4 mV beyond the trip point | at most 2 | 0.2985 | ns | met on the schematic | `signoff sim crossings/crossings.toml comparator_decision --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/comparator_decision` |
 | fast_devices_slow_passives | trim_offset | Settling of rep_c/3 at the comparator input to within a quarter LSB of load drop of its operating point after a 0.4 V step of rep_c through 400 ohm, clock stopped; the first decision comes 50 ns after a code change, and the replica itself takes up to 40 ns | at most 10 | 5.5215 | ns | met on the schematic | `signoff sim crossings/crossings.toml trim_offset --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/trim_offset` |
-| slow_hot, DAC high | convert | Highest collector-emitter voltage of any HBT over the whole run, the DAC unit a fifth high | at most 1.5 | 1.3258 | V | met on the schematic | `signoff sim crossings/dac_high.toml convert --corner slow_hot --samples 0 --out build/crossings/slow_hot/convert` |
-| slow_hot, DAC high | convert | Conversion gain after calibration, the DAC unit a fifth high | at least 5 | 7.3173 | dB | met on the schematic | `signoff sim crossings/dac_high.toml convert --corner slow_hot --samples 0 --out build/crossings/slow_hot/convert` |
+| slow_hot, DAC high | convert | Highest collector-emitter voltage of any HBT over the whole run, the DAC unit a fifth high | at most 1.5 | 1.3262 | V | met on the schematic | `signoff sim crossings/dac_high.toml convert --corner slow_hot --samples 0 --out build/crossings/slow_hot/convert` |
+| slow_hot, DAC high | convert | Conversion gain after calibration, the DAC unit a fifth high | at least 5 | 5.9162 | dB | met on the schematic | `signoff sim crossings/dac_high.toml convert --corner slow_hot --samples 0 --out build/crossings/slow_hot/convert` |
 
-6 of the rows above are not met.
+2 of the rows above are not met; rows marked measured have no limit.
+
+## Findings
+
+The benches that hold mixer_core ran on the drawing of commit 2e83b5a, core_gain with the sources of the commit that follows it. The DAC, comparator and trim benches (dac_compliance, dac_settle, comparator_trip, comparator_kickback, comparator_decision and trim_offset) ran on commit 3598156, whose cells they hold are the same in 2e83b5a, and `--only` took their results over.
+
+The comparator misses its trip error at fast devices, 85 C and vdd_lv 1.08 V, where the sense common mode is highest (1.09 V, which needs vdd at 3.45 V): 5.84 mV at fast_hot_low and 8.0 mV at fast_devices_slow_passives, the edge of the bench's search. At 0.98 V of common mode the same crossing reads -0.13 mV. The sense input pair leaves saturation there. The case is kept as the row comparator_trip_hot_fast of signoff/dowqcal.toml and stands in signoff/pending; doc/failures/comparator-hot-fast-crossing.md gives the cause and the attempts.
+
+core_gain first stopped at fast_devices_slow_passives with a time step too small in the bias block's LO diode 2 ns into the run, where the RF and LO sources started at full amplitude; convert_fixed stopped the same way at slow_hot in CI. The sources now rise with a 100 ps envelope (benches/lib/driven_ports.spice), and core_gain was rerun at every crossing with `--only core_gain`.
+
+The hbt_vce row holds at slow_hot with the DAC unit a fifth high (1.33 V against 1.5 V), so the follower and quad keep their V_CE through the whole search as DR6 asked.
