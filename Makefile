@@ -28,11 +28,11 @@ test: logic lint
 lint:
 	verilator --lint-only -Wall rtl/sar.sv
 
-# rough minutes of one run on one core, at tt
-MINUTES_convert := 3
-MINUTES_convert_fixed := 1.5
-MINUTES_isolation := 12 (20 samples of 0.6)
-MINUTES_calibrate := 4
+# rough minutes of one run on one core, with the extracted core
+MINUTES_convert := 5
+MINUTES_convert_fixed := 3
+MINUTES_isolation := 20 (20 samples of 1)
+MINUTES_calibrate := 3.5
 
 $(BENCHES): logic
 	@echo "make: $@ at $(CORNER), about $(or $(MINUTES_$@),1) min of simulation; signoff prints its figures at the end"

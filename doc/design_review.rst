@@ -94,7 +94,9 @@ signoff/pending.
      - high
      - Four Nx 1 transconductor instances a side with one 50 ohm unit each (12.5 ohm a side), followers at
        7 mA, a 1 pF bridge; wire loads on every net the core carries until the layout replaced them.
-       The schematic reached 6.43 dB at slow_hot and 1.78 dB of spread (doc/gain-margin.md).
+       The schematic reached 6.43 dB at slow_hot and 1.78 dB of spread (doc/gain-margin.md); the drawn core
+       carries more than its budgets on the IF and quad-emitter nodes (doc/attempts/core-wiring.md), and the
+       extracted core gives 5.92 dB at slow_hot and 1.94 dB of spread once the trim centres the core's drop.
      - core_gain at every corner (signal_path_gain, stage gains printed); convert (conv_gain,
        gain_spread_db) on the extracted core; signoff/core.toml (wiring_if at most 10 fF, wiring_rf_lo at
        most 8 fF).
@@ -104,7 +106,8 @@ signoff/pending.
      - high
      - Split DAC halves and two tail ports bridged by a MIM; each quad device two Nx 1 instances; LO and IF
        cross only in mirrored pairs. The worst of 20 samples came to 34.2 dB on the schematic with four
-       transconductor instances a side (doc/failures/isolation-offset.md gives each group's share).
+       transconductor instances a side and its wire loads, and 37.9 dB on the extracted core
+       (doc/failures/isolation-offset.md gives each group's share).
      - isolation with 20 samples on the extracted core (lo_if_isolation); core_feedthrough in
        signoff/core.toml, the core alone with no mismatch; dac_compliance (dac_half_balance).
    * - DR15

@@ -28,7 +28,7 @@ The circuit is hand-written SPICE on the kit's devices, the search logic is Syst
 | if_buffer | cells/if_buffer.spice | Nx 8 followers at 7 mA a side, Nx 8 level-shift diodes bypassed by 5 pF MIM, sg13_hv tails |
 | tail_dac | cells/tail_dac.spice | I_tail = 0.33 mA x (13 + code); every cell has a core part, split into two matched halves for tail_p and tail_n, and an eighth for the replica; en gates the core's code units |
 | replica | cells/replica.spice, drawn by layout/core.py | one transconductor unit, one switch held on, 400 ohm load, at I_tail/8 |
-| sense | cells/sense.spice | rhigh dividers vdd/3 and rep_c/3 with a MIM across each unit, a 44-unit rhigh ladder on vref |
+| sense | cells/sense.spice | rhigh dividers vdd/3 and rep_c/3 with a MIM across each unit, a rhigh ladder of 43.5 units on vref |
 | comparator | cells/comparator.spice | four-stage static preamplifier with two degenerated input pairs, StrongARM latch, SR latch |
 | bias | cells/bias.spice | resistor-fed diode stack for the LO and RF bias, 2 k base feeds, hv gate references |
 | dowqcal | cells/dowqcal.spice | the macro, which instantiates the seven leaves |
@@ -36,33 +36,42 @@ The circuit is hand-written SPICE on the kit's devices, the search logic is Syst
 
 ## Results
 
-The figures come from the CI run of commit 574f4d9 on a clean clone (`signoff run signoff/dowqcal.toml`). Every figure is from a schematic simulation with estimated wire loads: nothing is extracted yet, and the Verilog-A model does not exist yet. The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The first nine rows are the specification's, the rest the project's own.
+The figures come from the CI run of commit c220a18 on a clean clone (`signoff run signoff/dowqcal.toml` and `signoff run signoff/core.toml`), which took 770 s on 8 cores and 90.7 minutes of CPU time. mixer_core and replica are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads; the column Netlist says which. The schematic column beside the gain and isolation rows repeats them with the hand-written mixer_core and replica, which carry no wire loads, from `signoff sim signoff/dowqcal.toml BENCH --schematic` on the same commit. The Verilog-A model does not exist yet. The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The first ten rows are the specification's, the rest the project's own.
 
-| Row | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | Bench |
-|---|---|---|---|---|---|---|---|
-| conv_gain | Conversion gain, 42 GHz RF, 30 GHz LO, 12 GHz IF | at least 5 dB | 7.1 | 6.23 | 5.14 | 8.41 | convert |
-| gain_spread_db | Largest distance of a corner's gain from typical's | at most 2 dB | 1.96 |  |  |  | convert (goal) |
-| conv_gain_uncalibrated | The same, no calibration, code 11 | printed | 7.1 | 5.86 | 5.47 | 8.28 | convert_fixed |
-| lo_if_isolation | LO-to-IF isolation at 30 GHz, worst of 20 fixed-seed mismatch samples | at least 30 dB | 21.8 (not met) |  |  |  | isolation |
-| hbt_vce | Highest V_CE of any HBT, whole run | at most 1.5 V | 1.4 | 1.43 | 1.36 | 1.44 | convert |
-| power | Total power while converting | at most 100 mW at tt | 71.2 |  |  |  | convert |
-| cal_cycles | Cycles from reset release to done | at most 40 | 38 | 38 | 38 | 38 | calibrate |
-| cal_code_error | Code against the best of an exhaustive sweep | at most 1 LSB | 0 | 0 | 0 | 0 | calibrate |
-| p1db_input, model rows | Input compression and the model's gain, flatness and low-LO gain | see the specification | not built |  |  |  | model |
-| core_output_pole | Core output node pole | at least 16 GHz | 33 | 32.3 | 22.6 | 48.3 | core_pole |
-| buffer_output_resistance | Buffer output impedance at 12 GHz | at most 20 ohm | 11.5 | 12.5 | 16.5 | 8.5 | buffer_rout |
-| dac_headroom | Voltage across the DAC | at least 0.55 V | 0.8 | 0.65 | 0.743 | 0.855 | bias_levels |
-| output_common_mode | Output common mode | 0.75 to 1.45 V | 1.2 | 0.963 | 1.13 | 1.28 | bias_levels |
-| replica_core_match | Core drop against the replica's | at most 8 mV | 4.48 | 2.9 | 4.1 | 4.7 | replica_match |
-| dac_compliance | DAC current, 0.55 V against 0.9 V | at most 1 % | 0.714 | 0.723 | 0.724 | 0.706 | dac_compliance |
-| dac_settle | Replica settling after a 16 LSB step | at most 40 ns | 29.5 | 31.8 | 36 | 26 | dac_settle |
-| comparator_trip_error | Comparator trip error, vdd_lv 1.08 / 1.32 V | at most 1.4 mV | 0.689 / 0.424 | 0.229 / 0.432 | 0.635 / 0.904 | 1.12 / 0.275 | comparator_trip |
-| comparator_kickback | Kickback at the next decision | at most 1.4 mV | 0.0264 | 0.0641 | 0.0487 | 0.0159 | comparator_kickback |
-| comparator_power | Comparator power | at most 1 mW | 0.534 | 0.393 | 0.354 | 0.784 | comparator_kickback |
+| Row | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist | Bench |
+|---|---|---|---|---|---|---|---|---|
+| conv_gain | Conversion gain, 42 GHz RF, 30 GHz LO, 12 GHz IF | at least 5 dB | 7.87 | 6.8 | 5.92 | 9.24 | extracted core | convert |
+| | the same | | 8.81 | 7.77 | 7.32 | 9.91 | schematic core | convert |
+| gain_spread_db | Largest distance of a corner's gain from typical's | at most 2 dB | 1.94 | | | | extracted core | convert (goal) |
+| | the same | | 1.49 | | | | schematic core | convert |
+| conv_gain_uncalibrated | The same, no calibration, code 11 | printed | 7.86 | 6.47 | 6.12 | 9.04 | extracted core | convert_fixed |
+| lo_if_isolation | LO-to-IF isolation at 30 GHz, worst of 20 fixed-seed mismatch samples | at least 30 dB | 37.9 | | | | extracted core | isolation |
+| | the same | | 32.6 | | | | schematic core | isolation |
+| hbt_vce | Highest V_CE of any HBT, whole run | at most 1.5 V | 1.4 | 1.43 | 1.36 | 1.44 | extracted core | convert |
+| power | Total power while converting | at most 100 mW at tt | 84.5 | | | | extracted core | convert |
+| cal_cycles | Cycles from reset release to done | at most 40 | 38 | 38 | 38 | 38 | extracted core | calibrate |
+| cal_code_error | Code against the replica's closest in an exhaustive sweep | at most 1 LSB | 0 | 0 | 1 | 1 | extracted core | calibrate |
+| p1db_input, model rows | Input compression and the model's gain, flatness and low-LO gain | see the specification | not built | | | | | model |
+| signal_path_gain | Core and buffer at an ideal trimmed tail | at least 5 dB | 7.81 | 6.74 | 5.77 | 9.21 | extracted core | core_gain |
+| core_output_pole | Core output node pole | at least 16 GHz | 27 | 26.8 | 18.8 | 38.9 | extracted core | core_pole |
+| buffer_output_resistance | Buffer output impedance at 12 GHz | at most 20 ohm | 10 | 11 | 14.1 | 7.54 | extracted core | buffer_rout |
+| dac_headroom | Voltage across the DAC | at least 0.55 V | 0.789 | 0.636 | 0.728 | 0.85 | extracted core | bias_levels |
+| output_common_mode | Output common mode | 0.75 to 1.45 V | 1.16 | 0.934 | 1.1 | 1.25 | extracted core | bias_levels |
+| replica_core_match | Core drop against the replica's | at most 8 mV | 4.19 | 2.57 | 3.41 | 4.68 | extracted core | replica_match |
+| dac_compliance | DAC current, 0.55 V against 0.9 V | at most 1 % | 0.714 | 0.723 | 0.724 | 0.706 | schematic | dac_compliance |
+| dac_half_balance | tail_p half against tail_n half | at most 0.5 % | 0 | 0 | 0 | 0 | schematic | dac_compliance |
+| dac_settle | Replica settling after a 16 LSB step | at most 40 ns | 30.5 | 32.8 | 37.1 | 26.5 | schematic | dac_settle |
+| comparator_trip_error | Comparator trip error, vdd_lv 1.08 / 1.32 V | at most 1.4 mV | 0.689 / 0.424 | 0.229 / 0.432 | 0.635 / 0.904 | 1.12 / 0.275 | schematic | comparator_trip |
+| comparator_trip_hot_fast | The same at ff, 85 C, vdd_lv 1.08 V | at most 1.4 mV | | | | 5.84 (not met) | schematic | comparator_trip |
+| comparator_kickback | Kickback at the next decision | at most 1.4 mV | 0.0207 | 0.0485 | 0.039 | 0.0125 | schematic | comparator_kickback |
+| trim_trip_point | Trip point against its design value, 20 fixed-seed samples | -1 to 1 LSB | -0.66 to 0.87 | | | | schematic | trim_offset |
+| divider_settle | Divider tap after a 0.4 V step | at most 10 ns | 5.16 | 5.54 | 5.53 | 5.77 | schematic | trim_offset |
+| core_feedthrough | LO-to-IF feedthrough of mixer_core alone, no mismatch | at least 50 dB | 57.7 | 58.7 | 62.2 | 56.3 | extracted core | core_feedthrough |
+| wiring_if, wiring_rf_lo, wiring_qe, wiring_qe_coupling | Extracted capacitance of the IF, RF and LO, quad-emitter nodes and between the quad-emitter nodes | 10, 8, 16, 2 fF | 14.9, 8.3, 17.9, 2.31 (not met) | | | | extracted core | wiring |
 
-The comparator's decision time is 0.61 ns at slow_cold (at most 2 ns), its offset sigma 1.99 mV over 30 samples at tt (at most 2 mV), and the logic reaches done in 38 cycles with the right code through d_cosim (logic_cosim). The DAC spans 4.4 to 14.7 mA at tt.
+The comparator's decision time is 0.61 ns at slow_cold (at most 2 ns), its offset sigma 1.99 mV over 30 samples at tt (at most 2 mV), its power at most 0.78 mW, and the logic reaches done in 38 cycles with the right code through d_cosim (logic_cosim). The replica alone drops 394.7 mV at 1 mA at tt, and both drawn cells pass DRC and LVS. The DAC spans 4.4 to 14.7 mA at tt.
 
-Calibration does not narrow the gain's spread over the corners: the uncalibrated gain with the code held at 11 spans 5.5 to 8.3 dB, the calibrated 5.1 to 8.4 dB. The trim holds the low-frequency gain, but at 12 GHz the output pole follows R_L, so slow_hot, where R_L is highest and the trim lowers the tail, keeps the lowest gain. LO-to-IF isolation is short of its row, see doc/failures/isolation-offset.md.
+The trim centres the core's drop, not the replica's: the replica carries the sense divider's current as well, so the ladder trips half an LSB above 400 mV of core drop, and calibrate reports 1 LSB at the corners where the replica's own closest code is the one below (doc/gain-margin.md). Calibration does not narrow the gain's spread over the corners, because at 12 GHz the output pole and the followers follow R_L and temperature, which the trim does not hold. LO-to-IF isolation clears its row by the split tail and the two-instance quad devices (doc/failures/isolation-offset.md). The drawn core's wiring is sized for the kit's current density and misses its own capacitance budgets, which stand in signoff/pending with their attempts (doc/attempts/core-wiring.md); the gain and isolation rows hold on it. The comparator misses its trip error at the crossing of fast devices, 85 C and the lowest vdd_lv (doc/crossings.md), which stands in signoff/pending.
 
 ## Running it
 

@@ -53,9 +53,9 @@ The spread from tt is 1.78 dB (tt to slow_hot), 0.08 dB above the 1.7 dB aim and
 
 ## Extracted core
 
-Once drawn, mixer_core and replica lost their estimated wire loads and every bench simulates their extracted netlists. The drawn core carries more than the estimates on two nets that had no budget: the quad-emitter nodes qe_p and qe_n, and the IF lines once they were widened for the kit's current density (doc/attempts/core-wiring.md). A scratch copy of the schematic with the first drawing's qe capacitance (16.5 fF to ground and 11.7 fF between qe_p and qe_n, against 6 fF) lost 0.46 dB at tt and 0.82 dB at slow_hot, 0.31 and 0.56 dB of it from the coupling alone, because the differential RF current into the quad's emitters sees the coupling twice. The core_gain bench on the extracted core of the current drawing gives 7.69 dB at tt and 5.58 dB at slow_hot at the ideal trimmed tail, with the core stage 1.43 dB apart against 1.09 dB on the schematic.
+Once drawn, mixer_core and replica lost their estimated wire loads and every bench simulates their extracted netlists. The drawn core carries more than the estimates on two nets that had no budget: the quad-emitter nodes qe_p and qe_n, and the IF lines once they were widened for the kit's current density (doc/attempts/core-wiring.md). A scratch copy of the schematic with the first drawing's qe capacitance (16.5 fF to ground and 11.7 fF between qe_p and qe_n, against 6 fF) lost 0.46 dB at tt and 0.82 dB at slow_hot, 0.31 and 0.56 dB of it from the coupling alone, because the differential RF current into the quad's emitters sees the coupling twice. On the third drawing the core_gain bench gave 7.69 dB at tt and 5.58 dB at slow_hot at the ideal trimmed tail, with the core stage 1.43 dB apart against 1.09 dB on the schematic. The drawing in the project, whose wiring is sized segment by segment for the hot current, gives 7.81 dB at tt (input −1.51, core 5.44, buffer −2.15 dB) and 5.77 dB at slow_hot (−1.77, 4.09, −2.56 dB) in the CI run of commit c220a18.
 
-The buffer was tried again on the extracted core (core_gain at the ideal trimmed tail, tt and slow_hot):
+The buffer was tried again on the third drawing (core_gain at the ideal trimmed tail, tt and slow_hot, a scratch copy of if_buffer):
 
 | Follower | tt (dB) | slow_hot (dB) | tt − slow_hot (dB) |
 |---|---|---|---|
@@ -68,3 +68,7 @@ The buffer was tried again on the extracted core (core_gain at the ideal trimmed
 None moves the spread by more than 0.08 dB, and each costs gain or 10 mW, so the buffer stays as built.
 
 The trim also decides the spread: one code moves the gain by about 0.35 dB, and the replica drops about 4.7 mV more than the core's loads because the divider current flows only through it. With the ladder's trip at 409 mV of replica drop, the core's own trip sat only a quarter LSB above 400 mV, and slow_hot ended on code 8 with 387 mV across the core's loads. The ladder now trips at 413.8 mV (5 of 43.5 units), half an LSB above 400 mV for the core, and slow_hot ends on code 9 with about 405 mV. The replica's own drop at code 9 is 409.5 mV, so calibrate reports that code as 1 LSB from the replica's closest code (8, 392.3 mV), within the specification's 1 LSB.
+
+## Result
+
+The CI run of commit c220a18 gives, on the extracted core, 7.87 dB at tt, 6.80 dB at slow_cold, 5.92 dB at slow_hot and 9.24 dB at fast_cold after calibration, so the spread from tt is 1.94 dB against the specification's 2 dB, and 7.86, 6.47, 6.12 and 9.04 dB with the code held at 11. The schematic with the hand-written core and no wire loads gives 1.49 dB of spread. The schematic aim of 1.7 dB with wire loads was missed by 0.08 dB, and the extracted core keeps 0.06 dB of margin to the specification.

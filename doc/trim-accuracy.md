@@ -1,8 +1,8 @@
 # Trim accuracy
 
-The trim loop stops where the replica's load drop, divided by three, equals the ladder's step of 5/44 of vref. Two resistor dividers in cells/sense.spice take vdd/3 (sense_p) and rep_c/3 (sense_n) to the comparator, so any difference between their ratios moves the trip point by about three volts times that difference. As the specification asks, the dividers are built of matched rhigh units, w 8u l 416u, 52 squares or about 71 k each, and draw 15.4 µA at 3.3 V. Each unit covers 3330 µm², sixteen times the first build's unit.
+The trim loop stops where the replica's load drop, divided by three, equals the ladder's step of 5/43.5 of vref. Two resistor dividers in cells/sense.spice take vdd/3 (sense_p) and rep_c/3 (sense_n) to the comparator, so any difference between their ratios moves the trip point by about three volts times that difference. As the specification asks, the dividers are built of matched rhigh units, w 8u l 416u, 52 squares or about 71 k each, and draw 15.4 µA at 3.3 V. Each unit covers 3330 µm², sixteen times the first build's unit.
 
-Each divider carries three MIM capacitors, one across each unit, that divide a step by three at once, so the tap follows rep_c as fast as the replica moves. The ladder is 44 rhigh units of w 4u l 18.2u, about 6.35 k each.
+Each divider carries three MIM capacitors, one across each unit, that divide a step by three at once, so the tap follows rep_c as fast as the replica moves. The ladder is 43 rhigh units of w 4u l 18.2u, about 6.35 k each, and one of half length at its foot, so the taps are 5 of 43.5 units apart. The divider current flows through the replica's load and not the core's, so this puts the core's trip half an LSB above 400 mV (doc/gain-margin.md).
 
 | Device | Size | Value | Reason |
 |---|---|---|---|
@@ -10,18 +10,18 @@ Each divider carries three MIM capacitors, one across each unit, that divide a s
 | top capacitor, across the upper unit | cap_cmim 72.83 × 72.83 µm | 7.97 pF | the middle one plus twice the middle node's 0.32 pF |
 | middle capacitor, across the middle unit | cap_cmim 69.83 × 69.83 µm | 7.33 pF | the bottom one plus the tap's 0.47 pF |
 | bottom capacitor, tap to vss | cap_cmim 67.47 × 67.47 µm | 6.84 pF | sets the scale against the MIM corners |
-| ladder unit, 44 instances | rhigh w 4u l 18.2u, 73 µm² | 6.35 k | 0.05 LSB σ between the taps |
+| ladder unit, 43 instances and one of half length | rhigh w 4u l 18.2u, 73 µm² | 6.35 k | 0.05 LSB σ between the taps |
 
 The supply divider carries the same three capacitors as the replica divider. The divider resistors take about 20 000 µm² and the six capacitors about 29 500 µm².
 
 ## Normal operation
 
-You read the trip point with the bench trim_offset. It drives rep_c from a source through the replica's 400 Ω, bisects the drop on the comparator's second decision, and prints the drop at rep_c where comp flips. The design value is 3·vref·5/44, 409.09 mV at vref 1.2 V, and the error is printed in LSB of load drop (one code moves the replica current by 41.25 µA, 16.5 mV across 400 Ω). The bench also splits the error into the dividers' share, the ladder's share and the comparator's share, all read at the taps, and then steps rep_c by 0.4 V with the clock stopped to time the tap.
+You read the trip point with the bench trim_offset. It drives rep_c from a source through the replica's 400 Ω, bisects the drop on the comparator's second decision, and prints the drop at rep_c where comp flips. The design value is 3·vref·5/43.5, 413.79 mV at vref 1.2 V, and the error is printed in LSB of load drop (one code moves the replica current by 41.25 µA, 16.5 mV across 400 Ω). The bench also splits the error into the dividers' share, the ladder's share and the comparator's share, all read at the taps, and then steps rep_c by 0.4 V with the clock stopped to time the tap.
 
 | Figure | Meaning | Row |
 |---|---|---|
 | trip_drop_mv | drop vdd − rep_c at the trip point | |
-| trip_design_mv | 3·vref·5/44 | |
+| trip_design_mv | 3·vref·5/43.5 | |
 | trip_error_lsb | (trip_drop − design) / 16.5 mV | trim_trip_point, −1 to 1 LSB, every one of 20 samples at tt |
 | divider_share_lsb, ladder_share_lsb, comparator_share_lsb | the error's parts | printed |
 | divider_settle_ns | sense_n within a quarter LSB of drop of its operating point after a 0.4 V step of rep_c and back | divider_settle, at most 10 ns at every corner |
