@@ -5,7 +5,7 @@ import math
 import os
 import sys
 
-from measure import rawfile, spectrum
+from measure import mixer, rawfile, spectrum
 
 
 class FeedthroughError(Exception):
@@ -14,14 +14,11 @@ class FeedthroughError(Exception):
 
 def feedthrough_db(data, lo_nodes, if_nodes, frequency, start, length):
     """Differential LO tone at the LO ports against the differential tone at the IF nodes, in dB."""
-    for node in (*lo_nodes, *if_nodes, "time"):
-        if node not in data:
-            raise FeedthroughError(f"the run saved no vector {node}")
-    time = data["time"]
-    lo = data[lo_nodes[0]] - data[lo_nodes[1]]
-    intermediate = data[if_nodes[0]] - data[if_nodes[1]]
-    lo_tone = abs(spectrum.tone(time, lo, frequency, start, length))
-    if_tone = abs(spectrum.tone(time, intermediate, frequency, start, length))
+    try:
+        lo_tone = mixer.differential_tone(data, *lo_nodes, frequency, start, length)
+        if_tone = mixer.differential_tone(data, *if_nodes, frequency, start, length)
+    except mixer.MeasureError as error:
+        raise FeedthroughError(str(error)) from error
     if not lo_tone > 0:
         raise FeedthroughError("the LO ports carry no tone at the LO frequency")
     if if_tone == 0:

@@ -23,8 +23,11 @@ def last_window(data, length=WINDOW):
     return time, time[-1] - length, length
 
 
-def differential_tone(data, positive, negative, frequency):
-    time, start, length = last_window(data)
+def differential_tone(data, positive, negative, frequency, start=None, length=WINDOW):
+    """Amplitude of a tone in positive - negative, over the last window unless start is given."""
+    time = waveform(data, "time")
+    if start is None:
+        start = time[-1] - length
     difference = waveform(data, positive) - waveform(data, negative)
     return abs(spectrum.tone(time, difference, frequency, start, length))
 
@@ -61,13 +64,13 @@ def stage_gains_db(data, source, base, core, load, rf, intermediate):
     rf_base = differential_tone(data, *base, rf)
     core_output = differential_tone(data, *core, intermediate)
     output = differential_tone(data, *load, intermediate)
-    for name, value in (("source", emf), ("base", rf_base), ("core", core_output)):
+    for name, value in (("source", emf), ("base", rf_base), ("core", core_output), ("load", output)):
         if value <= 0:
             raise MeasureError(f"the {name} tone is zero, so its stage gain is undefined")
     return {
         "input_db": 20 * np.log10(rf_base / emf),
         "core_db": 20 * np.log10(core_output / rf_base),
-        "buffer_db": 20 * np.log10(output / core_output) if output > 0 else -np.inf,
+        "buffer_db": 20 * np.log10(output / core_output),
     }
 
 

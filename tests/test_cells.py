@@ -83,3 +83,14 @@ def test_macro_uses_every_leaf_once():
     library = netlist.subcircuits(cell_text("dowqcal"))
     used = [[token for token in tokens if "=" not in token][-1] for tokens in library["dowqcal"]["instances"]]
     assert sorted(used) == sorted(LEAVES)
+
+
+def test_base_bias_of_the_drawn_benches_equals_the_bias_block():
+    bench = [line for line in netlist.logical_lines(open(os.path.join(ROOT, "benches", "lib", "base_bias.spice")).read())
+             if line.startswith("x")]
+    cell = {tokens[0]: " ".join("0" if token == "vss" else token for token in tokens)
+            for tokens in netlist.subcircuits(cell_text("bias"))["bias"]["instances"]}
+    assert len(bench) == 9
+    for line in bench:
+        name = line.split()[0]
+        assert cell.get(name) == line, f"{name} differs from cells/bias.spice"

@@ -6,6 +6,8 @@ The gain rows are judged on the extracted core, so the schematic carries estimat
 
 The core_gain bench (benches/core_gain.sp) drives the core, the buffer and the bias block at an ideal tail trimmed to 400 mV of load drop, and splits the gain into three voltage ratios: EMF to the RF bases at 42 GHz (input), RF bases to the core's output at 12 GHz (core), and core output to the 100 ohm load (buffer). Rerun it with `make core_gain CORNER=slow_hot`.
 
+The table below comes from runs on the schematic with its estimated wire loads, made while designing, before commit 0682360 replaced mixer_core and replica by their drawn layouts; no commit holds that schematic, so `--schematic` on a later commit gives the hand-written core without wire loads instead. The first design's rows ran on a scratch copy of the cells with a deck of the same form as core_gain.
+
 | Design | Corner | Input (dB) | Core (dB) | Buffer (dB) | Gain (dB) |
 |---|---|---|---|---|---|
 | split tail, 8 × 150 ohm a side, followers 5 mA | tt | −2.28 | 5.18 | −2.39 | 6.53 |
@@ -19,7 +21,7 @@ At slow_hot the first design lost 2.1 dB against tt: 0.4 dB at the input, where 
 
 ## Levers, measured
 
-Each line is one run of the core and buffer at tt and slow_hot at the trimmed tail, with the wire loads above (a scratch copy of the cells, not committed).
+Each line is one run of the core and buffer at tt and slow_hot at the trimmed tail, with the wire loads above, on a scratch copy of the cells (schematic, made while designing, not committed).
 
 | Change from the first design | tt (dB) | slow_hot (dB) | tt − slow_hot (dB) |
 |---|---|---|---|
@@ -49,13 +51,13 @@ The convert bench (ramp, calibration and conversion) on this schematic with its 
 | slow_hot | 8 | 387.2 | 6.43 |
 | fast_cold | 13 | 395.3 | 9.36 |
 
-The spread from tt is 1.78 dB (tt to slow_hot), 0.08 dB above the 1.7 dB aim and within the specification's 2 dB. Of it, 0.27 dB is the trim's quantization at slow_hot, where code 9 would put the replica 0.6 mV above its trip point and the core ends 13 mV below 400 mV. Power at tt is 84.5 mW. The figures above were made by `signoff sim signoff/dowqcal.toml convert` on the schematic with estimated wire loads, before the core was drawn.
+The spread from tt is 1.78 dB (tt to slow_hot), 0.08 dB above the 1.7 dB aim and within the specification's 2 dB. Of it, 0.27 dB is the trim's quantization at slow_hot, where code 9 would put the replica 0.6 mV above its trip point and the core ends 13 mV below 400 mV. Power at tt is 84.5 mW. The figures above were made by `signoff sim signoff/dowqcal.toml convert` on the schematic with estimated wire loads, before the core was drawn and before commit 0682360; no commit holds that schematic.
 
 ## Extracted core
 
-Once drawn, mixer_core and replica lost their estimated wire loads and every bench simulates their extracted netlists. The drawn core carries more than the estimates on two nets that had no budget: the quad-emitter nodes qe_p and qe_n, and the IF lines once they were widened for the kit's current density (doc/attempts/core-wiring.md). A scratch copy of the schematic with the first drawing's qe capacitance (16.5 fF to ground and 11.7 fF between qe_p and qe_n, against 6 fF) lost 0.46 dB at tt and 0.82 dB at slow_hot, 0.31 and 0.56 dB of it from the coupling alone, because the differential RF current into the quad's emitters sees the coupling twice. On the third drawing the core_gain bench gave 7.69 dB at tt and 5.58 dB at slow_hot at the ideal trimmed tail, with the core stage 1.43 dB apart against 1.09 dB on the schematic. The drawing in the project, whose wiring is sized segment by segment for the hot current, gives 7.81 dB at tt (input −1.51, core 5.44, buffer −2.15 dB) and 5.77 dB at slow_hot (−1.77, 4.09, −2.56 dB) in the CI run of commit c220a18.
+Once drawn, mixer_core and replica lost their estimated wire loads and every bench simulates their extracted netlists. The drawn core carries more than the estimates on two nets that had no budget: the quad-emitter nodes qe_p and qe_n, and the IF lines once they were widened for the kit's current density (doc/attempts/core-wiring.md). A scratch copy of the schematic with the first drawing's qe capacitance (16.5 fF to ground and 11.7 fF between qe_p and qe_n, against 6 fF) lost 0.46 dB at tt and 0.82 dB at slow_hot, 0.31 and 0.56 dB of it from the coupling alone, because the differential RF current into the quad's emitters sees the coupling twice. On the third drawing (commit 0682360) the core_gain bench gave 7.69 dB at tt and 5.58 dB at slow_hot at the ideal trimmed tail, with the core stage 1.43 dB apart against 1.09 dB on the schematic. The drawing in the project, whose wiring is sized segment by segment for the hot current, gives 7.81 dB at tt (input −1.51, core 5.44, buffer −2.15 dB) and 5.77 dB at slow_hot (−1.77, 4.09, −2.56 dB) in the CI run of commit c220a18.
 
-The buffer was tried again on the third drawing (core_gain at the ideal trimmed tail, tt and slow_hot, a scratch copy of if_buffer):
+The buffer was tried again on the third drawing (commit 0682360, core_gain at the ideal trimmed tail, tt and slow_hot, a scratch copy of if_buffer):
 
 | Follower | tt (dB) | slow_hot (dB) | tt − slow_hot (dB) |
 |---|---|---|---|

@@ -35,7 +35,7 @@ signoff sim signoff/dowqcal.toml trim_offset --corner slow_cold --samples 0 --ou
 
 ## Results
 
-All figures below are schematic simulations. The final design's 20 samples at tt give these.
+All figures below are schematic simulations of sense and comparator (neither is drawn). The 20 samples at tt come from `signoff sim signoff/dowqcal.toml trim_offset --corner tt` on the cells of commit 0682360; the CI run of commit c220a18 gives the same trip errors, −0.66 to +0.87 LSB.
 
 | Figure | Over the 20 samples |
 |---|---|

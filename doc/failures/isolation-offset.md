@@ -12,7 +12,7 @@ The DAC's core part is split into two matched halves, one for each transconducto
 
 ## Contributors after the fix
 
-Each line is the isolation bench (benches/isolation.sp, code held at 11) with its 20 samples at tt, on the schematic with estimated wire loads. The contributors were found with mm_ok=0 on one group of devices at a time, in a scratch copy of the cells that is not part of the project.
+Each line is the isolation bench (benches/isolation.sp, code held at 11) with its 20 samples at tt, on the schematic with estimated wire loads, run while designing before commit 0682360 replaced mixer_core by its drawn layout. The CI run of commit c220a18 gives 37.9 dB in the worst sample on the extracted core, and `--schematic` on that commit, whose hand-written core has no wire loads, gives 32.6 dB. The contributors were found with mm_ok=0 on one group of devices at a time, in a scratch copy of the cells that is not part of the project.
 
 | Devices without mismatch | Worst (dB) | Second (dB) | Median (dB) | Sample 16 (dB) | Sample 11 (dB) |
 |---|---|---|---|---|---|
