@@ -1,6 +1,6 @@
 # Attempts: wiring capacitance of the drawn core
 
-The rows wiring_if (each IF node at most 10 fF), wiring_rf_lo (each RF and LO node at most 8 fF), wiring_qe (each quad-emitter node at most 16 fF) and wiring_qe_coupling (qe_p to qe_n at most 2 fF) of signoff/core.toml hold the extracted capacitance of the drawn mixer_core, so that the gain rows keep their margin. Four drawings were extracted. Figures are from `signoff extract signoff/core.toml mixer_core` and `python3 -m measure.wiring`.
+The rows wiring_if (each IF node at most 10 fF), wiring_rf_lo (each RF and LO node at most 8 fF), wiring_qe (each quad-emitter node at most 16 fF) and wiring_qe_coupling (qe_p to qe_n at most 2 fF) of signoff/core.toml hold the extracted capacitance of the drawn mixer_core, so that the gain rows keep their margin. Four drawings were extracted; every figure here is from the extracted layout. Capacitances are from `signoff extract signoff/core.toml mixer_core` and `python3 -m measure.wiring`, gains from the convert bench. Attempts 1 and 2 were never committed, attempt 3 is the drawing of commit 0682360 and attempt 4 that of commit 2e83b5a and later, whose gains are from the CI run of commit c220a18.
 
 | Attempt | Wiring | if_p, if_n (fF) | rf_p, rf_n, lo_p, lo_n (fF) | qe_p, qe_n (fF) | qe_p to qe_n (fF) | DC current density | Extracted gain tt, slow_hot (dB) |
 |---|---|---|---|---|---|---|---|
