@@ -17,6 +17,8 @@ SAMPLE_OPTION := $(if $(SAMPLES),--samples $(SAMPLES),)
 include mk/logic.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/flow.mk
+include mk/model.mk
 
 .PHONY: all test lint signoff clean $(BENCHES)
 

@@ -40,15 +40,20 @@ def inline(path, root, seen=()):
     return "\n".join(lines) + "\n"
 
 
-def assemble(template, root, folder, name):
-    """Write template as a runnable deck in folder, with signoff's corner header and cells."""
+def assemble(template, root, folder, name, parameters=None):
+    """Write template as a runnable deck in folder, with signoff's corner header and cells.
+
+    parameters, a mapping of names to numbers, become .param lines ahead of the body.
+    """
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     pdk = environment("PDK_ROOT")
     body = inline(os.path.join(root, template), root).splitlines()
     title, rest = body[0], body[1:]
     lines = [title, f".include {header}", f".include {netlist}",
-             f".include {os.path.join(pdk, STANDARD_CELLS)}"] + rest
+             f".include {os.path.join(pdk, STANDARD_CELLS)}"]
+    lines += [f".param {key}={value:.9g}" for key, value in (parameters or {}).items()]
+    lines += rest
     deck = os.path.join(folder, name)
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -21,3 +21,13 @@ $(LOGIC_LIBRARY): $(LOGIC_SOURCES) mk/logic.mk
 		sar_cosim.v $(abspath rtl/sar.sv) > vlnggen.log 2>&1
 	@test -s $@ || { tail -20 $(LOGIC_BUILD)/vlnggen.log; echo "logic: vlnggen made no $@"; exit 1; }
 	@echo "logic: built $@"
+
+# self-checking bench in Verilator and reset test in Icarus
+LOGIC_PYTHON := $(or $(PYTHON),python3)
+
+.PHONY: logic-bench logic-reset
+logic-bench:
+	$(LOGIC_PYTHON) -m measure.logic bench --out build/logic_bench
+
+logic-reset:
+	$(LOGIC_PYTHON) -m measure.logic reset --out build/logic_reset

@@ -1,0 +1,86 @@
+# Mixer model
+
+model/mixer.va describes the converter in Verilog-A for sweeps that are too long for the transistors. It holds the Gilbert core as the product of two tanh functions, the load with one IF pole, and the emitter followers with their gain, output resistance and current limit. The RF and LO bases are reached through a gain and a pole each. OpenVAF compiles it, and it uses no event functions, because OpenVAF compiles them but ngspice then gives wrong results.
+
+## Equations
+
+The model evaluates these in order. V(rf) and V(lo) are the differential port voltages.
+
+| Variable | Equation | Meaning |
+|---|---|---|
+| v_rf | rf_gain·V(rf) through a first-order low-pass at rf_pole | differential RF base voltage |
+| v_lo | lo_gain·V(lo) through a first-order low-pass at lo_pole | differential LO base voltage |
+| i_core | i_tail·tanh(v_rf / (i_tail·r_emitter + 2v_T))·tanh(v_lo / 2v_T) | differential core current |
+| v_core | i_core·r_load through a first-order low-pass at f_pole | differential core voltage |
+| emf_p, emf_n | ±buffer_gain·v_core / 2 | follower EMF of each side |
+| i_out_p, i_out_n | buffer_current·tanh((emf − V(out)) / (buffer_rout·buffer_current)) | current each side delivers |
+
+v_T is kT/q at the simulation temperature. Each low-pass is a current balance at one siemens on an internal node (rf_base, lo_base, core), so the node's voltage is the filtered value. Below the current limit each output side is its EMF behind buffer_rout, and the output has no DC common mode of its own.
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| rf_p, rf_n | input | RF, draws no current |
+| lo_p, lo_n | input | LO, draws no current |
+| out_p, out_n | output | IF, each side an EMF behind buffer_rout |
+
+Every port is referred to ground. Because the inputs draw no current, you drive them with the source's open-circuit voltage (EMF), and rf_gain and lo_gain include the divider of the source impedance into the bases.
+
+## Parameters
+
+| Name | Unit | Default | Meaning |
+|---|---|---|---|
+| i_tail | A | 8e-3 | total DC tail current of the core |
+| r_emitter | Ω | 12.5 | effective emitter degeneration of each transconductor side (zero allowed) |
+| r_load | Ω | 100 | load resistance of each side |
+| f_pole | Hz | 25e9 | IF pole at the core output with the buffer as its load |
+| buffer_gain | | 0.85 | voltage gain of the followers |
+| buffer_rout | Ω | 15 | output resistance of each follower side |
+| buffer_current | A | 7e-3 | largest current each follower side delivers into its load |
+| rf_gain | | 0.85 | differential RF base voltage over differential RF EMF at low frequency |
+| rf_pole | Hz | 150e9 | pole of that ratio, so that its magnitude is rf_gain / sqrt(1 + (f/rf_pole)²) |
+| lo_gain | | 0.8 | the same for the LO |
+| lo_pole | Hz | 150e9 | the same for the LO |
+
+The defaults are round numbers near the design, not measured values. The parameters for a corner are measured from block runs at that corner.
+
+## Running the sweep
+
+`make model` compiles the model into build/model/mixer.osdi. Write the parameters into a JSON object with exactly the eleven names above, in SI units, and run
+
+```
+python3 -m measure.model sweep --parameters parameters.json --out build/model/tt
+```
+
+The command compiles the model into the output folder, runs one ngspice transient that holds every point as its own model instance, and prints the four figures below. It takes about 7 s on one core. The temperature is `--temperature` in °C, else $SIGNOFF_TEMP where signoff sets it, else 27 °C, and it matters because v_T follows it. A missing, unknown or non-numeric parameter, a failed compile or simulation, or a figure that cannot be measured ends the command with an error and a non-zero exit status.
+
+| Figure | RF | LO | Definition |
+|---|---|---|---|
+| gain_db | 42 GHz, −40 dBm | 30 GHz, −6 dBm | IF power into the load over available RF power |
+| p1db_in_dbm | 50 GHz, −40 to +10 dBm in 0.5 dB steps | 34 GHz, −6 dBm | available RF power where the gain has fallen 1 dB below its value at −40 dBm, interpolated between steps |
+| flatness_db | 38 to 46 GHz, −40 dBm | 30 GHz, −6 dBm | highest minus lowest gain over 8 to 16 GHz IF in 1 GHz steps |
+| gain_lo12_db | 42 GHz, −40 dBm | 30 GHz, −12 dBm | as gain_db |
+
+`python3 -m measure.model curves` with the same options writes three CSV files for the datasheet into the output folder: gain_over_if.csv (8 to 16 GHz IF), gain_over_lo_power.csv (LO from −18 to 0 dBm at 42 and 30 GHz) and output_over_input.csv (IF power for RF from −40 to −5 dBm at 50 and 34 GHz).
+
+From Python, `measure.model.gain_db(parameters, rf_hz, lo_hz, rf_dbm, lo_dbm, osdi=PATH)`, `sweep(parameters, osdi=PATH)` and `curves(parameters, osdi=PATH)` do the same, and `run_points` runs any list of points in one ngspice process.
+
+## Bench
+
+Each point drives the RF and LO ports from 100 Ω differential sources, 50 Ω a side in antiphase, and loads the outputs with 100 Ω differential and no DC blocks. Powers are available powers of those sources. The transient runs at a fixed largest step of 0.1 ps, and the figures are taken over its last nanosecond, which holds whole periods of every tone because all tones are whole GHz. The window starts after 20 time constants of the slowest pole, and at least 0.2 ns after the start. The tone amplitudes come from measure/mixer.py, the same code that measures the transistor benches.
+
+At 0.1 ps the small-signal gain agreed with the equations within 0.004 dB for every case tried, with the poles far above the tones and with all three poles near the band. At 0.25 ps it was off by up to 0.023 dB with an IF pole at 10 to 25 GHz. In three cases the 0.5 dB steps put p1db_in_dbm within 0.011 dB of a sweep in 0.1 dB steps.
+
+## Tests
+
+tests/test_model.py compiles the model and checks it against the equations. The small-signal gain is computed by hand from the transconductance, rf_gain, r_load, the IF product coefficient of the LO's tanh (found numerically) and the buffer's divider into the load, at −20, 27 and 85 °C and with near and far poles. Without degeneration, the sweep's compression point is held against the tanh's own 1 dB point, and its gain, flatness and low-LO gain against the equations. The curves are checked the same way, the buffer's current limit against the fundamental of a clipped square wave, and a missing or garbled parameter file must fail with a message that names the fault. The whole file runs in about 10 s.
+
+## What the model leaves out
+
+- Noise of any kind.
+- Harmonics and mixing products of the quad beyond those of the two tanh functions, and the charge of the HBTs.
+- Input matching. The inputs draw no current, so a source sees an open port, and the return loss of the bases is not modelled.
+- LO-to-IF and RF-to-IF feedthrough, because the model has no mismatch or offset.
+- The output DC level, the output's own pole, the DC blocks of the transistor benches, and any dependence on the supply.
+- Temperature beyond v_T. Every other parameter holds the value measured at the corner.
