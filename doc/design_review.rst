@@ -170,3 +170,10 @@ plan as stated and is covered as shown.
      - The ladder puts the trip half an LSB above 400 mV (5 of 44 units, later 5 of 43.5 for the core's drop,
        see DR11).
      - calibrate (cal_code_error).
+   * - D4
+     - The specification has RF cross IF at right angles. In the drawn core the RF lines run south of the
+       transconductors and the IF lines leave north of the quad, so no RF line meets an IF line.
+     - low
+     - No crossing is drawn; the coupling that a crossing would add is held instead.
+     - signoff/core.toml wiring (wiring_rf_if_coupling, at most 0.2 fF between any RF and IF node of the
+       extracted core; it reads 0).

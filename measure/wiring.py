@@ -80,12 +80,15 @@ def main(arguments=None):
                         help="NAME=NODE,NODE: prints NAME_ff, the largest of the nodes")
     parser.add_argument("--between", action="append", default=[],
                         help="NAME=NODE,NODE: prints NAME_ff, the capacitance between the two nodes")
+    parser.add_argument("--across", action="append", default=[],
+                        help="NAME=NODE,NODE/NODE,NODE: prints NAME_ff, the largest capacitance between "
+                             "a node of the first list and a node of the second")
     options = parser.parse_args(arguments)
     try:
         if not options.netlist:
             raise WiringError("no netlist: give --netlist or set SIGNOFF_NETLIST")
-        if not options.group and not options.between:
-            raise WiringError("give at least one --group or --between NAME=NODE,NODE")
+        if not options.group and not options.between and not options.across:
+            raise WiringError("give at least one --group, --between or --across")
         groups = {}
         for group in options.group:
             name, _, nodes = group.partition("=")
@@ -98,6 +101,13 @@ def main(arguments=None):
             if not name or len(nodes.split(",")) != 2 or not all(nodes.split(",")):
                 raise WiringError(f"--between {pair!r} is not NAME=NODE,NODE with two nodes")
             pairs[name] = [node.lower() for node in nodes.split(",")]
+        crossings = {}
+        for across in options.across:
+            name, _, sides = across.partition("=")
+            lists = [side.split(",") for side in sides.split("/")]
+            if not name or len(lists) != 2 or not all(node for side in lists for node in side):
+                raise WiringError(f"--across {across!r} is not NAME=NODE,NODE/NODE,NODE")
+            crossings[name] = [[node.lower() for node in side] for side in lists]
         paths = options.netlist.split()
         text = ""
         for path in paths:
@@ -109,6 +119,8 @@ def main(arguments=None):
         cell = options.cell.lower()
         totals = node_capacitance(text, cell, [n.lower() for nodes in groups.values() for n in nodes])
         couplings = {name: coupling(text, cell, *nodes) for name, nodes in pairs.items()}
+        for name, (first, second) in crossings.items():
+            couplings[name] = max(coupling(text, cell, a, b) for a in first for b in second)
     except (WiringError, netlist.NetlistError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1

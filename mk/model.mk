@@ -31,7 +31,7 @@ model-band: logic gds
 # POINTS holds the transistor points IF_GHZ:GAIN_DB at tt from model-band
 RUN ?=
 POINTS ?=
-SIGNOFF_RUN := build/signoff/dowqcal/spec
+SIGNOFF_RUN ?= build/signoff/dowqcal/spec
 
 datasheet-figures:
 	@test -n "$(RUN)" || { echo "make: set RUN to the name of the run, such as RUN='CI run of 1234abc'"; exit 1; }

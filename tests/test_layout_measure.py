@@ -51,6 +51,17 @@ def test_coupling_takes_only_the_capacitors_between_two_nodes(capsys):
     assert "two nodes" in capsys.readouterr().err
 
 
+def test_across_takes_the_largest_pair(capsys):
+    assert wiring.main(["--netlist", CASE, "--across", "lo_if=lo_p,lo_n/if_p,if_n"]) == 0
+    assert "lo_if_ff = 0.25" in capsys.readouterr().out
+    assert wiring.main(["--netlist", CASE, "--across", "rf_if=rf_p,rf_n/if_p,if_n"]) == 0
+    assert "rf_if_ff = 0" in capsys.readouterr().out
+    assert wiring.main(["--netlist", CASE, "--across", "rf_if=rf_p,rf_n"]) == 1
+    assert "NODE,NODE/NODE,NODE" in capsys.readouterr().err
+    assert wiring.main(["--netlist", CASE, "--across", "rf_if=rf_p/if_q"]) == 1
+    assert "no node" in capsys.readouterr().err
+
+
 def test_missing_netlist_fails(tmp_path, capsys):
     assert wiring.main(["--netlist", str(tmp_path / "none.spice"), "--group", "if=if_p"]) == 1
     assert "cannot read" in capsys.readouterr().err

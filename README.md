@@ -2,7 +2,7 @@
 
 dowqcal is a Q-band down-converter macro for IHP SG13G2. A double-balanced Gilbert mixer converts 35 to 50 GHz RF against a 27 to 34 GHz LO at -6 dBm to an 8 to 16 GHz IF, and emitter followers drive the IF into 100 ohm differential. At power-up a successive-approximation loop sets a 5-bit tail-current DAC until a replica half-cell drops 400 mV across its rsil load. Because the core's load and degeneration are rsil units matched to the replica's, the trimmed gain is left with the drift of v_T and r_e alone. The macro is meant for the warm stage of radio-astronomy receivers, one macro per polarization and sub-band across many antennas.
 
-The circuit is hand-written SPICE on the kit's devices, the search logic is SystemVerilog run in ngspice through d_cosim and Verilator, and the measurement code is Python.
+The circuit is hand-written SPICE on the kit's devices, the search logic is SystemVerilog run in ngspice through d_cosim and Verilator, a Verilog-A model carries the long sweeps, and the measurement code is Python. doc/datasheet.md is the datasheet for placing the macro.
 
 ## Block diagram
 
@@ -32,11 +32,12 @@ The circuit is hand-written SPICE on the kit's devices, the search logic is Syst
 | comparator | cells/comparator.spice | four-stage static preamplifier with two degenerated input pairs, StrongARM latch, SR latch |
 | bias | cells/bias.spice | resistor-fed diode stack for the LO and RF bias, 2 k base feeds, hv gate references |
 | dowqcal | cells/dowqcal.spice | the macro, which instantiates the seven leaves |
-| sar | rtl/sar.sv | the search, with its d_cosim wrapper in rtl/sar_cosim.sv |
+| sar | rtl/sar.sv | the search, with its d_cosim wrapper in rtl/sar_cosim.sv; flow/ takes it through the stock OpenROAD flow |
+| model | model/mixer.va | Verilog-A model of core and buffer, its parameters measured from block runs at each corner (doc/model.md) |
 
 ## Results
 
-The figures come from the CI run of commit c220a18 on a clean clone (`signoff run signoff/dowqcal.toml` and `signoff run signoff/core.toml`), which took 770 s on 8 cores and 90.7 minutes of CPU time. mixer_core and replica are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads; the column Netlist says which. The schematic column beside the gain and isolation rows repeats them with the hand-written mixer_core and replica, which carry no wire loads, from `signoff sim signoff/dowqcal.toml BENCH --schematic` on the same commit. The Verilog-A model does not exist yet. The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The first ten rows are the specification's, the rest the project's own.
+The figures come from the CI run of commit fb6a2d5 on a clean clone (`signoff run signoff/dowqcal.toml` and `signoff run signoff/core.toml`), which took 765 s on 8 cores and 87.7 minutes of CPU time. mixer_core and replica are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads; the column Netlist says which. The schematic rows beside the gain and isolation rows repeat them with the hand-written mixer_core and replica, which carry no wire loads, from `signoff sim signoff/dowqcal.toml BENCH --schematic` on commit c220a18, whose circuit and benches are those of fb6a2d5. The model rows come from the Verilog-A model with its parameters measured at each corner on the same netlists (doc/model.md). The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The rows down to logic_hold are the specification's, the rest the project's own.
 
 | Row | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -51,7 +52,15 @@ The figures come from the CI run of commit c220a18 on a clean clone (`signoff ru
 | power | Total power while converting | at most 100 mW at tt | 84.5 | | | | extracted core | convert |
 | cal_cycles | Cycles from reset release to done | at most 40 | 38 | 38 | 38 | 38 | extracted core | calibrate |
 | cal_code_error | Code against the replica's closest in an exhaustive sweep | at most 1 LSB | 0 | 0 | 1 | 1 | extracted core | calibrate |
-| p1db_input, model rows | Input compression and the model's gain, flatness and low-LO gain | see the specification | not built | | | | | model |
+| p1db_input | Input 1 dB compression, 50 GHz RF, 34 GHz LO | at least -20 dBm | -12.9 | -12.3 | -12.2 | -13.6 | model | model |
+| model_gain_typical | The model's conversion gain, 42/30/12 GHz | printed | 8.31 | 7.41 | 6.47 | 9.57 | model | model |
+| model_agreement_db | Model against transistors at tt | at most 1 dB | 0.45 | | | | model, extracted core | model, convert (goal) |
+| gain_flatness | Gain flatness, 8 to 16 GHz IF | at most 3 dB (stretch) | 1.56 | 1.64 | 2.46 | 0.96 | model | model |
+| gain_low_lo | Conversion gain at -12 dBm LO | at least 0 dB (stretch) | 8.1 | 7.26 | 6.14 | 9.42 | model | model |
+| logic_bench | Failed checks of the logic's self-checking bench, 498 cases | 0 | 0 | | | | RTL | logic |
+| logic_reset | Outputs unknown at any edge after reset, Icarus | 0 | 0 | | | | RTL | logic_reset |
+| logic_route | Routing and DRC violations of the stock flow | 0 | 0 | | | | routed logic | logic_flow |
+| logic_setup, logic_hold | Worst slack at the slow and fast Liberty, 5 % derate | at least 0 ns | 4.28, 0.118 | | | | routed logic | logic_flow |
 | signal_path_gain | Core and buffer at an ideal trimmed tail | at least 5 dB | 7.81 | 6.74 | 5.77 | 9.21 | extracted core | core_gain |
 | core_output_pole | Core output node pole | at least 16 GHz | 27 | 26.8 | 18.8 | 38.9 | extracted core | core_pole |
 | buffer_output_resistance | Buffer output impedance at 12 GHz | at most 20 ohm | 10 | 11 | 14.1 | 7.54 | extracted core | buffer_rout |
@@ -68,14 +77,17 @@ The figures come from the CI run of commit c220a18 on a clean clone (`signoff ru
 | divider_settle | Divider tap after a 0.4 V step | at most 10 ns | 5.16 | 5.54 | 5.53 | 5.77 | schematic | trim_offset |
 | core_feedthrough | LO-to-IF feedthrough of mixer_core alone, no mismatch | at least 50 dB | 57.7 | 58.7 | 62.2 | 56.3 | extracted core | core_feedthrough |
 | wiring_if, wiring_rf_lo, wiring_qe, wiring_qe_coupling | Extracted capacitance of the IF, RF and LO, quad-emitter nodes and between the quad-emitter nodes | 10, 8, 16, 2 fF | 14.9, 8.3, 17.9, 2.31 (not met) | | | | extracted core | wiring |
+| wiring_rf_if_coupling | Extracted capacitance between any RF and any IF node; RF and IF lines never cross | at most 0.2 fF | 0 | | | | extracted core | wiring |
 
 The comparator's decision time is 0.61 ns at slow_cold (at most 2 ns), its offset sigma 1.99 mV over 30 samples at tt (at most 2 mV), its power at most 0.78 mW, and the logic reaches done in 38 cycles with the right code through d_cosim (logic_cosim). The replica alone drops 394.7 mV at 1 mA at tt, and both drawn cells pass DRC and LVS. The DAC spans 4.4 to 14.7 mA at tt.
+
+The model reads 0.3 to 0.6 dB above the transistors at every corner and over the IF band, and its compression point has no transistor run beside it (doc/model.md). The logic's flow routes the search logic (67 cells after synthesis) with no violation, and its worst paths are the reset's 5 ns bound at the slow Liberty and a hold path at the fast one (doc/flow.md).
 
 The trim centres the core's drop, not the replica's: the replica carries the sense divider's current as well, so the ladder trips half an LSB above 400 mV of core drop, and calibrate reports 1 LSB at the corners where the replica's own closest code is the one below (doc/gain-margin.md). Calibration does not narrow the gain's spread over the corners, because at 12 GHz the output pole and the followers follow R_L and temperature, which the trim does not hold. LO-to-IF isolation clears its row by the split tail and the two-instance quad devices (doc/failures/isolation-offset.md). The drawn core's wiring is sized for the kit's current density and misses its own capacitance budgets, which stand in signoff/pending with their attempts (doc/attempts/core-wiring.md); the gain and isolation rows hold on it. The comparator misses its trip error at the crossing of fast devices, 85 C and the lowest vdd_lv (doc/crossings.md), which stands in signoff/pending.
 
 ## Running it
 
-You need the sign-off command `signoff`, ngspice 45 with XSPICE and d_cosim, Verilator, KLayout with its Python module (`$PYTHON_EXE`), Magic and netgen (signoff calls them for DRC, LVS and extraction), make, g++, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its row and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing stands in signoff/pending.
+You need the sign-off command `signoff`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, OpenVAF, KLayout with its Python module (`$PYTHON_EXE`), Magic and netgen (signoff calls them for DRC, LVS and extraction), Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, make, g++, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest. The datasheet's figures also need matplotlib. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its row and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing stands in signoff/pending.
 
 Draw the core and the replica, then run the whole circuit at typical, with the logic in the loop, and print its gain:
 
@@ -90,7 +102,7 @@ make convert
 make test
 ```
 
-Each bench of signoff/dowqcal.toml runs alone with `make BENCH`, at the corner that `CORNER` names (tt, slow_cold, slow_hot, fast_cold), for example `make calibrate CORNER=slow_hot`. `SAMPLES=0` leaves out the mismatch samples of a row, so `make isolation SAMPLES=0` runs the nominal circuit once. The drawn blocks' own benches run the same way (`make core_feedthrough`, `make replica_drop`, `make wiring`). To see the schematic figures beside the extracted ones, run signoff directly, for example `signoff sim signoff/dowqcal.toml convert --schematic --corner slow_hot`. `make signoff` runs every check of signoff/dowqcal.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md). Runs land in build/signoff/.
+Each bench of signoff/dowqcal.toml runs alone with `make BENCH`, at the corner that `CORNER` names (tt, slow_cold, slow_hot, fast_cold), for example `make calibrate CORNER=slow_hot`. `SAMPLES=0` leaves out the mismatch samples of a row, so `make isolation SAMPLES=0` runs the nominal circuit once. The drawn blocks' own benches run the same way (`make core_feedthrough`, `make replica_drop`, `make wiring`). To see the schematic figures beside the extracted ones, run signoff directly, for example `signoff sim signoff/dowqcal.toml convert --schematic --corner slow_hot`. The model bench runs with `make model-bench CORNER=...`, the logic's own benches with `make logic-bench`, `make logic-reset` and `make logic-flow`. `make signoff` runs every check of signoff/dowqcal.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md). Runs land in build/signoff/.
 
 ## Ports
 
@@ -137,20 +149,27 @@ After reset release the logic waits 2 cycles, then for each bit from the MSB set
 | comparator_trip, comparator_kickback, comparator_decision, comparator_offset | the comparator, with the real dividers for kickback | trip error, kickback, decision time, offset |
 | trim_offset | sense and comparator, rep_c through 400 ohm; 20 fixed-seed samples | trip point in LSB of load drop and its shares, divider settling |
 | logic_cosim | the logic through d_cosim and kit buffers against a stand-in comparator | cycles, code_error |
+| model | the trimmed code from the replica and DAC, then core, buffer and port runs at that code, then the Verilog-A model (doc/model.md) | the eleven parameters, gain_db, p1db_in_dbm, flatness_db, gain_lo12_db |
+| logic | rtl/sar.sv in Verilator against a behavioural replica and comparator, 498 cases | failures |
+| logic_reset | rtl/sar.sv in Icarus from reset | unknown_outputs |
+| logic_flow | rtl/sar.sv through the stock OpenROAD flow, timed at the slow and fast Liberty with a 5 % derate (doc/flow.md) | violations, setup_slack_ns, hold_slack_ns |
 | core_feedthrough (signoff/core.toml) | the extracted mixer_core alone, LO at 30 GHz, no mismatch | feedthrough_db |
 | replica_drop (signoff/core.toml) | the extracted replica alone at 1 mA | drop_mv |
-| wiring (signoff/core.toml) | the extracted mixer_core's capacitors | capacitance of the IF, RF, LO and quad-emitter nodes |
+| wiring (signoff/core.toml) | the extracted mixer_core's capacitors | capacitance of the IF, RF, LO and quad-emitter nodes, and between RF and IF |
 
 Sources have 50 ohm a side and real edges, DC blocks are bench parts, and the IF load is 100 ohm differential. The spectrum is taken over the last 1 ns of a run, which holds whole periods of 42, 30 and 12 GHz. The ramp and the search run with a 50 ps maximum step, and a source of breakpoints holds the step near 0.5 ps over the last 3 ns only. The isolation bench holds the code that calibration picks at typical instead of searching for it, so that each of its 20 samples simulates 70 ns instead of 710 ns.
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, with its figures.
+- doc/model.md: the Verilog-A model, its parameters from block runs and its agreement with the transistors.
+- doc/flow.md: the logic's flow script and its settings.
 - doc/design_review.rst: the reviews of the plan, each finding with its fix and the run that covers it.
 - doc/gain-margin.md: the gain stage by stage at tt and slow_hot, and the levers measured for the spread.
 - doc/layout.md: the drawn core and replica, their floorplan, wiring resistance, current density and extracted capacitance.
 - doc/trim-accuracy.md: the trim's trip point over mismatch.
 - doc/crossings.md: each block's shortest bench at the crossings of the specification's ranges, written by `make crossings`.
 - doc/failures/: each design failure met so far, with its cause and fix; doc/attempts/: rows missed after three attempts.
-- signoff/pending: every row not met yet, with its best figure, and every part of the specification not built yet.
+- signoff/pending: every row not met yet, with its best figure and cause.
 
 The macro has no feedback amplifier and no self-biased block: the bias is resistor-fed and the comparator's preamplifier is open loop, so there is no stability or start-up case to show.

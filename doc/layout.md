@@ -37,7 +37,7 @@ North is up, the axis of symmetry is x = 0, and y = 0 is the centre line of the 
 | Tail bars | -23.9 to -13.5 | tail_n (north) and tail_p (south), Metal3, Metal4, Metal5 and TopMetal1 |
 | Bridge | -51.5 to -24.5 | cap_cmim 25.8 um square on the axis; tail_p is its TopMetal1 top plate, tail_n its Metal5 bottom plate |
 
-The transconductor order puts both sides' centroids at the row's middle, and the row's mirror about the axis swaps the sides, as the quad and the loads do. The quad places each device's two instances point-symmetric about its centre, and the mirror about the axis swaps if_p with if_n and qe_p with qe_n while it keeps lo_p and lo_n. The LO lines run on Metal3 in the two base channels, lo_p and lo_n 4.9 um apart over the rows' outer rings, and join on two connectors east of the quad. Each collector leaves on Metal1 2.0 um wide, just wider than its strip, reaches a Metal2 jog 1.4 um tall through 12 Via1 cuts, and rises to its IF line through 6 cuts a level. The IF lines are Metal5, 1.0 um wide, 1.6 um either side of each column's centre, in the order if_p, if_n, if_p, if_n west to east, and the two lines of each node meet on its bar. Where an IF line crosses an LO line a grounded Metal4 plate lies between them, tied on the side away from the axis by a Metal4 rail beside the LO line to the substrate ties west and east of the quad, so that the plates are mirror images; every crossing has its mirror image. Each rail stops 0.5 um short of the Metal4 strap in the channel, so its west half reaches the west tie and its east half the east one.
+The transconductor order puts both sides' centroids at the row's middle, and the row's mirror about the axis swaps the sides, as the quad and the loads do. The quad places each device's two instances point-symmetric about its centre, and the mirror about the axis swaps if_p with if_n and qe_p with qe_n while it keeps lo_p and lo_n. The LO lines run on Metal3 in the two base channels, lo_p and lo_n 4.9 um apart over the rows' outer rings, and join on two connectors east of the quad. Each collector leaves on Metal1 2.0 um wide, just wider than its strip, reaches a Metal2 jog 1.4 um tall through 12 Via1 cuts, and rises to its IF line through 6 cuts a level. The IF lines are Metal5, 1.0 um wide, 1.6 um either side of each column's centre, in the order if_p, if_n, if_p, if_n west to east, and the two lines of each node meet on its bar. No IF line meets an RF line: the RF lines stay south of the transconductors, and the extracted capacitance between any RF and any IF node is zero (wiring_rf_if_coupling in signoff/core.toml), where the specification would have them cross at right angles. Where an IF line crosses an LO line a grounded Metal4 plate lies between them, tied on the side away from the axis by a Metal4 rail beside the LO line to the substrate ties west and east of the quad, so that the plates are mirror images; every crossing has its mirror image. Each rail stops 0.5 um short of the Metal4 strap in the channel, so its west half reaches the west tie and its east half the east one.
 
 Each quad emitter leaves on a band of Metal2, 1.4 um tall on the emitter's centre line, inward to the channel. The qe_p strap takes the west column's upper pair (rows 1 and 2) and the east column's lower pair (rows 3 and 4), and the qe_n strap the other two pairs, so the straps change sides once, in the IF channel between rows 2 and 3, 1 um apart in y and each on its own metal. Each strap segment is as wide as the current of the emitters north of it. An instance on lo_p carries its share of the LO's phase and one on lo_n the rest, so a segment serving both instances of one pair carries one instance's 1.97 mA, as a segment serving one does. Down to the first emitter of its lower pair a strap is therefore 1.0 um wide, the qe_p strap at x -2.0 to -1.0 above the turn and the qe_n strap at 0.49 to 1.49. Below that emitter it carries up to the side's 3.94 mA and is 2.0 um wide, qe_p from 0.0 to 2.0 and qe_n from -1.49 to 0.51, so the two lower stretches overlap by 0.51 um on Metal2 and Metal4. The qe_n strap keeps 0.76 um from the shield plates, which keeps qe_n within 0.2 fF of qe_p: with the strap 0.4 um further out, qe_n rose 0.5 fF above qe_p and the feedthrough fell to 43.9 dB at tt. Every band reaches its strap through two via levels of 3 by 3 cuts: a qe_n band through a Metal2 to Metal4 stack 1.27 um out from the axis and a Metal4 tab onto the strap, a qe_p band through a Metal3 bridge over a 0.21 um gap between the band's end and the Metal2 strap. The joints of one net all have the same shape, and both nets use two levels of nine cuts, so all eight quad emitters see the same via resistance. Below the quad each strap lands on its bar over its whole width, qe_p on Metal3 and qe_n on Metal5.
 

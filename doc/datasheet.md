@@ -1,0 +1,121 @@
+# dowqcal datasheet
+
+dowqcal is a Q-band down-converter macro for IHP SG13G2. A double-balanced Gilbert mixer converts 35 to 50 GHz RF against a 27 to 34 GHz LO at −6 dBm to an 8 to 16 GHz IF, and emitter followers drive the IF into 100 Ω differential. At power-up a 5-bit successive-approximation loop sets the mixer's tail current until a replica half-cell drops 400 mV across its rsil load, so that the conversion gain stays at 5 dB or more at every corner. You place one macro per polarization and sub-band in the warm stage of a radio-astronomy receiver, and the search logic (rtl/sar.sv) beside it in the digital area.
+
+Every figure below names its source and the run that made it. "Extracted" means the whole macro in ngspice with mixer_core and replica from their extracted layouts (capacitance only) and every other block from its schematic with estimated wire loads. "Model" means the Verilog-A model of doc/model.md with parameters measured from block runs on those netlists at the same corner. Unless a row says otherwise, the run is the CI run of commit fb6a2d5 (`signoff run signoff/dowqcal.toml`), at the four corners of signoff/dowqcal.limits.toml: tt (27 °C, 3.3 V, vdd_lv 1.2 V), slow_cold, slow_hot (3.15 V, vdd_lv 1.08 V) and fast_cold (3.45 V, vdd_lv 1.32 V).
+
+## Block diagram
+
+```
+ vdd 3.15-3.45 V                                              vdd_lv 1.08-1.32 V
+ rf_p,rf_n --->+------------+  if  +-----------+
+               | mixer_core |----->| if_buffer |---> out_p,out_n (100 ohm diff.)
+ lo_p,lo_n --->+------------+      +-----------+
+            tail_p | | tail_n   (bridged by a MIM)         code[4:0], en
+               +------------+ <=== kit buffers ===+-------+        +------------+
+               |  tail_dac  |                     | sar   |<= buf =| comparator |<== clk
+               +------------+                     | logic |  comp  | preamp and |
+                     | tail_rep                   +-------+        | latch      |
+               +------------+  rep_c  +-------+  vdd/3, rep_c/3    +------------+
+               |  replica   |-------->| sense |----------------------^   ^ ladder taps
+               +------------+         +-------+<--- vref 1.2 V ----------+
+ bias: LO bias (vdd - 0.5 V), RF bias, follower tail and DAC gate references
+```
+
+The sar logic is a separate digital block. It connects to the macro's clk, comp, code4 to code0 and en through kit buffers of your choice, none of them inverting.
+
+## Ports
+
+### Macro
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| vdd | supply | 3.15 to 3.45 V | core, replica, buffers, DAC, bias, dividers |
+| vdd_lv | supply | 1.08 to 1.32 V | comparator and DAC switches |
+| vss | ground | 0 V | ground and substrate |
+| rf_p, rf_n | input | biased on chip | RF bases, unterminated; drive from a 100 Ω differential source through off-chip DC blocks |
+| lo_p, lo_n | input | biased on chip | LO bases, unterminated; −6 dBm available from 100 Ω differential |
+| out_p, out_n | output | common mode 0.93 to 1.25 V | IF into 100 Ω differential through off-chip DC blocks |
+| vref | input | 1.2 V | reference for the trim, 4.3 µA |
+| clk | input | vdd_lv | comparator clock, 100 MHz |
+| code4 to code0 | input | vdd_lv | DAC code from the logic |
+| en | input | vdd_lv | turns on the code units of the core's tail; driven by done |
+| comp | output | vdd_lv | high when the replica drop is below target, so the trial bit is kept; valid before the next rising clk |
+
+### Logic
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | input | 100 MHz, the comparator's clock |
+| rst_n | input | asynchronous, active low; reset gives code 0 and done 0 |
+| comp | input | high keeps the trial bit |
+| code[4:0] | output | to code4 to code0 |
+| done | output | to en; rises 38 cycles after reset release |
+
+## Electrical characteristics
+
+RF at −40 dBm and LO at −6 dBm, both available from 100 Ω differential, IF into 100 Ω differential, after calibration, unless stated. Min and max are over the four corners, typ is tt.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Supply, vdd | | 3.15 | 3.3 | 3.45 | V | specification |
+| Supply, vdd_lv | | 1.08 | 1.2 | 1.32 | V | specification |
+| Power while converting | tt | | 84.5 | | mW | extracted, convert |
+| Conversion gain | 42 GHz RF, 30 GHz LO, 12 GHz IF | 5.92 | 7.87 | 9.24 | dB | extracted, convert |
+| Gain spread | largest distance of a corner from tt | | | 1.94 | dB | extracted, convert |
+| Conversion gain, 8 GHz IF | 38 GHz RF, code 11 held, tt | | 8.49 | | dB | extracted, convert_fixed by `make model-band` on fb6a2d5 |
+| Conversion gain, 16 GHz IF | 46 GHz RF, code 11 held, tt | | 7.01 | | dB | extracted, convert_fixed by `make model-band` on fb6a2d5 |
+| Gain without calibration | code 11 held, 42/30/12 GHz | 6.12 | 7.86 | 9.05 | dB | extracted, convert_fixed |
+| Gain flatness | 8 to 16 GHz IF, LO 30 GHz | 0.96 | 1.56 | 2.46 | dB | model |
+| Conversion gain at −12 dBm LO | 42/30/12 GHz | 6.14 | 8.10 | 9.42 | dB | model |
+| Input 1 dB compression | 50 GHz RF, 34 GHz LO | −13.6 | −12.9 | −12.2 | dBm | model |
+| LO-to-IF isolation | 30 GHz LO alone, tt, 20 fixed-seed mismatch samples | 37.9 | 46.0 (median) | 62.9 | dB | extracted, isolation |
+| Output common mode | | 0.93 | 1.16 | 1.25 | V | extracted, bias_levels |
+| Output impedance, each side | 12 GHz | 7.5 | 10.0 | 14.1 | Ω | extracted, buffer_rout |
+| Highest HBT V_CE | whole run from power-up | | 1.40 | 1.44 | V | extracted, convert |
+| Calibration time | from reset release to done | 38 | 38 | 38 | cycles | extracted, calibrate |
+| Calibrated code against the best | exhaustive sweep of the replica | 0 | 0 | 1 | LSB | extracted, calibrate |
+| Model against transistors | conversion gain, tt | | 0.45 | | dB | model and extracted |
+
+The model reads 0.3 to 0.6 dB above the transistors at every corner and across the IF band (doc/model.md), so take its flatness, low-LO gain and compression figures with that offset in mind. No transistor run has measured the compression point.
+
+Every row of the specification is met. Two groups of the project's own rows stand in signoff/pending with their causes. The drawn core's wiring adds 14.9 fF to each IF node against 10 fF, 8.3 fF to each LO node against 8 fF, and more than its budget to the quad's emitter nodes (doc/attempts/core-wiring.md); the gain and isolation rows above hold with it. The comparator misses its trip error with fast devices at 85 °C and vdd_lv 1.08 V, a crossing outside the four corners (doc/failures/comparator-hot-fast-crossing.md). Where the specification has RF cross IF at right angles, the drawn core keeps its IF lines away from the RF lines altogether, and the extracted capacitance between them is zero (wiring_rf_if_coupling in signoff/core.toml).
+
+## Calibration
+
+1. Ramp vdd, vdd_lv and vref, and let the DC blocks of the RF and LO inputs settle, with rst_n low. The core then carries only the DAC's fixed 13 units.
+2. Release rst_n with clk running at 100 MHz. The benches calibrate with RF and LO idle; no run has calibrated with the LO present.
+3. The logic waits 2 cycles. Then, for each bit from the MSB, it sets the bit, waits 5 cycles for the replica, the dividers and the comparator's preamplifier to settle, and keeps the bit where comp was high at the decision latched in the cycle before.
+4. After 38 cycles (380 ns) done rises, en turns on the code units of the core's tail, and the code holds until the next reset.
+
+| Step | Cycles at 100 MHz | Time |
+|---|---|---|
+| reset release to first trial | 2 | 20 ns |
+| each of the five bits | 7 | 70 ns |
+| reset release to done | 38 | 380 ns |
+
+The benches release reset 100 ns after the end of a 100 ns supply ramp. The search keeps the highest code whose replica drop lies below the trip point, which the ladder sets half an LSB above 400 mV of core drop, so the core's drop ends within half an LSB of 400 mV. To recalibrate, for a change of temperature for example, pull rst_n low for one cycle and release it; the IF is lost for the 380 ns of the search and the tail's settling after en rises.
+
+## Figures
+
+![Conversion gain over IF](figures/gain_over_if.png)
+
+Conversion gain over the IF band at tt, LO at 30 GHz: the model (line) with the parameters of the CI run of fb6a2d5, and the transistors with the extracted core at 8, 12 and 16 GHz (squares, convert_fixed by `make model-band`).
+
+![Conversion gain over LO power](figures/gain_over_lo_power.png)
+
+Conversion gain over LO power at tt, 42 GHz RF and 12 GHz IF: the model with the parameters of the CI run of fb6a2d5. The gain falls by 0.2 dB from −6 to −12 dBm.
+
+![IF output over RF input](figures/output_over_input.png)
+
+IF output power over RF input power at tt, 50 GHz RF and 34 GHz LO, with the 1 dB compression point: the model with the parameters of the CI run of fb6a2d5.
+
+![LO-to-IF isolation of the mismatch samples](figures/isolation_samples.png)
+
+LO-to-IF isolation of the 20 fixed-seed mismatch samples at tt, transistors with the extracted core, CI run of fb6a2d5.
+
+![The drawn mixer core](figures/core_layout.png)
+
+The drawn mixer_core, from the GDS of `make gds` (layout/plot.py): loads at the top, the quad's common-centroid cross, the transconductor row with RF from the west, the tail bars and the bridge MIM at the bottom. doc/layout.md describes it.
+
+The four plots are made by `make datasheet-figures RUN='CI run of fb6a2d5' POINTS='8:8.49 12:7.86 16:7.01'` after a `make signoff` run, which calls measure/figures.py; the layout picture by `make layout-figure`.
