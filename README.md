@@ -37,7 +37,7 @@ The circuit is hand-written SPICE on the kit's devices, the search logic is Syst
 
 ## Results
 
-The figures come from the CI run of commit da5c32c on a clean clone (`signoff run signoff/dowqcal.toml` and `signoff run signoff/core.toml`), which took 694 s on 8 cores and 80.6 minutes of CPU time; the run of fb6a2d5, which made the datasheet's plots, gave the same figures. mixer_core and replica are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads; the column Netlist says which. The schematic rows beside the gain and isolation rows repeat them with the hand-written mixer_core and replica, which carry no wire loads, from `signoff sim signoff/dowqcal.toml BENCH --schematic` on commit c220a18, whose circuit and convert and isolation benches are those of da5c32c. The model rows come from the Verilog-A model with its parameters measured at each corner on the same netlists (doc/model.md). The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The rows down to logic_hold are the specification's, the rest the project's own.
+The figures come from the CI run of commit da5c32c on a clean clone (`signoff run signoff/dowqcal.toml` and `signoff run signoff/core.toml`), which took 694 s on 8 cores and 80.6 minutes of CPU time; the run of fb6a2d5, which made the datasheet's plots, gave the same figures. mixer_core and replica are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads; the column Netlist says which. The schematic rows beside the gain and isolation rows repeat them with the hand-written mixer_core and replica, which carry no wire loads, from `signoff sim signoff/dowqcal.toml BENCH --schematic` on commit c220a18, whose cells are those of da5c32c and whose convert and isolation benches differ only in writing the tone frequencies as parameters of the same value. The model rows come from the Verilog-A model with its parameters measured at each corner on the same netlists (doc/model.md). The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The rows down to logic_hold are the specification's, the rest the project's own.
 
 | Row | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
