@@ -51,18 +51,24 @@ wrdata lo_ratio.txt ratio
 alter @vlo_p[acmag] = 0
 alter @vlo_n[acmag] = 0
 
-* output node impedance and buffer gain, one ampere differential
+* output node impedance with the buffer and its load, one ampere differential
 alter @iprobe_p[acmag] = 0.5
 alter @iprobe_n[acmag] = 0.5
 ac dec 40 1g 100g
 let node = v(if_p) - v(if_n)
-let gain = (v(load_p) - v(load_n)) / node
 wrdata core_node.txt node
+
+* buffer without its load
+* The model's follower is an EMF behind its output resistance, so both are
+* taken with the load resistor opened.
+alter rload = 1e12
+ac lin 1 12g 12g
+let gain = (v(out_p) - v(out_n)) / (v(if_p) - v(if_n))
 wrdata buffer_gain.txt gain
 alter @iprobe_p[acmag] = 0
 alter @iprobe_n[acmag] = 0
 
-* buffer output impedance, one side, with its load in place
+* buffer output impedance, one side
 alter @itest_p[acmag] = 0.5
 alter @itest_n[acmag] = 0.5
 ac lin 1 12g 12g

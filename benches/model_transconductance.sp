@@ -4,11 +4,12 @@ model parameters: transconductance of the RF pair
 * operating point so that the meters read the quad's output current. The LO
 * bases are steered 0.3 V apart so that one switch of each pair carries all
 * of its transconductor's current. measure/model_bench.py sets the bits, the
-* levels and join_ohms: 1 mohm joins the two tails as the bridge joins them at
-* RF, for the DC sweep, and 1 Tohm leaves the core as drawn, for the AC run.
+* levels and joined: 1 joins the two tails through 1 mohm as the bridge joins
+* them at RF, for the DC sweep, and 0 leaves the core as drawn, for the AC run.
 .param enable=1
 .include benches/lib/model_macro.spice
-rjoin core_tail_p core_tail_n {join_ohms}
+rjoin core_tail_p core_tail_n {joined*1e-3+(1-joined)*1e12}
+.csparam tails_joined={joined}
 
 * RF bases at their operating point, apart by the sweep's value
 vlevel_p level_p 0 {rf_p_level}
@@ -27,16 +28,17 @@ vhold_n if_n 0 {if_n_level}
 
 .control
 option reltol=1e-5
-
-* DC transfer of the pair
-dc vsweep -20m 20m 5m
-let output = i(vhold_n) - i(vhold_p)
-wrdata pair_dc.txt output
-
-* transconductance over the RF band
-ac lin 16 35g 50g
-let output = i(vhold_n) - i(vhold_p)
-wrdata transconductance.txt output
+if tails_joined
+  * DC transfer of the pair
+  dc vsweep -20m 20m 5m
+  let output = i(vhold_n) - i(vhold_p)
+  wrdata pair_dc.txt output
+else
+  * transconductance over the RF band
+  ac lin 16 35g 50g
+  let output = i(vhold_n) - i(vhold_p)
+  wrdata transconductance.txt output
+end
 .endc
 
 .end

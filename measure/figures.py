@@ -137,10 +137,9 @@ def main(arguments=None):
     transfer = curves["output_over_input"]
     inputs = [p for p, _ in transfer]
     outputs = [q for _, q in transfer]
-    small = outputs[0] - inputs[0]
-    powers = [p for p in inputs]
     gains = [q - p for p, q in transfer]
-    p1db = model.compression_point(powers, gains)
+    small = gains[0]
+    p1db = model.compression_point(inputs, gains)
     fig, axes = figure(plt, "IF output over RF input, 50 GHz RF, 34 GHz LO, tt", model_source)
     axes.plot(inputs, outputs, "-", label="model")
     axes.plot(inputs, [p + small for p in inputs], ":", color="0.5", label="small-signal gain")

@@ -8,15 +8,10 @@ import sys
 
 import numpy as np
 
-from measure import deck, model
+from measure import calibrate, deck, model
 
-CODES = 32
+CODES = calibrate.CODES
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
-IF_HZ = 12e9
-# Each output side's load in the benches: 50 ohm of the 100 ohm differential
-# resistor behind the 10 pF DC block of benches/lib/if_load.spice.
-LOAD_OHMS = 50.0
-LOAD_BLOCK_FARADS = 10e-12
 # The rf and lo attenuation has no measurable roll-off where the fit's slope is
 # not positive; the pole then stands at this frequency, far above every tone.
 NO_POLE_HZ = 10e12
@@ -87,17 +82,6 @@ def small_signal_slope(sweep, values):
     return (values[sweep == high][0] - values[sweep == low][0]) / (high - low)
 
 
-def at_frequency(frequency, values, target):
-    """A complex value at target, interpolated in log frequency."""
-    if not frequency[0] <= target <= frequency[-1]:
-        raise deck.DeckError(f"{target / 1e9:g} GHz lies outside the run's {frequency[0] / 1e9:g} to "
-                             f"{frequency[-1] / 1e9:g} GHz")
-    axis = np.log(frequency)
-    real = np.interp(math.log(target), axis, values.real)
-    imaginary = np.interp(math.log(target), axis, values.imag)
-    return complex(real, imaginary)
-
-
 def pole_frequency(frequency, impedance):
     """Frequency where the node's impedance has fallen to its low-frequency value over root 2."""
     magnitude = np.abs(impedance)
@@ -123,12 +107,6 @@ def fit_single_pole(frequency, ratio):
     return gain, min(pole, NO_POLE_HZ)
 
 
-def output_resistance(impedance, frequency):
-    """One follower side's output impedance magnitude, its load taken out of the measured parallel."""
-    load = LOAD_OHMS + 1 / (2j * math.pi * frequency * LOAD_BLOCK_FARADS)
-    return abs(1 / (1 / impedance - 1 / load)), load
-
-
 def parameters_from_runs(point, folder, temperature):
     """The model's parameters from the core run's points and files and the transconductance run."""
     tail, drop, follower_p, follower_n = require(point, ["tail", "drop", "follower_p", "follower_n"], "core")
@@ -137,7 +115,7 @@ def parameters_from_runs(point, folder, temperature):
     thermal = BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
 
     # degeneration from the pair's DC slope with its tails joined
-    sweep, output = read_real(os.path.join(folder, "pair_dc_joined.txt"))
+    sweep, output = read_real(os.path.join(folder, "pair_dc.txt"))
     slope = small_signal_slope(sweep, output)
     emitter = 1 / slope - 2 * thermal / tail
     if emitter < 0:
@@ -158,12 +136,11 @@ def parameters_from_runs(point, folder, temperature):
 
     frequency, node = read_complex(os.path.join(folder, "core_node.txt"))
     pole = pole_frequency(frequency, node)
+    # follower EMF and output resistance, both with the load opened
     frequency, gain = read_complex(os.path.join(folder, "buffer_gain.txt"))
-    loaded_gain = at_frequency(frequency, gain, IF_HZ)
+    buffer_gain = abs(gain[0])
     frequency, output = read_complex(os.path.join(folder, "buffer_output.txt"))
-    rout, load = output_resistance(output[0], frequency[0])
-    # The model's follower is an EMF behind rout, so the loaded gain is scaled back up.
-    buffer_gain = abs(loaded_gain * (load + rout) / load)
+    rout = abs(output[0])
 
     return {
         "i_tail": tail,
@@ -199,13 +176,10 @@ def measure_parameters(root, folder, temperature):
     print("model: the RF pair with the switches steered, tails joined at DC and as drawn at RF")
     steered = dict(bits(code), rf_p_level=rf_p, rf_n_level=rf_n, lo_level=(lo_p + lo_n) / 2,
                    if_p_level=if_p, if_n_level=if_n)
-    joined = deck.assemble("benches/model_transconductance.sp", root, folder, "pair_joined.sp",
-                           dict(steered, join_ohms=1e-3))
-    deck.run(joined, folder, timeout=1800)
-    os.replace(os.path.join(folder, "pair_dc.txt"), os.path.join(folder, "pair_dc_joined.txt"))
-    drawn = deck.assemble("benches/model_transconductance.sp", root, folder, "pair_drawn.sp",
-                          dict(steered, join_ohms=1e12))
-    deck.run(drawn, folder, timeout=1800)
+    for joined, name in ((1, "pair_joined.sp"), (0, "pair_drawn.sp")):
+        run = deck.assemble("benches/model_transconductance.sp", root, folder, name,
+                            dict(steered, joined=joined))
+        deck.run(run, folder, timeout=1800)
 
     return code, parameters_from_runs(point, folder, temperature)
 

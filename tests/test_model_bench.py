@@ -49,13 +49,6 @@ def test_pole_frequency_of_an_rc_node():
         model_bench.pole_frequency(frequency, np.full(81, 100 + 0j))
 
 
-def test_output_resistance_takes_the_load_out():
-    load = model_bench.LOAD_OHMS + 1 / (2j * math.pi * 12e9 * model_bench.LOAD_BLOCK_FARADS)
-    parallel = 1 / (1 / 10 + 1 / load)
-    rout, _ = model_bench.output_resistance(parallel, 12e9)
-    assert rout == pytest.approx(10, rel=1e-9)
-
-
 def test_small_signal_slope():
     sweep = np.linspace(-0.02, 0.02, 9)
     assert model_bench.small_signal_slope(sweep, 0.05 * sweep) == pytest.approx(0.05)
@@ -73,10 +66,10 @@ def test_parameters_from_runs(tmp_path):
     write("lo_ratio.txt", lo, np.full(8, 0.95 + 0j))
     node = np.logspace(9, 11, 81)
     write("core_node.txt", node, 100 / (1 + 1j * node / 20e9))
-    write("buffer_gain.txt", node, np.full(81, 0.8 + 0j))
-    write("buffer_output.txt", np.array([12e9]), np.array([8 + 0j]))
+    write("buffer_gain.txt", np.array([12e9]), np.array([0.9 + 0.1j]))
+    write("buffer_output.txt", np.array([12e9]), np.array([8 + 6j]))
     sweep = np.linspace(-0.02, 0.02, 9)
-    np.savetxt(tmp_path / "pair_dc_joined.txt", np.column_stack([sweep, 0.04 * sweep]))
+    np.savetxt(tmp_path / "pair_dc.txt", np.column_stack([sweep, 0.04 * sweep]))
 
     point = {"tail": 8e-3, "drop": 0.4, "follower_p": 7e-3, "follower_n": 6.5e-3}
     found = model_bench.parameters_from_runs(point, str(tmp_path), 27.0)
@@ -86,8 +79,10 @@ def test_parameters_from_runs(tmp_path):
     assert found["rf_gain"] == pytest.approx(0.9 * 0.03 / 0.04)
     assert found["f_pole"] == pytest.approx(20e9, rel=0.01)
     assert found["buffer_current"] == pytest.approx(6.5e-3)
+    assert found["buffer_gain"] == pytest.approx(abs(0.9 + 0.1j))
+    assert found["buffer_rout"] == pytest.approx(10)
 
-    os.remove(tmp_path / "pair_dc_joined.txt")
+    os.remove(tmp_path / "pair_dc.txt")
     with pytest.raises(deck.DeckError, match="cannot read"):
         model_bench.parameters_from_runs(point, str(tmp_path), 27.0)
     with pytest.raises(deck.DeckError, match="printed no follower_n"):
