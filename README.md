@@ -37,7 +37,7 @@ The circuit is hand-written SPICE on the kit's devices, the search logic is Syst
 
 ## Results
 
-The figures come from the CI run of commit da5c32c on a clean clone (`signoff run signoff/dowqcal.toml` and `signoff run signoff/core.toml`), which took 694 s on 8 cores and 80.6 minutes of CPU time; the run of fb6a2d5, which made the datasheet's plots, gave the same figures. mixer_core and replica are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads; the column Netlist says which. The schematic rows beside the gain and isolation rows repeat them with the hand-written mixer_core and replica, which carry no wire loads, from `signoff sim signoff/dowqcal.toml BENCH --schematic` on commit c220a18, whose cells are those of da5c32c and whose convert and isolation benches differ only in writing the tone frequencies as parameters of the same value. The model rows come from the Verilog-A model with its parameters measured at each corner on the same netlists (doc/model.md). The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The rows down to logic_hold are the specification's, the rest the project's own.
+The figures come from the CI run of commit 8cfb7c1 on a clean clone (`signoff run signoff/dowqcal.toml` and `signoff run signoff/core.toml`), which took 804 s on 8 cores and 91.0 minutes of CPU time. mixer_core and replica are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads; the column Netlist says which. The schematic rows beside the gain and isolation rows repeat them with the hand-written mixer_core and replica, which carry no wire loads, from `signoff sim signoff/dowqcal.toml BENCH --schematic` on commit c220a18, whose cells are those of 8cfb7c1 and whose convert and isolation benches differ only in writing the tone frequencies as parameters of the same value. The model rows come from the Verilog-A model with its parameters measured at each corner on the same netlists (doc/model.md). The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The rows down to logic_hold are the specification's, the rest the project's own.
 
 | Row | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -52,11 +52,11 @@ The figures come from the CI run of commit da5c32c on a clean clone (`signoff ru
 | power | Total power while converting | at most 100 mW at tt | 84.5 | | | | extracted core | convert |
 | cal_cycles | Cycles from reset release to done | at most 40 | 38 | 38 | 38 | 38 | extracted core | calibrate |
 | cal_code_error | Code against the replica's closest in an exhaustive sweep | at most 1 LSB | 0 | 0 | 1 | 1 | extracted core | calibrate |
-| p1db_input | Input 1 dB compression, 50 GHz RF, 34 GHz LO | at least -20 dBm | -12.9 | -12.3 | -12.2 | -13.6 | model | model |
-| model_gain_typical | The model's conversion gain, 42/30/12 GHz | printed | 8.31 | 7.41 | 6.47 | 9.57 | model | model |
-| model_agreement_db | Model against transistors at tt | at most 1 dB | 0.45 | | | | model, extracted core | model, convert (goal) |
+| p1db_input | Input 1 dB compression, 50 GHz RF, 34 GHz LO | at least -20 dBm | -12.9 | -12.2 | -12.1 | -13.6 | model | model |
+| model_gain_typical | The model's conversion gain, 42/30/12 GHz | printed | 8.07 | 7.15 | 5.98 | 9.45 | model | model |
+| model_agreement_db | Model against transistors at tt | at most 1 dB | 0.2 | | | | model, extracted core | model, convert (goal) |
 | gain_flatness | Gain flatness, 8 to 16 GHz IF | at most 3 dB (stretch) | 1.56 | 1.64 | 2.46 | 0.96 | model | model |
-| gain_low_lo | Conversion gain at -12 dBm LO | at least 0 dB (stretch) | 8.1 | 7.26 | 6.14 | 9.42 | model | model |
+| gain_low_lo | Conversion gain at -12 dBm LO | at least 0 dB (stretch) | 7.85 | 7 | 5.65 | 9.3 | model | model |
 | logic_bench | Failed checks of the logic's self-checking bench, 498 cases | 0 | 0 | | | | RTL | logic |
 | logic_reset | Outputs unknown at any edge after reset, Icarus | 0 | 0 | | | | RTL | logic_reset |
 | logic_route | Routing and DRC violations of the stock flow | 0 | 0 | | | | routed logic | logic_flow |
@@ -81,7 +81,7 @@ The figures come from the CI run of commit da5c32c on a clean clone (`signoff ru
 
 The comparator's decision time is 0.61 ns at slow_cold (at most 2 ns), its offset sigma 1.99 mV over 30 samples at tt (at most 2 mV), its power at most 0.78 mW, and the logic reaches done in 38 cycles with the right code through d_cosim (logic_cosim). The replica alone drops 394.7 mV at 1 mA at tt, and both drawn cells pass DRC and LVS. The DAC spans 4.4 to 14.7 mA at tt.
 
-The model reads 0.3 to 0.6 dB above the transistors at every corner and over the IF band, and its compression point has no transistor run beside it (doc/model.md). The logic's flow routes the search logic (67 cells after synthesis) with no violation, and its worst paths are the reset's 5 ns bound at the slow Liberty and a hold path at the fast one (doc/flow.md).
+The model reads 0.06 to 0.35 dB above the transistors at every corner and 0.2 to 0.3 dB over the IF band, and its compression point has no transistor run beside it (doc/model.md). The logic's flow routes the search logic (67 cells after synthesis) with no violation, and its worst paths are the reset's 5 ns bound at the slow Liberty and a hold path at the fast one (doc/flow.md).
 
 The trim centres the core's drop, not the replica's: the replica carries the sense divider's current as well, so the ladder trips half an LSB above 400 mV of core drop, and calibrate reports 1 LSB at the corners where the replica's own closest code is the one below (doc/gain-margin.md). Calibration does not narrow the gain's spread over the corners, because at 12 GHz the output pole and the followers follow R_L and temperature, which the trim does not hold. LO-to-IF isolation clears its row by the split tail and the two-instance quad devices (doc/failures/isolation-offset.md). The drawn core's wiring is sized for the kit's current density and misses its own capacitance budgets, which stand in signoff/pending with their attempts (doc/attempts/core-wiring.md); the gain and isolation rows hold on it. The comparator misses its trip error at the crossing of fast devices, 85 C and the lowest vdd_lv (doc/crossings.md), which stands in signoff/pending.
 

@@ -2,7 +2,7 @@
 
 dowqcal is a Q-band down-converter macro for IHP SG13G2. A double-balanced Gilbert mixer converts 35 to 50 GHz RF against a 27 to 34 GHz LO at −6 dBm to an 8 to 16 GHz IF, and emitter followers drive the IF into 100 Ω differential. At power-up a 5-bit successive-approximation loop sets the mixer's tail current until a replica half-cell drops 400 mV across its rsil load, so that the conversion gain stays at 5 dB or more at every corner. You place one macro per polarization and sub-band in the warm stage of a radio-astronomy receiver, and the search logic (rtl/sar.sv) beside it in the digital area.
 
-Every figure below names its source and the run that made it. "Extracted" means the whole macro in ngspice with mixer_core and replica from their extracted layouts (capacitance only) and every other block from its schematic with estimated wire loads. "Model" means the Verilog-A model of doc/model.md with parameters measured from block runs on those netlists at the same corner. Unless a row says otherwise, the run is the CI run of commit fb6a2d5 (`signoff run signoff/dowqcal.toml`), at the four corners of signoff/dowqcal.limits.toml: tt (27 °C, 3.3 V, vdd_lv 1.2 V), slow_cold, slow_hot (3.15 V, vdd_lv 1.08 V) and fast_cold (3.45 V, vdd_lv 1.32 V).
+Every figure below names its source and the run that made it. "Extracted" means the whole macro in ngspice with mixer_core and replica from their extracted layouts (capacitance only) and every other block from its schematic with estimated wire loads. "Model" means the Verilog-A model of doc/model.md with parameters measured from block runs on those netlists at the same corner. Unless a row says otherwise, the run is the CI run of commit 8cfb7c1 (`signoff run signoff/dowqcal.toml`), at the four corners of signoff/dowqcal.limits.toml: tt (27 °C, 3.3 V, vdd_lv 1.2 V), slow_cold, slow_hot (3.15 V, vdd_lv 1.08 V) and fast_cold (3.45 V, vdd_lv 1.32 V).
 
 ## Block diagram
 
@@ -63,21 +63,21 @@ RF at −40 dBm and LO at −6 dBm, both available from 100 Ω differential, IF 
 | Power while converting | tt | | 84.5 | | mW | extracted, convert |
 | Conversion gain | 42 GHz RF, 30 GHz LO, 12 GHz IF | 5.92 | 7.87 | 9.24 | dB | extracted, convert |
 | Gain spread | largest distance of a corner from tt | | | 1.94 | dB | extracted, convert |
-| Conversion gain, 8 GHz IF | 38 GHz RF, code 11 held, tt | | 8.49 | | dB | extracted, convert_fixed by `make model-band` on fb6a2d5 |
-| Conversion gain, 16 GHz IF | 46 GHz RF, code 11 held, tt | | 7.01 | | dB | extracted, convert_fixed by `make model-band` on fb6a2d5 |
+| Conversion gain, 8 GHz IF | 38 GHz RF, code 11 held, tt | | 8.49 | | dB | extracted, convert_fixed by `make model-band` on fb6a2d5, whose cells and bench are those of 8cfb7c1 |
+| Conversion gain, 16 GHz IF | 46 GHz RF, code 11 held, tt | | 7.01 | | dB | extracted, convert_fixed by `make model-band` on fb6a2d5, whose cells and bench are those of 8cfb7c1 |
 | Gain without calibration | code 11 held, 42/30/12 GHz | 6.12 | 7.86 | 9.05 | dB | extracted, convert_fixed |
 | Gain flatness | 8 to 16 GHz IF, LO 30 GHz | 0.96 | 1.56 | 2.46 | dB | model |
-| Conversion gain at −12 dBm LO | 42/30/12 GHz | 6.14 | 8.10 | 9.42 | dB | model |
-| Input 1 dB compression | 50 GHz RF, 34 GHz LO | −13.6 | −12.9 | −12.2 | dBm | model |
+| Conversion gain at −12 dBm LO | 42/30/12 GHz | 5.65 | 7.85 | 9.30 | dB | model |
+| Input 1 dB compression | 50 GHz RF, 34 GHz LO | −13.6 | −12.9 | −12.1 | dBm | model |
 | LO-to-IF isolation | 30 GHz LO alone, tt, 20 fixed-seed mismatch samples | 37.9 | 46.0 (median) | 62.9 | dB | extracted, isolation |
 | Output common mode | | 0.93 | 1.16 | 1.25 | V | extracted, bias_levels |
 | Output impedance, each side | 12 GHz | 7.5 | 10.0 | 14.1 | Ω | extracted, buffer_rout |
 | Highest HBT V_CE | whole run from power-up | | 1.40 | 1.44 | V | extracted, convert |
 | Calibration time | from reset release to done | 38 | 38 | 38 | cycles | extracted, calibrate |
 | Calibrated code against the best | exhaustive sweep of the replica | 0 | 0 | 1 | LSB | extracted, calibrate |
-| Model against transistors | conversion gain, tt | | 0.45 | | dB | model and extracted |
+| Model against transistors | conversion gain, tt | | 0.20 | | dB | model and extracted |
 
-The model reads 0.3 to 0.6 dB above the transistors at every corner and across the IF band (doc/model.md), so take its flatness, low-LO gain and compression figures with that offset in mind. No transistor run has measured the compression point.
+The model reads 0.06 to 0.35 dB above the transistors at every corner and 0.2 to 0.3 dB across the IF band (doc/model.md), so take its flatness, low-LO gain and compression figures with that offset in mind. No transistor run has measured the compression point.
 
 Every row of the specification is met. Two groups of the project's own rows stand in signoff/pending with their causes. The drawn core's wiring adds 14.9 fF to each IF node against 10 fF, 8.3 fF to each LO node against 8 fF, and more than its budget to the quad's emitter nodes (doc/attempts/core-wiring.md); the gain and isolation rows above hold with it. The comparator misses its trip error with fast devices at 85 °C and vdd_lv 1.08 V, a crossing outside the four corners (doc/failures/comparator-hot-fast-crossing.md). Where the specification has RF cross IF at right angles, the drawn core keeps its IF lines away from the RF lines altogether, and the extracted capacitance between them is zero (wiring_rf_if_coupling in signoff/core.toml).
 
@@ -100,22 +100,22 @@ The benches release reset 100 ns after the end of a 100 ns supply ramp. The sear
 
 ![Conversion gain over IF](figures/gain_over_if.png)
 
-Conversion gain over the IF band at tt, LO at 30 GHz: the model (line) with the parameters of the CI run of fb6a2d5, and the transistors with the extracted core at 8, 12 and 16 GHz (squares, convert_fixed by `make model-band`).
+Conversion gain over the IF band at tt, LO at 30 GHz: the model (line) with the parameters of the CI run of 8cfb7c1, and the transistors with the extracted core at 8, 12 and 16 GHz (squares, convert_fixed by `make model-band` on fb6a2d5).
 
 ![Conversion gain over LO power](figures/gain_over_lo_power.png)
 
-Conversion gain over LO power at tt, 42 GHz RF and 12 GHz IF: the model with the parameters of the CI run of fb6a2d5. The gain falls by 0.2 dB from −6 to −12 dBm.
+Conversion gain over LO power at tt, 42 GHz RF and 12 GHz IF: the model with the parameters of the CI run of 8cfb7c1. The gain falls by 0.2 dB from −6 to −12 dBm.
 
 ![IF output over RF input](figures/output_over_input.png)
 
-IF output power over RF input power at tt, 50 GHz RF and 34 GHz LO, with the 1 dB compression point: the model with the parameters of the CI run of fb6a2d5.
+IF output power over RF input power at tt, 50 GHz RF and 34 GHz LO, with the 1 dB compression point: the model with the parameters of the CI run of 8cfb7c1.
 
 ![LO-to-IF isolation of the mismatch samples](figures/isolation_samples.png)
 
-LO-to-IF isolation of the 20 fixed-seed mismatch samples at tt, transistors with the extracted core, CI run of fb6a2d5.
+LO-to-IF isolation of the 20 fixed-seed mismatch samples at tt, transistors with the extracted core, CI run of 8cfb7c1.
 
 ![The drawn mixer core](figures/core_layout.png)
 
 The drawn mixer_core, from the GDS of `make gds` (layout/plot.py): loads at the top, the quad's common-centroid cross, the transconductor row with RF from the west, the tail bars and the bridge MIM at the bottom. doc/layout.md describes it.
 
-The four plots are made by `make datasheet-figures RUN='CI run of fb6a2d5' POINTS='8:8.49 12:7.86 16:7.01'` after a `make signoff` run, which calls measure/figures.py; the layout picture by `make layout-figure`.
+The four plots are made by `make datasheet-figures RUN='CI run of 8cfb7c1' POINTS='8:8.49 12:7.86 16:7.01'` after a `make signoff` run, which calls measure/figures.py; the layout picture by `make layout-figure`.

@@ -69,7 +69,7 @@ flow/timing.tcl reads the routed 6_final.odb, one corner's Liberty, flow/constra
 
 ## Results
 
-Last run, from `signoff sim build/flow_helper/try.toml logic_flow --out build/flow_helper/sim` with the bench entry below. Runs of `python3 flow/run.py --out build/flow_helper/run1` and `make logic-flow` gave the same figures.
+From the CI run of commit 8cfb7c1 (`signoff run signoff/dowqcal.toml`, bench logic_flow), whose command log prints each corner's slack. Earlier runs of `python3 flow/run.py --out FOLDER` and `make logic-flow` on the same sources gave the same figures.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
@@ -81,13 +81,7 @@ The worst setup path is the reset's 5 ns bound to a flip-flop's RESET_B. The wor
 
 Under /usr/bin/time the signoff run took 77 CPU seconds (60 user, 17 system, 64 s wall on 2 cores) and `make logic-flow` took 80 (63 user, 18 system, 66 s wall). The script prints the CPU time of its tools as it ends.
 
-The bench entry for the models configuration is
-
-    [[bench]]
-    name = "logic_flow"
-    command = "python3 flow/run.py"
-    no_corners = "the flow times its own slow and fast Liberty corners in one run, and no simulation corner bears on it"
-    minutes = 10
+The bench entry is logic_flow in signoff/dowqcal.toml, a command with no_corners.
 
 ## What it leaves out
 

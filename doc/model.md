@@ -84,7 +84,7 @@ The model bench (`model` in signoff/dowqcal.toml, `make model-bench CORNER=...`)
 | Step | Deck | Parameters |
 |---|---|---|
 | 1 | benches/model_trim.sp: bias, DAC, replica and sense at each of the 32 codes, core disabled | the trimmed code: the highest code whose replica drop lies below the ladder's trip point, read at the comparator's inputs |
-| 2 | benches/model_core.sp: the macro's analog blocks at that code, en high | i_tail (both tail meters), r_load (core load drop over half of i_tail), buffer_current (the weaker follower tail), rf_gain and lo_gain's port part (base over EMF, AC at 35 to 50 and 27 to 34 GHz), f_pole (the output node's impedance, buffer and load attached), buffer_gain and buffer_rout (at 12 GHz, the load taken out) |
+| 2 | benches/model_core.sp: the macro's analog blocks at that code, en high | i_tail (both tail meters), r_load (core load drop over half of i_tail), buffer_current (the weaker follower tail), rf_gain and lo_gain's port part (base over EMF, AC at 35 to 50 and 27 to 34 GHz), f_pole (the output node's impedance, buffer and load attached), buffer_gain and buffer_rout (at 12 GHz with the load resistor opened, the follower's EMF and its output impedance) |
 | 3 | benches/model_transconductance.sp: the core with its outputs held and the LO steered 0.3 V, run twice | r_emitter from the pair's DC slope with the two tails joined, as the bridge joins them at RF; the pair's roll-off from that slope to 35 to 50 GHz with the core as drawn |
 
 r_emitter is 1/g − 2v_T/i_tail, with g the pair's DC transconductance. It holds the rsil units, the HBTs' own emitter resistance and the wiring, about 20 Ω a side at tt against the 12.5 Ω of the four 50 Ω units. The pair's transconductance falls from its DC slope by a third at 42 GHz, through the bases, the bridge and the quad's emitter node. That loss comes in ahead of the tanh as part of rf_gain and rf_pole, which are fitted to the product of the ports' division and the roll-off, so the tanh sees the base voltage that would give the pair's RF current at DC. Folding the loss into r_emitter instead would have given it about 22 Ω at tt and a tanh that compresses later than the pair does. Each of rf_gain, rf_pole, lo_gain and lo_pole is a least-squares fit of one pole to the magnitudes in 1/|a|², so a ratio that does not fall with frequency gives a pole at 10 THz.
@@ -93,24 +93,24 @@ The bench writes parameters.json into its run folder and prints each parameter a
 
 ## Agreement with the transistors
 
-The model's gain at 42 GHz RF, 30 GHz LO at −6 dBm and 12 GHz IF against the transistors' conv_gain, both from the CI run of fb6a2d5 (`signoff run signoff/dowqcal.toml`). The transistors' figure is the whole macro with the extracted core, calibrated by the logic. The goal model_agreement_db holds the typical corner to 1 dB. The other corners are printed by the same run and judged by nothing.
+The model's gain at 42 GHz RF, 30 GHz LO at −6 dBm and 12 GHz IF against the transistors' conv_gain, both from the CI run of 8cfb7c1 (`signoff run signoff/dowqcal.toml`). The transistors' figure is the whole macro with the extracted core, calibrated by the logic. The goal model_agreement_db holds the typical corner to 1 dB. The other corners are printed by the same run and judged by nothing.
 
 | Corner | Code | Model gain (dB) | Transistor gain (dB) | Model − transistors (dB) |
 |---|---|---|---|---|
-| tt | 11 | 8.31 | 7.87 | 0.45 |
-| slow_cold | 17 | 7.41 | 6.80 | 0.61 |
-| slow_hot | 9 | 6.47 | 5.92 | 0.55 |
-| fast_cold | 13 | 9.57 | 9.24 | 0.33 |
+| tt | 11 | 8.07 | 7.87 | 0.20 |
+| slow_cold | 17 | 7.15 | 6.80 | 0.35 |
+| slow_hot | 9 | 5.98 | 5.92 | 0.06 |
+| fast_cold | 13 | 9.45 | 9.24 | 0.20 |
 
-Over the IF band at tt, with LO at 30 GHz and the RF tone moved, the transistors' figures come from convert_fixed (code 11 held, no calibration) by `make model-band` on the sources of fb6a2d5, and the model's from `python3 -m measure.model curves` with the parameters of that CI run at tt.
+Over the IF band at tt, with LO at 30 GHz and the RF tone moved, the transistors' figures come from convert_fixed (code 11 held, no calibration) by `make model-band` on the sources of fb6a2d5, whose cells and convert_fixed bench are those of 8cfb7c1, and the model's from `python3 -m measure.model curves` with the parameters of the CI run of 8cfb7c1 at tt.
 
 | IF (GHz) | Model gain (dB) | Transistor gain (dB) | Model − transistors (dB) |
 |---|---|---|---|
-| 8 | 9.03 | 8.49 | 0.54 |
-| 12 | 8.31 | 7.86 | 0.45 |
-| 16 | 7.47 | 7.01 | 0.46 |
+| 8 | 8.79 | 8.49 | 0.30 |
+| 12 | 8.07 | 7.86 | 0.21 |
+| 16 | 7.22 | 7.01 | 0.21 |
 
-The model reads 0.3 to 0.6 dB high at every corner and across the band, so the difference comes from what the equations leave out rather than from one parameter. The tanh of the LO is a switch that commutes in no time, while the quad at 30 GHz spends part of each period with both devices of a pair conducting, and its emitter node's capacitance takes some of the RF current while it does. The model's p1db_in_dbm comes from the tanh's compression with the measured degeneration. No transistor run has measured the compression point. A degenerated pair compresses later than a tanh with the same small-signal slope, so the model's −12.2 to −13.6 dBm is expected to lie below the transistors' figure, not above it.
+The model reads 0.06 to 0.35 dB high at every corner and 0.2 to 0.3 dB across the band. No run has split the difference into its causes. A likely share is the LO's tanh, a switch that commutes in no time, while the quad at 30 GHz spends part of each period with both devices of a pair conducting, and its emitter node's capacitance takes some of the RF current while it does. The model's p1db_in_dbm comes from the tanh's compression with the measured degeneration. No transistor run has measured the compression point. A degenerated pair compresses later than a tanh with the same small-signal slope, so the model's −12.1 to −13.6 dBm is expected to lie below the transistors' figure, not above it.
 
 ## What the model leaves out
 
