@@ -9,9 +9,13 @@ via its current limit.
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit import (LINE_LIMITS, METALS, NPN_BASE, NPN_BOX, NPN_COLLECTOR,  # noqa: E402
+                 NPN_EMITTER_M1, NPN_EMITTER_M2, CurrentCheck, Drawing, Kit, current_report, fail,
+                 kit_paths, sheet_resistances, snap, substrate_tie, width_for)
 
 # sizes that runs may change
 DEGENERATION_UNITS = 1      # rsil units in each transconductor emitter
@@ -39,23 +43,6 @@ QUAD_MA = SIDE_MA / 2       # one quad instance at the LO peak
 STRING_MA = SIDE_MA / LOAD_STRINGS_PER_SIDE
 REPLICA_MA = GM_MA          # the replica carries one transconductor's current
 
-# kit's DC limits, SG13G2 process specification rev 1.2, section 2.15, for 11 years at 105 C,
-# conservative against the macro's 85 C:
-# metal (narrow width um, mA up to it, mA per um above it), mA per cut
-LINE_LIMITS = {"M1": (0.36, 0.36, 1.0), "M2": (0.3, 0.6, 2.0), "M3": (0.3, 0.6, 2.0), "M4": (0.3, 0.6, 2.0),
-               "M5": (0.3, 0.6, 2.0), "TM1": (0.0, 0.0, 15.0)}
-CUT_LIMITS = {"V1": 0.4, "V2": 0.4, "V3": 0.4, "V4": 0.4, "TV1": 1.4}
-
-
-def width_for(layer, current):
-    """Narrowest width on a 0.05 um step that carries current within the kit's limit."""
-    import math
-    narrow, narrow_ma, per_um = LINE_LIMITS[layer]
-    if current <= narrow_ma:
-        return narrow
-    return round(math.ceil(current / per_um / 0.05 - 1e-9) * 0.05, 3)
-
-
 def quad_share(names):
     """Largest DC current of a wire that serves the quad instances names, over the LO's phase.
 
@@ -75,25 +62,6 @@ QUAD_NETS = {"3": ("if_p", "lo_p", "qe_p"), "4": ("if_n", "lo_n", "qe_p"),
 # load strings west to east; the mirror about the axis swaps the sides
 LOAD_PATTERN = "pnnppn"
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "M1": (8, 0), "V1": (19, 0),
-    "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0), "V4": (66, 0),
-    "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0),
-}
-METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
-VIAS = {("M1", "M2"): "V1", ("M2", "M3"): "V2", ("M3", "M4"): "V3", ("M4", "M5"): "V4", ("M5", "TM1"): "TV1"}
-# size, space, enclosure by the lower and the upper metal
-# (arrays of more than 3 by 3 cuts need 0.29 um, V1.b1 to V4.b1)
-VIA_RULES = {"V1": (0.19, 0.29, 0.05, 0.05), "V2": (0.19, 0.29, 0.05, 0.05), "V3": (0.19, 0.29, 0.05, 0.05),
-             "V4": (0.19, 0.29, 0.05, 0.05), "TV1": (0.42, 0.42, 0.1, 0.42)}
-
-# kit's npn13G2 (Nx 1), pins relative to its origin
-NPN_BOX = (-3.35, -3.33, 3.35, 3.78)
-NPN_COLLECTOR = (-0.975, 1.02, 0.975, 1.26)
-NPN_BASE = (-0.925, -1.25, 0.925, -1.01)
-NPN_EMITTER_M1 = (-0.35, -0.77, 0.35, 0.785)
-NPN_EMITTER_M2 = (-0.925, -0.77, 0.925, 0.785)
-
 # rsil PCell, w 1u l 5.9u: body from (0, 0); pads and heads relative to it
 UNIT_PAD_BOTTOM = (0.02, -0.33, 0.98, -0.07)
 UNIT_PAD_TOP = (0.02, UNIT_L + 0.07, 0.98, UNIT_L + 0.33)
@@ -108,168 +76,6 @@ NECK = 1.6                 # leg width under the RF lines
 STRING_TOP = 6.8           # first degeneration pad, south of the device centre
 BAND_TRIM = 0.3            # emitter band top, below the emitter's top
 LINK_OVERHANG = 0.45       # Metal1 between stacked units, 1.9 um wide, above a load string's 1.31 mA
-
-
-def fail(message):
-    sys.exit(f"layout/core.py: {message}")
-
-
-def kit_paths():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        fail("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
-    kit = Path(root) / "ihp-sg13g2"
-    paths = {
-        "fixed": kit / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds",
-        "pycells": kit / "libs.tech/klayout/python",
-        "itf": kit / "libs.tech/parasitics/itf/sg13g2_typ.itf",
-    }
-    for path in paths.values():
-        if not path.exists():
-            fail(f"the kit file {path} is missing")
-    return paths
-
-
-def sheet_resistances(itf):
-    """Ohm per square of each metal and ohm per cut of each via, from the kit's ITF."""
-    import re
-    text = itf.read_text()
-    names = {"Metal1": "M1", "Metal2": "M2", "Metal3": "M3", "Metal4": "M4", "Metal5": "M5", "TopMetal1": "TM1",
-             "TopMetal2": "TM2", "Via1": "V1", "Via2": "V2", "Via3": "V3", "Via4": "V4", "TopVia1": "TV1",
-             "TopVia2": "TV2"}
-    found = {}
-    for name, value in re.findall(r"^(?:CONDUCTOR|VIA)\s+(\w+)\s*\{[^}]*?(?:RPSQ|RPV)=([\d.]+)", text, re.M):
-        if name in names:
-            found[names[name]] = float(value)
-    missing = sorted(set(names.values()) - set(found))
-    if missing:
-        fail(f"{itf} gives no resistance for {', '.join(missing)}")
-    return found
-
-
-class Drawing:
-    """One top cell with helpers in um."""
-
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-        self.layers = {key: layout.layer(*value) for key, value in LAYERS.items()}
-
-    def box(self, layer, x1, y1, x2, y2):
-        import klayout.db as db
-        if x2 < x1:
-            x1, x2 = x2, x1
-        if y2 < y1:
-            y1, y2 = y2, y1
-        self.cell.shapes(self.layers[layer]).insert(db.DBox(x1, y1, x2, y2))
-
-    def vias(self, via, x1, y1, x2, y2, lower_enclosure=None, upper_enclosure=None):
-        """Fill the overlap (x1..x2, y1..y2) of two metals with cuts; returns the count."""
-        size, space, low, high = VIA_RULES[via]
-        inset = max(low if lower_enclosure is None else lower_enclosure, high if upper_enclosure is None else upper_enclosure)
-        x1, x2 = sorted((x1, x2))
-        y1, y2 = sorted((y1, y2))
-        columns = int((x2 - x1 - 2 * inset + space) / (size + space) + 1e-6)
-        rows = int((y2 - y1 - 2 * inset + space) / (size + space) + 1e-6)
-        if columns < 1 or rows < 1:
-            raise ValueError(f"no room for {via} in ({x1:.3f}, {y1:.3f}; {x2:.3f}, {y2:.3f})")
-        width = columns * size + (columns - 1) * space
-        height = rows * size + (rows - 1) * space
-        left = snap(x1 + (x2 - x1 - width) / 2)
-        bottom = snap(y1 + (y2 - y1 - height) / 2)
-        for i in range(columns):
-            for j in range(rows):
-                x = left + i * (size + space)
-                y = bottom + j * (size + space)
-                self.box(via, x, y, x + size, y + size)
-        return columns * rows
-
-    def stack(self, lower, upper, x1, y1, x2, y2):
-        """Pads on every metal from lower to upper over one rectangle, joined by cuts; returns cut counts."""
-        order = METALS[METALS.index(lower):METALS.index(upper) + 1]
-        counts = {}
-        for metal in order:
-            self.box(metal, x1, y1, x2, y2)
-        for below, above in zip(order, order[1:]):
-            via = VIAS[below, above]
-            counts[via] = self.vias(via, x1, y1, x2, y2)
-        return counts
-
-    def label(self, metal, text, x, y):
-        import klayout.db as db
-        number, _ = LAYERS[metal]
-        layer = self.layout.layer(number, 25)
-        self.cell.shapes(layer).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-
-    def place(self, child, x, y, flip=False):
-        import klayout.db as db
-        transform = db.DCplxTrans(1, 0, flip, db.DVector(x, y))
-        self.cell.insert(db.DCellInstArray(child.cell_index(), transform))
-
-
-def snap(value):
-    return round(value * 200) / 200   # 5 nm grid
-
-
-class Kit:
-    """The kit's devices as cells of one layout."""
-
-    def __init__(self, layout, paths):
-        import klayout.db as db
-        library = db.Layout()
-        library.read(str(paths["fixed"]))
-        if not library.has_cell("npn13G2"):
-            fail(f"{paths['fixed']} holds no cell npn13G2")
-        self.npn = layout.create_cell("npn13G2")
-        self.npn.copy_tree(library.cell("npn13G2"))
-
-        # the kit's PCells register themselves as the library SG13_dev
-        for folder in ("", "pycell4klayout-api/source/python"):
-            sys.path.insert(0, str(paths["pycells"] / folder))
-        os.environ.setdefault("KLAYOUT_PATH", str(paths["pycells"].parent))
-        try:
-            import sg13g2_pycell_lib  # noqa: F401
-        except Exception as error:  # the library's own import errors vary
-            fail(f"the kit's PCell library did not load from {paths['pycells']}: {error}")
-        layout.technology_name = "sg13g2"
-        self.unit = self._pcell(layout, "rsil", {"w": f"{UNIT_W:g}u", "l": f"{UNIT_L:g}u"})
-        self.bridge = self._pcell(layout, "cmim", {"w": f"{BRIDGE_SIDE:g}u", "l": f"{BRIDGE_SIDE:g}u"})
-
-    @staticmethod
-    def _pcell(layout, name, parameters):
-        variant = layout.create_cell(name, "SG13_dev", parameters)
-        if variant is None or variant.bbox().empty():
-            fail(f"the kit's PCell {name} drew nothing for {parameters}")
-        # a static copy, so that the GDS needs no PCell library
-        static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
-        static.name = f"{name}_unit" if name == "rsil" else f"{name}_bridge"
-        return static
-
-
-class CurrentCheck:
-    """DC current of each wire and via level against the kit's limits.
-
-    A wire on stacked metals shares its current by each metal's conductance.
-    """
-
-    def __init__(self, sheets):
-        self.sheets = sheets
-        self.rows = []
-
-    def wire(self, what, layers, width, current):
-        conductances = {layer: width / self.sheets[layer] for layer in layers}
-        total = sum(conductances.values())
-        for layer, conductance in conductances.items():
-            narrow, narrow_ma, per_um = LINE_LIMITS[layer]
-            limit = narrow_ma if width <= narrow + 1e-9 else per_um * width
-            self.rows.append((layer, what, f"{width:.2f} um", current * conductance / total, limit))
-
-    def cuts(self, what, via, count, current):
-        self.rows.append((via, what, f"{count} cuts", current / count, CUT_LIMITS[via]))
-
-    def stack(self, what, counts, current):
-        for via, count in counts.items():
-            self.cuts(what, via, count, current)
 
 
 class EmitterPath:
@@ -1031,45 +837,7 @@ def quad_if_lines():
     return [-QUAD_X - IF_OFFSET, -QUAD_X + IF_OFFSET, QUAD_X - IF_OFFSET, QUAD_X + IF_OFFSET]
 
 
-def substrate_tie(drawing, x1, y1, x2, y2):
-    """A p+ strip with contacts and Metal1 on it."""
-    drawing.box("Activ", x1, y1, x2, y2)
-    drawing.box("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-    drawing.box("M1", x1, y1, x2, y2)
-    size, space = 0.16, 0.18
-    columns = int((x2 - x1 - 0.14 + space) / (size + space))
-    rows = int((y2 - y1 - 0.14 + space) / (size + space))
-    left = snap(x1 + (x2 - x1 - (columns * size + (columns - 1) * space)) / 2)
-    bottom = snap(y1 + (y2 - y1 - (rows * size + (rows - 1) * space)) / 2)
-    for i in range(columns):
-        for j in range(rows):
-            drawing.box("Cont", left + i * (size + space), bottom + j * (size + space),
-                        left + i * (size + space) + size, bottom + j * (size + space) + size)
-
-
 # ---------------------------------------------------------------------------
-
-
-def current_report(title, check):
-    """Worst DC current against the kit's limit on each metal and via level; returns the worst ratio."""
-    print(f"{title}: worst DC current density per layer, currents at 85 C and res bcs, limits at 105 C")
-    order = METALS + list(CUT_LIMITS)
-    worst = 0.0
-    for layer in order:
-        rows = [row for row in check.rows if row[0] == layer]
-        if not rows:
-            continue
-        layer_name, what, size, current, limit = max(rows, key=lambda row: row[3] / row[4])
-        ratio = current / limit
-        worst = max(worst, ratio)
-        verdict = "over" if ratio > 1 + 1e-6 else "ok"
-        print(f"  {layer_name:4s} {current:5.2f} mA of {limit:5.2f} mA ({ratio * 100:5.1f} %) {verdict:4s} {what}, {size}")
-    listed = set()
-    for row in check.rows:
-        if row[3] > row[4] * (1 + 1e-6) and row[:3] not in listed:
-            listed.add(row[:3])
-            print(f"  over: {row[0]} {row[1]}, {row[2]}, {row[3]:.2f} mA of {row[4]:.2f} mA")
-    return worst
 
 
 def report(title, paths):
@@ -1104,9 +872,11 @@ def main():
         layout = db.Layout()
         layout.dbu = 0.001
         kit = Kit(layout, paths)
+        kit.unit = kit.pcell("rsil", {"w": f"{UNIT_W:g}u", "l": f"{UNIT_L:g}u"}, "rsil_unit")
+        kit.bridge = kit.pcell("cmim", {"w": f"{BRIDGE_SIDE:g}u", "l": f"{BRIDGE_SIDE:g}u"}, "cmim_bridge")
         drawing, emitter_paths = draw(layout, kit, sheets)
         worst = max(worst, report(name, emitter_paths))
-        density = max(density, current_report(name, drawing.currents))
+        density = max(density, current_report(name, drawing.currents, "currents at 85 C and res bcs"))
         target = out / f"{name}.gds"
         drawing.cell.write(str(target))
         print(f"layout: wrote {target}")

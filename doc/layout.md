@@ -1,6 +1,6 @@
 # Drawn mixer core and replica
 
-layout/core.py draws mixer_core and replica with klayout.db from the kit's own devices. It places the fixed npn13G2 cell (Nx 1) of sg13g2_pr.gds, and runs the rsil and cmim PCells of the kit's KLayout library once each and stores them as static cells. Every rsil is the 50 ohm unit (w 1 um, l 5.9 um) in one orientation, body north to south, in the core and in the replica. The script writes build/gds/mixer_core.gds and build/gds/replica.gds, which are never committed, and signoff/core.toml judges them with the kit's DRC deck, LVS against cells/mixer_core.spice and cells/replica.spice, and one row on each block alone.
+layout/core.py draws mixer_core and replica with klayout.db from the kit's own devices. It places the fixed npn13G2 cell (Nx 1) of sg13g2_pr.gds, and runs the rsil and cmim PCells of the kit's KLayout library once each and stores them as static cells. Every rsil is the 50 ohm unit (w 1 um, l 5.9 um) in one orientation, body north to south, in the core and in the replica. The kit's layers, via rules, DC current limits and device access live in layout/kit.py, which every layout script shares. The script writes build/gds/mixer_core.gds and build/gds/replica.gds, which are never committed, and signoff/core.toml judges them with the kit's DRC deck, LVS against cells/mixer_core.spice and cells/replica.spice, and one row on each block alone.
 
 ![mixer_core as drawn](figures/core_layout.png)
 
