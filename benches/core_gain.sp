@@ -18,9 +18,11 @@ cw_if_run_n if_n 0 8f
 * at slow_hot where the LO starts.
 .option method=gear reltol=1e-4
 
-* fine step from fine on
+* fine step from fine on, a medium one from the tones' start, as in the converter fixture
 vstep step 0 pwl(0 0 2p 0 r=0 td={fine})
 rstep step 0 1meg
+vstep_tones step_tones 0 pwl(0 0 5p 0 r=0 td={start})
+rstep_tones step_tones 0 1meg
 
 .control
 let tail_ma = 1e3 * current

@@ -2,6 +2,14 @@
 
 .subckt mixer_core vdd if_p if_n rf_p rf_n lo_p lo_n tail_p tail_n vss
 
+* base stoppers
+* The bypass below makes each base regenerative between 25 and 100 GHz. 8.3 ohm
+* of rppd a side, whose value hardly moves with temperature, keeps the RF port's
+* real part above 4 ohm at every corner and crossing; rsil of the same value
+* rises at 85 C and cost 0.09 dB of the spread at slow_hot.
+xrbase_p rf_p base_p vss rppd w=24e-6 l=0.5e-6
+xrbase_n rf_n base_n vss rppd w=24e-6 l=0.5e-6
+
 * rsil unit
 * Every rsil of the core and the replica is this 50 ohm unit, so that load and
 * degeneration track. 1 mA per unit is half its rating.
@@ -62,24 +70,39 @@ xq6b if_n lo_p qe_n vss npn13G2 Nx=1
 * four separate Nx 1 instances at 1 mA, near the current density of fastest
 * f_T at 85 C, each with one 50 ohm unit in its emitter, 12.5 ohm a side. The
 * split tail removes their DC offset from the leak, so four draws are enough.
-xq1a qe_p rf_p ep1 vss npn13G2 Nx=1
-xq1b qe_p rf_p ep2 vss npn13G2 Nx=1
-xq1c qe_p rf_p ep3 vss npn13G2 Nx=1
-xq1d qe_p rf_p ep4 vss npn13G2 Nx=1
+xq1a qe_p base_p ep1 vss npn13G2 Nx=1
+xq1b qe_p base_p ep2 vss npn13G2 Nx=1
+xq1c qe_p base_p ep3 vss npn13G2 Nx=1
+xq1d qe_p base_p ep4 vss npn13G2 Nx=1
 xrep1 ep1 tail_p vss rsil w={unit_w} l={unit_l}
 xrep2 ep2 tail_p vss rsil w={unit_w} l={unit_l}
 xrep3 ep3 tail_p vss rsil w={unit_w} l={unit_l}
 xrep4 ep4 tail_p vss rsil w={unit_w} l={unit_l}
 
 * transconductor, rf_n side
-xq2a qe_n rf_n en1 vss npn13G2 Nx=1
-xq2b qe_n rf_n en2 vss npn13G2 Nx=1
-xq2c qe_n rf_n en3 vss npn13G2 Nx=1
-xq2d qe_n rf_n en4 vss npn13G2 Nx=1
+xq2a qe_n base_n en1 vss npn13G2 Nx=1
+xq2b qe_n base_n en2 vss npn13G2 Nx=1
+xq2c qe_n base_n en3 vss npn13G2 Nx=1
+xq2d qe_n base_n en4 vss npn13G2 Nx=1
 xren1 en1 tail_n vss rsil w={unit_w} l={unit_l}
 xren2 en2 tail_n vss rsil w={unit_w} l={unit_l}
 xren3 en3 tail_n vss rsil w={unit_w} l={unit_l}
 xren4 en4 tail_n vss rsil w={unit_w} l={unit_l}
+
+* degeneration bypass
+* 45 fF MIM across each unit, top plate on the tail. At 42 GHz it takes the
+* emitter impedance down most where rsil is highest (85 C, wcs), so the RF
+* transconductance rises where the trimmed current and the IF pole fall; the
+* spread from tt to slow_hot falls by 0.4 dB. A larger bypass made the base's
+* negative resistance too large for the stoppers above.
+xcbypass_p1 tail_p ep1 cap_cmim w=3.6e-6 l=8.3e-6
+xcbypass_p2 tail_p ep2 cap_cmim w=3.6e-6 l=8.3e-6
+xcbypass_p3 tail_p ep3 cap_cmim w=3.6e-6 l=8.3e-6
+xcbypass_p4 tail_p ep4 cap_cmim w=3.6e-6 l=8.3e-6
+xcbypass_n1 tail_n en1 cap_cmim w=3.6e-6 l=8.3e-6
+xcbypass_n2 tail_n en2 cap_cmim w=3.6e-6 l=8.3e-6
+xcbypass_n3 tail_n en3 cap_cmim w=3.6e-6 l=8.3e-6
+xcbypass_n4 tail_n en4 cap_cmim w=3.6e-6 l=8.3e-6
 
 * tail bridge
 * 1 pF MIM, 3.8 ohm at 42 GHz against 39 ohm of emitter impedance, so the RF

@@ -27,6 +27,8 @@ LOAD_UNITS = 6              # units in each load string
 LOAD_STRINGS_PER_SIDE = 3
 REPLICA_LOAD_UNITS = 8
 BRIDGE_SIDE = 25.8          # cap_cmim w and l, um
+BYPASS = (3.6, 8.3)         # cap_cmim w and l across each degeneration unit, um (45 fF)
+STOPPER = (24.0, 0.5)       # rppd w and l of each base stopper, um (8.3 ohm)
 EMITTER_LIMIT_OHM = 1.0
 
 # DC currents at the hottest operating point, 85 C with the fastest rsil (res corner bcs), mA.
@@ -122,9 +124,14 @@ def check_schematics(folder):
                 re.findall(rf"^x\S+\s.*\srsil\b.*\s{key}\s*=\s*([\d.e+-]+)", text, re.M)
             if not given or any(abs(float(number) * 1e6 - value) > 1e-6 for number in given):
                 fail(f"{path} gives the rsil unit {key} {sorted(set(given))} and this script draws {value} um")
-    bridge = re.findall(r"cap_cmim\s+w\s*=\s*([\d.e+-]+)\s+l\s*=\s*([\d.e+-]+)", (folder / "mixer_core.spice").read_text())
-    if len(bridge) != 1 or any(abs(float(number) * 1e6 - BRIDGE_SIDE) > 1e-6 for number in bridge[0]):
-        fail(f"{folder / 'mixer_core.spice'} gives the bridge {bridge}; this script draws {BRIDGE_SIDE} um square")
+    core = (folder / "mixer_core.spice").read_text()
+    drawn = {"cap_cmim": [(BRIDGE_SIDE, BRIDGE_SIDE)] + [BYPASS] * (2 * TRANSCONDUCTORS_PER_SIDE),
+             "rppd": [STOPPER] * 2}
+    for model, sizes in drawn.items():
+        given = re.findall(rf"{model}\s+w\s*=\s*([\d.e+-]+)\s+l\s*=\s*([\d.e+-]+)", core)
+        given = sorted((round(float(w) * 1e6, 6), round(float(l) * 1e6, 6)) for w, l in given)
+        if given != sorted(sizes):
+            fail(f"{folder / 'mixer_core.spice'} gives {model} of w, l {given} um; this script draws {sorted(sizes)}")
 
 
 # ---------------------------------------------------------------------------
@@ -263,6 +270,61 @@ def row_pattern(count):
     if best is None:
         fail(f"no common-centroid order exists for {count} transconductors a side; change the count")
     return best[1]
+
+
+BYPASS_FINGER = 2.52        # TopMetal1 from a bypass top plate to its tail bar, as wide as the plate, so no notch
+TM1_SPACE = 1.64            # TopMetal1 space, TM1.b
+BYPASS_PLATE = 0.6          # the PCell's Metal5 beyond the MIM
+BYPASS_TOP_PLATE = (0.54, 0.37, 3.06, 7.93)   # the PCell's TopMetal1, from the MIM's corner
+STOPPER_PAD = (0.02, STOPPER[0] - 0.02)         # the rppd PCell's Metal1 pads in x, from its body
+STOPPER_PADS = {"bottom": (-0.43, -0.13), "top": (0.63, 0.93)}
+
+
+def pieces(x1, x2, gaps, narrowest=TM1_SPACE):
+    """The parts of x1..x2 outside the gaps, leaving out any narrower than narrowest (TM1.a)."""
+    found, start = [], x1
+    for low, high in sorted(gaps) + [(x2, x2)]:
+        if low - start >= narrowest:
+            found.append((start, low))
+        start = max(start, high)
+    return found
+
+
+def bypass(drawing, kit, x, bar_top, tail_top):
+    """The MIM across the degeneration of the transconductor at x: bottom plate on its emitter leg,
+    top plate on a TopMetal1 finger that ends on tail_top, the (bottom, top) of its tail's TopMetal1.
+
+    The MIM stands over the device's unit and the RF lines, between the tail bars and the
+    device, where no other Metal5 or TopMetal1 runs.
+    """
+    w, l = BYPASS
+    origin = (x - w / 2, bar_top + 0.6 + BYPASS_PLATE)
+    drawing.place(kit.bypass, *origin)
+    plate_top = origin[1] + l + BYPASS_PLATE
+
+    # bottom plate up to the leg, stack onto its Metal2
+    drawing.box("M5", x - w / 2 - BYPASS_PLATE, plate_top - 0.5, x - LEG_IN, -1.0)
+    drawing.stack("M2", "M5", x - w / 2 - BYPASS_PLATE, -1.9, x - LEG_IN, -1.0)
+
+    # top plate down to the tail
+    top_plate_bottom = origin[1] + BYPASS_TOP_PLATE[1]
+    drawing.box("TM1", x - BYPASS_FINGER / 2, tail_top[1] - 1.0, x + BYPASS_FINGER / 2, top_plate_bottom + 1.0)
+
+
+def base_stopper(drawing, kit, net, x, line, upper):
+    """The rppd stopper of one RF port at x, its inner pad on the base line (bottom, top).
+
+    The upper line takes the stopper's bottom pad and the port leaves from its top pad;
+    the lower line the reverse, so the two stoppers stand apart north and south.
+    """
+    inner, outer = ("bottom", "top") if upper else ("top", "bottom")
+    y = line[0] - STOPPER_PADS[inner][0]
+    drawing.place(kit.stopper, x, y)
+    drawing.vias("V1", x + STOPPER_PAD[0], line[0], x + STOPPER_PAD[1], line[1])
+    port = (y + STOPPER_PADS[outer][0], y + STOPPER_PADS[outer][1])
+    drawing.box("M2", x + STOPPER_PAD[0], port[0], x + STOPPER_PAD[1], port[1])
+    drawing.vias("V1", x + STOPPER_PAD[0], port[0], x + STOPPER_PAD[1], port[1])
+    drawing.label("M2", net, x + 0.5, sum(port) / 2)
 
 
 # ---------------------------------------------------------------------------
@@ -416,12 +478,14 @@ def draw_core(layout, kit, sheets):
     west, east = columns[0] - LEG_OUT, columns[-1] - LEG_IN
     row_east = columns[-1] + NPN_BOX[2]
 
-    # RF lines on Metal2 from the west, each as far east as its last base
-    rf_west = columns[0] - STUB / 2 - 1.0
+    # base lines on Metal2 from the stoppers in the west, each as far east as its last base
+    stopper_east = west - 3.9
+    stopper_west = stopper_east - STOPPER[0]
     for net, side, line in (("rf_p", "p", RF_LOWER), ("rf_n", "n", RF_UPPER)):
         last = max(x for x, s in zip(columns, pattern) if s == side)
-        drawing.box("M2", rf_west, line[0], last + STUB / 2, line[1])
-        drawing.label("M2", net, rf_west + 0.3, sum(line) / 2)
+        drawing.box("M2", stopper_west + STOPPER_PAD[0], line[0], last + STUB / 2, line[1])
+        drawing.label("M2", f"base_{side}", columns[0], sum(line) / 2)
+        base_stopper(drawing, kit, net, stopper_west, line, upper=(side == "n"))
 
     # tail bars, Metal3 to TopMetal1
     half = BRIDGE_SIDE / 2 + 0.6
@@ -431,12 +495,23 @@ def draw_core(layout, kit, sheets):
     drawing.vias("V3", west, tail_n_band[0], east, tail_n_band[1])
     drawing.vias("V4", west, tail_n_band[0], east, tail_n_band[1])
     tail_n_top = (bar_top - 3.2, bar_top)
-    drawing.box("TM1", west, tail_n_top[0], east, tail_n_top[1])
-    drawing.vias("TV1", west, tail_n_top[0], east, tail_n_top[1])
+    tail_p_top = (tail_p_band[0], bar_top - 5.0)
+
+    # degeneration bypass; each p-side finger passes a gap in tail_n's TopMetal1
+    gaps = []
+    for x, side in zip(columns, pattern):
+        bypass(drawing, kit, x, bar_top, tail_p_top if side == "p" else tail_n_top)
+        if side == "p":
+            gaps.append((x - BYPASS_FINGER / 2 - TM1_SPACE, x + BYPASS_FINGER / 2 + TM1_SPACE))
+    # the TopMetal1 reaches past the bars to the outermost fingers, the cuts stay over the Metal5
+    reach_east = max(east, columns[-1] + BYPASS_FINGER / 2 + 0.5)
+    for x1, x2 in pieces(west, reach_east, gaps):
+        drawing.box("TM1", x1, tail_n_top[0], x2, tail_n_top[1])
+        if min(x2, east) - max(x1, west) > 1.0:
+            drawing.vias("TV1", max(x1, west), tail_n_top[0], min(x2, east), tail_n_top[1])
     drawing.box("M3", west, tail_p_band[0], east, tail_p_band[1])
     drawing.box("M4", west, tail_p_band[0], east, tail_p_band[1])
     drawing.vias("V3", west, tail_p_band[0], east, tail_p_band[1])
-    tail_p_top = (tail_p_band[0], bar_top - 5.0)
     drawing.box("TM1", west, tail_p_top[0], east, tail_p_top[1])
     for x1, x2 in ((west, -half - 1.0), (half + 1.0, east)):
         if x2 - x1 > 2.0:
@@ -464,6 +539,17 @@ def draw_core(layout, kit, sheets):
     # shared tail wiring, each segment counted once for every emitter whose current it carries
     bar_ohm_per_um = {"n": 1 / (5.0 * 3 / sheets["M3"] + 3.2 / sheets["TM1"]),
                       "p": 1 / (5.0 * 2 / sheets["M3"] + 5.4 / sheets["TM1"])}
+    gap_ohm_per_um = 1 / (5.0 * 3 / sheets["M3"])
+
+    def bar_ohm(side, inner, outer, sign):
+        """Resistance of one side's tail bar between inner and outer (distances from the axis)."""
+        ohm = bar_ohm_per_um[side] * (outer - inner)
+        if side == "n":
+            for x1, x2 in gaps:
+                low, high = sorted((sign * x1, sign * x2))
+                covered = max(0.0, min(high, outer) - max(low, inner))
+                ohm += (gap_ohm_per_um - bar_ohm_per_um["n"]) * covered
+        return ohm
     joins = {"n": ("tail_n Metal5 onto the bridge", ["M5"], tail_n_band[0] - cap_m5_top, 2 * half),
              "p": ("tail_p TopMetal1 onto the bridge", ["TM1"], tail_p_top[0] - top_plate, BRIDGE_SIDE - 0.6)}
     reach = {"n": half, "p": BRIDGE_SIDE / 2 - 0.3}
@@ -475,8 +561,8 @@ def draw_core(layout, kit, sheets):
             points = [point for point in points if point >= reach[side]]
             for inner, outer in zip(points, points[1:]):
                 carried = sum(1 for _, other in taps[side] if (other < 0) == (x < 0) and abs(other) >= outer)
-                weighted += carried * (outer - inner)
-            paths[name].parts.append(("tail bar, weighted", weighted * bar_ohm_per_um[side]))
+                weighted += carried * bar_ohm(side, inner, outer, -1 if x < 0 else 1)
+            paths[name].parts.append(("tail bar, weighted", weighted))
             what, layers, length, width = joins[side]
             paths[name].wire(what + ", weighted", layers, length, width, weight=count)
 
@@ -874,6 +960,8 @@ def main():
         kit = Kit(layout, paths)
         kit.unit = kit.pcell("rsil", {"w": f"{UNIT_W:g}u", "l": f"{UNIT_L:g}u"}, "rsil_unit")
         kit.bridge = kit.pcell("cmim", {"w": f"{BRIDGE_SIDE:g}u", "l": f"{BRIDGE_SIDE:g}u"}, "cmim_bridge")
+        kit.bypass = kit.pcell("cmim", {"w": f"{BYPASS[0]:g}u", "l": f"{BYPASS[1]:g}u"}, "cmim_bypass")
+        kit.stopper = kit.pcell("rppd", {"w": f"{STOPPER[0]:g}u", "l": f"{STOPPER[1]:g}u"}, "rppd_stopper")
         drawing, emitter_paths = draw(layout, kit, sheets)
         worst = max(worst, report(name, emitter_paths))
         density = max(density, current_report(name, drawing.currents, "currents at 85 C and res bcs"))

@@ -30,6 +30,11 @@ xclock_buffer clk clock_in vdd_lv 0 sg13g2_buf_4
 
 * fine step over the last nanoseconds
 * A breakpoint every 2 ps holds the step near 0.5 ps where the spectrum is taken,
-* while the ramp and the search keep the coarse maximum step.
+* while the ramp and the search keep the coarse maximum step. One every 5 ps
+* from the start of the tones on keeps the 50 ps step off the LO's 33 ps
+* period, which stopped ngspice with a time step too small in the LO bias diode
+* on trial cores with a bypassed degeneration.
 vstep step 0 pwl(0 0 2p 0 r=0 td={fine})
 rstep step 0 1meg
+vstep_tones step_tones 0 pwl(0 0 5p 0 r=0 td={start})
+rstep_tones step_tones 0 1meg
