@@ -11,6 +11,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "M1": (8, 0), "V1": (19, 0),
     "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0), "V4": (66, 0),
     "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0),
+    "ThickGateOx": (44, 0),
 }
 METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
 VIAS = {("M1", "M2"): "V1", ("M2", "M3"): "V2", ("M3", "M4"): "V3", ("M4", "M5"): "V4", ("M5", "TM1"): "TV1"}
@@ -25,6 +26,21 @@ NPN_COLLECTOR = (-0.975, 1.02, 0.975, 1.26)
 NPN_BASE = (-0.925, -1.25, 0.925, -1.01)
 NPN_EMITTER_M1 = (-0.35, -0.77, 0.35, 0.785)
 NPN_EMITTER_M2 = (-0.925, -0.77, 0.925, 0.785)
+
+# kit's npn13G2 PCell with Nx above 1, emitters 1.85 um apart along x from its origin
+NPN_PITCH = 1.85
+
+
+def npn_pins(nx):
+    """Box, collector, base and emitter strips of the npn13G2 PCell with nx emitters, relative to its origin."""
+    span = NPN_PITCH * (nx - 1)
+    return {
+        "box": (-3.35, -3.33, 3.35 + span, 3.78),
+        "collector": (-0.925, 1.02, 0.925 + span, 1.46),
+        "base": (-0.975, -1.26, 0.975 + span, -1.02),
+        "emitter_m2": (-0.925, -0.785, 0.925 + span, 0.77),
+        "emitters_m1": [(NPN_PITCH * k - 0.35, -0.785, NPN_PITCH * k + 0.35, 0.77) for k in range(nx)],
+    }
 
 # kit's DC limits, SG13G2 process specification rev 1.2, section 2.15, for 11 years at 105 C,
 # conservative against the macro's 85 C:
@@ -79,6 +95,42 @@ def sheet_resistances(itf):
     return found
 
 
+def schematic_instances(path, cell):
+    """Instances of the subcircuit cell in the SPICE file path, as (name, nets, model, parameters), lower case."""
+    if not path.exists():
+        fail(f"the schematic {path} is missing")
+    lines = []
+    for raw in path.read_text().lower().splitlines():
+        stripped = raw.split(";", 1)[0].strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    found = None
+    for line in lines:
+        tokens = line.split()
+        if tokens[0] == ".subckt" and len(tokens) > 1 and tokens[1] == cell:
+            found = []
+        elif tokens[0] == ".ends" and found is not None:
+            return found
+        elif found is not None and tokens[0].startswith("x"):
+            words = [token for token in tokens if "=" not in token]
+            parameters = dict(token.split("=", 1) for token in tokens if "=" in token)
+            found.append((words[0], words[1:-1], words[-1], parameters))
+    fail(f"{path} holds no complete subcircuit {cell}")
+
+
+def um(value):
+    """A SPICE length in metres, such as 5e-6 or 5u, in um."""
+    text = value.strip().lower()
+    scale = {"u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12}
+    if text and text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]] * 1e6
+    return float(text) * 1e6
+
+
 class Drawing:
     """One top cell with helpers in um."""
 
@@ -101,8 +153,7 @@ class Drawing:
         inset = max(low if lower_enclosure is None else lower_enclosure, high if upper_enclosure is None else upper_enclosure)
         x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((y1, y2))
-        columns = int((x2 - x1 - 2 * inset + space) / (size + space) + 1e-6)
-        rows = int((y2 - y1 - 2 * inset + space) / (size + space) + 1e-6)
+        columns, rows = cut_array(via, x1, y1, x2, y2, inset)
         if columns < 1 or rows < 1:
             raise ValueError(f"no room for {via} in ({x1:.3f}, {y1:.3f}; {x2:.3f}, {y2:.3f})")
         width = columns * size + (columns - 1) * space
@@ -137,6 +188,17 @@ class Drawing:
         import klayout.db as db
         transform = db.DCplxTrans(1, 0, flip, db.DVector(x, y))
         self.cell.insert(db.DCellInstArray(child.cell_index(), transform))
+
+
+def cut_array(via, x1, y1, x2, y2, inset=None):
+    """Columns and rows of cuts that Drawing.vias puts in (x1..x2, y1..y2)."""
+    size, space, low, high = VIA_RULES[via]
+    inset = max(low, high) if inset is None else inset
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    columns = int((x2 - x1 - 2 * inset + space) / (size + space) + 1e-6)
+    rows = int((y2 - y1 - 2 * inset + space) / (size + space) + 1e-6)
+    return columns, rows
 
 
 def snap(value):
@@ -207,6 +269,11 @@ def substrate_tie(drawing, x1, y1, x2, y2):
     drawing.box("Activ", x1, y1, x2, y2)
     drawing.box("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
     drawing.box("M1", x1, y1, x2, y2)
+    contacts(drawing, x1, y1, x2, y2)
+
+
+def contacts(drawing, x1, y1, x2, y2):
+    """Contacts centred in (x1..x2, y1..y2), 0.07 um in from its edges; returns the count."""
     size, space = 0.16, 0.18
     columns = int((x2 - x1 - 0.14 + space) / (size + space))
     rows = int((y2 - y1 - 0.14 + space) / (size + space))
@@ -216,6 +283,7 @@ def substrate_tie(drawing, x1, y1, x2, y2):
         for j in range(rows):
             drawing.box("Cont", left + i * (size + space), bottom + j * (size + space),
                         left + i * (size + space) + size, bottom + j * (size + space) + size)
+    return columns * rows
 
 
 def current_report(title, check, conditions):

@@ -1,8 +1,9 @@
-# core layout figure
+# layout figure
 
-"""Renders the drawn mixer_core from its GDS to a small PNG with the kit's layer colours.
+"""Renders a drawn cell from its GDS to a small PNG with the kit's layer colours.
 
-Run with $PYTHON_EXE layout/plot.py [--gds build/gds/mixer_core.gds] [--out doc/figures/core_layout.png].
+Run with $PYTHON_EXE layout/plot.py [--gds build/gds/mixer_core.gds] [--out doc/figures/core_layout.png]
+[--script layout/core.py], where --script names the script that drew the GDS, for the figure's title.
 """
 
 import argparse
@@ -19,6 +20,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--gds", default="build/gds/mixer_core.gds")
     parser.add_argument("--out", default="doc/figures/core_layout.png")
+    parser.add_argument("--script", default="layout/core.py", help="the script that drew the GDS, named in the title")
     parser.add_argument("--pixels", type=int, default=900, help="height of the image")
     arguments = parser.parse_args()
     try:
@@ -33,7 +35,7 @@ def main():
     if not root or not colours.exists():
         fail(f"the kit's layer properties {colours} are missing; set PDK_ROOT")
 
-    # a title drawn as Metal1 shapes above the core, since the image has no caption
+    # a title drawn as Metal1 shapes above the cell, since the image has no caption
     import klayout.db as db
     layout = db.Layout()
     layout.read(str(gds))
@@ -41,7 +43,7 @@ def main():
     bbox = top.dbbox()
     generator = db.TextGenerator.default_generator()
     top_edge = bbox.top + 2
-    for line in ("by layout/core.py", f"{top.name} as drawn"):
+    for line in (f"by {arguments.script}", f"{top.name} as drawn"):
         title = generator.text(line, layout.dbu, 1.0)
         title = generator.text(line, layout.dbu, 0.9 * bbox.width() / (title.bbox().width() * layout.dbu))
         title.move(db.Vector(int(bbox.left / layout.dbu), int(top_edge / layout.dbu)))
