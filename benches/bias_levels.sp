@@ -36,7 +36,8 @@ echo "transconductor_vce_v = $&transconductor_vce_v"
 echo "follower_vce_v = $&follower_vce_v"
 
 * follower current
-let follower_ma = 1e3 * @n.xbuffer.xmt_p.nsg13_hv_nmos[ids]
+* the follower keeps its name in the extracted buffer, the tail fingers do not
+let follower_ma = -1e3 * @q.xbuffer.xqf_p.qnpn13g2[ie]
 echo "follower_ma = $&follower_ma"
 .endc
 

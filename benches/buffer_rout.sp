@@ -9,7 +9,8 @@ iprobe_n 0 out_n dc 0 ac -0.5
 
 .control
 op
-let follower_ma = 1e3 * @n.xbuffer.xmt_p.nsg13_hv_nmos[ids]
+* the follower keeps its name in the extracted buffer, the tail fingers do not
+let follower_ma = -1e3 * @q.xbuffer.xqf_p.qnpn13g2[ie]
 echo "follower_ma = $&follower_ma"
 
 * output impedance of one side

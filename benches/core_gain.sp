@@ -2,10 +2,10 @@ signal path gain at the trimmed tail, stage by stage
 
 .include benches/lib/core_fixture.spice
 .include benches/lib/if_load.spice
+.include cells/dowqcal.spice
 
 * the IF run to the followers, as in the macro
-cw_if_run_p if_p 0 8f
-cw_if_run_n if_n 0 8f
+xrun if_p if_n 0 if_run
 
 * RF and LO on 50 ohm a side behind DC blocks
 .param rf_dbm=-40 lo_dbm=-6 start=2n fine=6n

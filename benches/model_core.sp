@@ -18,8 +18,9 @@ option reltol=1e-5
 op
 let tail = i(vmeter_p) + i(vmeter_n)
 let drop = v(vdd) - (v(if_p) + v(if_n)) / 2
-let follower_p = @n.xbuffer.xmt_p.nsg13_hv_nmos[ids]
-let follower_n = @n.xbuffer.xmt_n.nsg13_hv_nmos[ids]
+* each follower keeps its name in the extracted buffer, the tail fingers do not
+let follower_p = -@q.xbuffer.xqf_p.qnpn13g2[ie]
+let follower_n = -@q.xbuffer.xqf_n.qnpn13g2[ie]
 echo "point tail $&tail"
 echo "point drop $&drop"
 echo "point follower_p $&follower_p"

@@ -25,11 +25,4 @@ xcd_n fe_n out_n cap_cmim w=57.7e-6 l=57.7e-6
 xmt_p out_p vg_tail vss vss sg13_hv_nmos w=210e-6 l=0.5e-6 ng=42 as=41.4e-12 ad=39.9e-12 ps=236.6e-6 pd=226e-6
 xmt_n out_n vg_tail vss vss sg13_hv_nmos w=210e-6 l=0.5e-6 ng=42 as=41.4e-12 ad=39.9e-12 ps=236.6e-6 pd=226e-6
 
-* estimated wire loads
-* the MIM's bottom plate is not in the kit's model, so about 100 fF of it sits here
-cw_out_p out_p vss 110f
-cw_out_n out_n vss 110f
-cw_fe_p fe_p vss 10f
-cw_fe_n fe_n vss 10f
-
 .ends if_buffer

@@ -1,7 +1,7 @@
-# layout of the mixer core and the replica
+# layout of the mixer core, the replica and the IF buffer
 
 # $(PYTHON_EXE) is the Python that has the klayout module. The GDS files go to
-# build/gds/ and are never committed; `make gds` draws both every time, in seconds.
+# build/gds/ and are never committed; `make gds` draws all three every time, in seconds.
 LAYOUT_OUT := build/gds
 
 .PHONY: gds layout-figure
@@ -9,13 +9,15 @@ LAYOUT_OUT := build/gds
 gds:
 	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE is not set; it names the Python that has the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/core.py --out $(LAYOUT_OUT)
+	$(PYTHON_EXE) layout/if_buffer.py --out $(LAYOUT_OUT)
 
 layout-figure: gds
-	$(PYTHON_EXE) layout/plot.py --gds $(LAYOUT_OUT)/mixer_core.gds --out doc/figures/core_layout.png
+	$(PYTHON_EXE) layout/plot.py --gds $(LAYOUT_OUT)/mixer_core.gds --out doc/figures/core_layout.png --script layout/core.py
+	$(PYTHON_EXE) layout/plot.py --gds $(LAYOUT_OUT)/if_buffer.gds --out doc/figures/buffer_layout.png --script layout/if_buffer.py
 
 # benches of the drawn blocks alone, on the extracted netlists
 CORE_CONFIG := signoff/core.toml
-CORE_BENCHES := core_feedthrough replica_drop wiring
+CORE_BENCHES := core_feedthrough replica_drop buffer_alone wiring
 
 .PHONY: $(CORE_BENCHES)
 

@@ -8,7 +8,7 @@ from measure import netlist
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = os.path.join(ROOT, "cells")
 LEAVES = ["mixer_core", "if_buffer", "tail_dac", "replica", "sense", "comparator", "bias"]
-DRAWN = ["mixer_core", "replica"]
+DRAWN = ["mixer_core", "replica", "if_buffer"]
 KIT_DEVICES = {"npn13g2", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
                "rsil", "rhigh", "rppd", "cap_cmim"}
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
@@ -82,15 +82,32 @@ def test_core_devices_are_separate_instances_on_split_tails():
 def test_macro_uses_every_leaf_once():
     library = netlist.subcircuits(cell_text("dowqcal"))
     used = [[token for token in tokens if "=" not in token][-1] for tokens in library["dowqcal"]["instances"]]
-    assert sorted(used) == sorted(LEAVES)
+    assert sorted(used) == sorted(LEAVES + ["if_run"])
 
 
-def test_base_bias_of_the_drawn_benches_equals_the_bias_block():
-    bench = [line for line in netlist.logical_lines(open(os.path.join(ROOT, "benches", "lib", "base_bias.spice")).read())
+def test_if_run_holds_only_wire_loads():
+    # the top cell's IF run is an estimate until the top cell is drawn
+    library = netlist.subcircuits(cell_text("dowqcal"))
+    assert library["if_run"]["ports"] == ["if_p", "if_n", "vss"]
+    assert library["if_run"]["instances"] == []
+    lines = [line for line in netlist.logical_lines(cell_text("dowqcal")) if line.startswith("cw_")]
+    assert sorted(line.split()[0] for line in lines) == ["cw_if_run_n", "cw_if_run_p"]
+
+
+def bench_lines_against_bias(library, count):
+    bench = [line for line in netlist.logical_lines(open(os.path.join(ROOT, "benches", "lib", library)).read())
              if line.startswith("x")]
     cell = {tokens[0]: " ".join("0" if token == "vss" else token for token in tokens)
             for tokens in netlist.subcircuits(cell_text("bias"))["bias"]["instances"]}
-    assert len(bench) == 9
+    assert len(bench) == count
     for line in bench:
         name = line.split()[0]
-        assert cell.get(name) == line, f"{name} differs from cells/bias.spice"
+        assert cell.get(name) == line, f"{name} of benches/lib/{library} differs from cells/bias.spice"
+
+
+def test_base_bias_of_the_drawn_benches_equals_the_bias_block():
+    bench_lines_against_bias("base_bias.spice", 9)
+
+
+def test_tail_reference_of_the_drawn_buffer_equals_the_bias_block():
+    bench_lines_against_bias("tail_reference.spice", 2)

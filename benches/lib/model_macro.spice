@@ -21,8 +21,8 @@ venable en 0 {enable*vdd_lv}
 xbias vdd rf_p rf_n lo_p lo_n rf_bias lo_bias vg_tail vg_dac 0 bias
 xcore vdd if_p if_n rf_p rf_n lo_p lo_n core_tail_p core_tail_n 0 mixer_core
 xbuffer vdd if_p if_n out_p out_n vg_tail 0 if_buffer
-cw_if_run_p if_p 0 8f
-cw_if_run_n if_n 0 8f
+xrun if_p if_n 0 if_run
+.include cells/dowqcal.spice
 
 * tail current, metered from the core into the DAC
 vmeter_p core_tail_p tail_p 0

@@ -25,7 +25,7 @@ The circuit is hand-written SPICE on the kit's devices, the search logic is Syst
 | Cell | File | Contents |
 |---|---|---|
 | mixer_core | cells/mixer_core.spice, drawn by layout/core.py | 4 + 4 separate Nx 1 transconductors with one 50 ohm rsil unit each, on two tail ports bridged by a 1 pF MIM; each quad device two Nx 1 instances; 100 ohm rsil loads, all from one 50 ohm rsil unit |
-| if_buffer | cells/if_buffer.spice | Nx 8 followers at 7 mA a side, Nx 8 level-shift diodes bypassed by 5 pF MIM, sg13_hv tails |
+| if_buffer | cells/if_buffer.spice, drawn by layout/if_buffer.py | Nx 8 followers at 7 mA a side, Nx 8 level-shift diodes bypassed by 5 pF MIM, sg13_hv tails of 42 fingers a side interleaved in two rows |
 | tail_dac | cells/tail_dac.spice | I_tail = 0.33 mA x (13 + code); every cell has a core part, split into two matched halves for tail_p and tail_n, and an eighth for the replica; en gates the core's code units |
 | replica | cells/replica.spice, drawn by layout/core.py | one transconductor unit, one switch held on, 400 ohm load, at I_tail/8 |
 | sense | cells/sense.spice | rhigh dividers vdd/3 and rep_c/3 with a MIM across each unit, a rhigh ladder of 43.5 units on vref |
@@ -89,20 +89,20 @@ The trim centres the core's drop, not the replica's: the replica carries the sen
 
 You need the sign-off command `signoff`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, OpenVAF, KLayout with its Python module (`$PYTHON_EXE`), Magic and netgen (signoff calls them for DRC, LVS and extraction), Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, make, g++, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest. The datasheet's figures also need matplotlib. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its row and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing stands in signoff/pending.
 
-Draw the core and the replica, then run the whole circuit at typical, with the logic in the loop, and print its gain:
+Draw the core, the replica and the IF buffer, then run the whole circuit at typical, with the logic in the loop, and print its gain:
 
 ```
 make gds
 make convert
 ```
 
-`make gds` writes build/gds/mixer_core.gds and build/gds/replica.gds in seconds and prints each emitter path's wiring resistance and the worst DC current density on each layer; every bench that holds mixer_core or replica simulates their extracted netlists, so draw them first. One convert run takes about 5 minutes on one core. Run the tests:
+`make gds` writes build/gds/mixer_core.gds, build/gds/replica.gds and build/gds/if_buffer.gds in seconds and prints each emitter path's wiring resistance, the buffer's ports and the worst DC current density on each layer; every bench that holds mixer_core, replica or if_buffer simulates their extracted netlists, so draw them first. One convert run takes about 5 minutes on one core. Run the tests:
 
 ```
 make test
 ```
 
-Each bench of signoff/dowqcal.toml runs alone with `make BENCH`, at the corner that `CORNER` names (tt, slow_cold, slow_hot, fast_cold), for example `make calibrate CORNER=slow_hot`. `SAMPLES=0` leaves out the mismatch samples of a row, so `make isolation SAMPLES=0` runs the nominal circuit once. The drawn blocks' own benches run the same way (`make core_feedthrough`, `make replica_drop`, `make wiring`). To see the schematic figures beside the extracted ones, run signoff directly, for example `signoff sim signoff/dowqcal.toml convert --schematic --corner slow_hot`. The model bench runs with `make model-bench CORNER=...`, the logic's own benches with `make logic-bench`, `make logic-reset` and `make logic-flow`. `make signoff` runs every check of signoff/dowqcal.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md). Runs land in build/signoff/.
+Each bench of signoff/dowqcal.toml runs alone with `make BENCH`, at the corner that `CORNER` names (tt, slow_cold, slow_hot, fast_cold), for example `make calibrate CORNER=slow_hot`. `SAMPLES=0` leaves out the mismatch samples of a row, so `make isolation SAMPLES=0` runs the nominal circuit once. The drawn blocks' own benches run the same way (`make core_feedthrough`, `make replica_drop`, `make buffer_alone`, `make wiring`). To see the schematic figures beside the extracted ones, run signoff directly, for example `signoff sim signoff/dowqcal.toml convert --schematic --corner slow_hot`. The model bench runs with `make model-bench CORNER=...`, the logic's own benches with `make logic-bench`, `make logic-reset` and `make logic-flow`. `make signoff` runs every check of signoff/dowqcal.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md). Runs land in build/signoff/.
 
 ## Ports
 
@@ -155,6 +155,7 @@ After reset release the logic waits 2 cycles, then for each bit from the MSB set
 | logic_flow | rtl/sar.sv through the stock OpenROAD flow, timed at the slow and fast Liberty with a 5 % derate (doc/flow.md) | violations, setup_slack_ns, hold_slack_ns |
 | core_feedthrough (signoff/core.toml) | the extracted mixer_core alone, LO at 30 GHz, no mismatch | feedthrough_db |
 | replica_drop (signoff/core.toml) | the extracted replica alone at 1 mA | drop_mv |
+| buffer_alone (signoff/core.toml) | the extracted if_buffer alone, inputs at vdd less 400 mV through 100 ohm, output impedance at 12 GHz | rout_ohm, follower_ma |
 | wiring (signoff/core.toml) | the extracted mixer_core's capacitors | capacitance of the IF, RF, LO and quad-emitter nodes, and between RF and IF |
 
 Sources have 50 ohm a side and real edges, DC blocks are bench parts, and the IF load is 100 ohm differential. The spectrum is taken over the last 1 ns of a run, which holds whole periods of 42, 30 and 12 GHz. The ramp and the search run with a 50 ps maximum step, and a source of breakpoints holds the step near 0.5 ps over the last 3 ns only. The isolation bench holds the code that calibration picks at typical instead of searching for it, so that each of its 20 samples simulates 70 ns instead of 710 ns.
@@ -166,7 +167,7 @@ Sources have 50 ohm a side and real edges, DC blocks are bench parts, and the IF
 - doc/flow.md: the logic's flow script and its settings.
 - doc/design_review.rst: the reviews of the plan, each finding with its fix and the run that covers it.
 - doc/gain-margin.md: the gain stage by stage at tt and slow_hot, and the levers measured for the spread.
-- doc/layout.md: the drawn core and replica, their floorplan, wiring resistance, current density and extracted capacitance.
+- doc/layout.md: the drawn core, replica and IF buffer, their floorplan, wiring resistance, current density and extracted capacitance, and the buffer's placement against the core.
 - doc/trim-accuracy.md: the trim's trip point over mismatch.
 - doc/crossings.md: each block's shortest bench at the crossings of the specification's ranges, written by `make crossings`.
 - doc/failures/: each design failure met so far, with its cause and fix; doc/attempts/: rows missed after three attempts.
