@@ -247,6 +247,7 @@ In the macro's benches, with the extracted core and buffer against the schematic
 |---|---|---|---|---|
 | buffer_rout | tt | output impedance (ohm) | 10.50 | 9.81 |
 | core_gain | slow_hot | gain of core and buffer (dB) | 6.32 | 7.64 |
-| model | tt | buffer output resistance and P1dB | 10.51 ohm, -12.95 dBm | |
+| model | tt | buffer output resistance and P1dB | 10.51 ohm, -12.95 dBm | not run |
+| convert | tt | conversion gain (dB), highest V_CE, power | 8.31 dB, 1.40 V, 84.5 mW | not run |
 
-The CI run of commit 8cfb7c1, with the extracted core and the buffer's schematic with its estimated loads and the 8 fF run, gave 10.0 ohm and 5.77 dB for the same two rows, so the drawn buffer and its short run gain 0.55 dB at slow_hot.
+The CI run of commit 8cfb7c1, with the extracted core and the buffer's schematic with its estimated loads and the 8 fF run, gave 10.0 ohm, 5.77 dB and 7.87 dB for buffer_rout, core_gain and convert, so the drawn buffer and its short run gain 0.55 dB at slow_hot and 0.44 dB at tt.
