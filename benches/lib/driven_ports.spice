@@ -1,9 +1,10 @@
 * driven RF and LO ports
 
-* Decks set rf_emf, lo_emf and start; rf_hz and lo_hz may be set by --at.
+* Decks set rf_emf, lo_emf and start. A deck may set rf_hz and lo_hz after
+* including this file, and --at may set them for any deck.
 .param rise=100p rf_hz=42g lo_hz=30g
 
-* RF and LO, 50 ohm a side in antiphase, idle until start
+* RF and LO in antiphase, idle until start
 * Each EMF is a sine less the same sine decaying with a 100 ps time constant,
 * so that it rises from zero with no step in its slope. A sine switched on at
 * full amplitude stopped ngspice with a time step too small in the LO bias
@@ -16,13 +17,6 @@ vlo_p lo_source_p lo_rise_p dc 0 sin(0 {lo_emf} {lo_hz} {start})
 vlo_rise_p lo_rise_p 0 dc 0 sin(0 {-lo_emf} {lo_hz} {start} {1/rise})
 vlo_n lo_source_n lo_rise_n dc 0 sin(0 {-lo_emf} {lo_hz} {start})
 vlo_rise_n lo_rise_n 0 dc 0 sin(0 {lo_emf} {lo_hz} {start} {1/rise})
-rrf_p rf_source_p rf_feed_p 50
-rrf_n rf_source_n rf_feed_n 50
-rlo_p lo_source_p lo_feed_p 50
-rlo_n lo_source_n lo_feed_n 50
 
-* input DC blocks
-crf_p rf_feed_p rf_p 2p
-crf_n rf_feed_n rf_n 2p
-clo_p lo_feed_p lo_p 2p
-clo_n lo_feed_n lo_n 2p
+* source resistance and input DC blocks
+.include benches/lib/port_network.spice
