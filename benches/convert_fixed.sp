@@ -1,22 +1,6 @@
 convert with no calibration, code held at the typical corner's
 
 .include cells/dowqcal.spice
-
-.param enable_at=110n
-
-.param ramp=100n start=253n fine=257n
-.param rf_dbm=-40 lo_dbm=-6 rf_on=1 lo_on=1
-.include benches/lib/converter_fixture.spice
-
-.include benches/lib/fixed_code.spice
-
-xdut vdd vdd_lv 0 rf_p rf_n lo_p lo_n out_p out_n vref clk code4 code3 code2 code1 code0 en comp dowqcal
-
-.control
-set filetype=binary
-save time v(load_p) v(load_n) v(rf_source_p) v(rf_source_n) v(en)
-tran 1p $&stop_time 0 50p
-write bench.raw
-.endc
+.include benches/lib/held_code_convert.spice
 
 .end

@@ -115,6 +115,12 @@ def hbt_list(texts, macro):
     return found
 
 
+def code_at_end(data, bits=5):
+    """The code on code0 to code4 at the end of the run, each bit read against half of vdd_lv."""
+    half = waveform(data, "vdd_lv")[-1] / 2
+    return sum(int(waveform(data, f"code{bit}")[-1] > half) << bit for bit in range(bits))
+
+
 def node_voltage(data, net):
     if net == "0":
         return np.zeros_like(waveform(data, "time"))

@@ -2,9 +2,33 @@
 
 import argparse
 import os
+import re
 import sys
 
 from measure import mixer, rawfile, spectrum
+
+
+def table_row(text):
+    """Corner and code of the one 'code table: corner NAME, code N' line of a deck's log."""
+    found = re.findall(r"(?m)^code table: corner (\S+), code (\d+)\s*$", text)
+    if len(found) != 1:
+        raise mixer.MeasureError(f"the run log holds {len(found)} code table lines, not one")
+    return found[0][0], int(found[0][1])
+
+
+def check_table_corner(folder, log):
+    """Fail unless the deck's code table matched the corner that signoff ran; return the row's code."""
+    corner = os.environ.get("SIGNOFF_CORNER", "").strip()
+    if not corner:
+        raise mixer.MeasureError("SIGNOFF_CORNER is not set, so the held code cannot be checked")
+    path = os.path.join(folder, log)
+    with open(path) as handle:
+        matched, code = table_row(handle.read())
+    if matched != corner:
+        raise mixer.MeasureError(f"the code table matched the row of {matched} at the corner {corner}; "
+                                 f"give {corner} a row of its own")
+    print(f"post: the code table's row is that of {corner}, code {code}")
+    return code
 
 
 def main(arguments=None):
@@ -29,12 +53,23 @@ def main(arguments=None):
     parser.add_argument("--supply", action="append", default=[],
                         help="SOURCE:NODE of a supply whose power counts")
     parser.add_argument("--no-vce", action="store_true", help="skip the HBT stress figure")
+    parser.add_argument("--table-corner", action="store_true",
+                        help="check that the row of the deck's code table is that of $SIGNOFF_CORNER "
+                             "and that the code nodes hold its code")
+    parser.add_argument("--log", default="run.log", help="the deck's log in the run folder")
     options = parser.parse_args(arguments)
 
     try:
+        table_code = check_table_corner(options.folder, options.log) if options.table_corner else None
+
         path = os.path.join(options.folder, options.raw)
         print(f"post: reading {path}")
         data = rawfile.read_raw(path)
+        if table_code is not None:
+            held = mixer.code_at_end(data)
+            if held != table_code:
+                raise mixer.MeasureError(f"the code nodes hold {held} at the end of the run, not the table's {table_code}")
+            print(f"post: the code nodes hold {held}")
         source = options.source.split(",")
         load = options.load.split(",")
         if len(source) != 2 or len(load) != 2:
