@@ -6,8 +6,12 @@ PYTHON ?= python3
 
 # Benches of signoff/dowqcal.toml; each runs alone at one corner with
 # `make BENCH CORNER=slow_hot`. SAMPLES=0 skips the mismatch samples of a row.
-BENCHES := convert convert_fixed isolation calibrate \
-	core_gain core_pole buffer_rout bias_levels replica_match \
+# Benches that hold mixer_core or replica simulate their extracted layouts, so
+# they draw them first; those that hold the search logic build it first.
+DRAWN_BENCHES := convert convert_fixed band_edge isolation calibrate \
+	core_gain core_pole buffer_rout bias_levels replica_match
+LOGIC_BENCHES := convert calibrate logic_cosim
+BENCHES := $(DRAWN_BENCHES) \
 	dac_compliance dac_settle \
 	comparator_trip comparator_kickback comparator_decision comparator_offset \
 	trim_offset \
@@ -33,14 +37,18 @@ lint:
 # rough minutes of one run on one core, with the extracted core
 MINUTES_convert := 5
 MINUTES_convert_fixed := 3
+MINUTES_band_edge := 3
 MINUTES_isolation := 20 (20 samples of 1)
 MINUTES_calibrate := 3.5
 
-$(BENCHES): logic
+$(DRAWN_BENCHES): gds
+$(LOGIC_BENCHES): logic
+
+$(BENCHES):
 	@echo "make: $@ at $(CORNER), about $(or $(MINUTES_$@),1) min of simulation; signoff prints its figures at the end"
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(SAMPLE_OPTION)
 
-signoff: logic
+signoff: logic gds
 	signoff run $(CONFIG)
 
 clean:

@@ -2,6 +2,6 @@
 
 .PHONY: crossings
 
-crossings: logic
+crossings: logic gds
 	@echo "make: crossings, about 45 runs of a few minutes each on 4 cores"
 	$(PYTHON) crossings/run.py

@@ -89,20 +89,19 @@ The trim centres the core's drop, not the replica's: the replica carries the sen
 
 You need the sign-off command `signoff`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, OpenVAF, KLayout with its Python module (`$PYTHON_EXE`), Magic and netgen (signoff calls them for DRC, LVS and extraction), Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, make, g++, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest. The datasheet's figures also need matplotlib. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its row and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing stands in signoff/pending.
 
-Draw the core and the replica, then run the whole circuit at typical, with the logic in the loop, and print its gain:
+Run the whole circuit at typical, with the logic in the loop, and print its gain:
 
 ```
-make gds
 make convert
 ```
 
-`make gds` writes build/gds/mixer_core.gds and build/gds/replica.gds in seconds and prints each emitter path's wiring resistance and the worst DC current density on each layer; every bench that holds mixer_core or replica simulates their extracted netlists, so draw them first. One convert run takes about 5 minutes on one core. Run the tests:
+The command first draws the core and the replica (`make gds`) and builds the logic for ngspice (`make logic`), because every bench that holds mixer_core or replica simulates their extracted netlists. `make gds` writes build/gds/mixer_core.gds and build/gds/replica.gds in seconds and prints each emitter path's wiring resistance and the worst DC current density on each layer. One convert run takes about 5 minutes on one core. Run the tests:
 
 ```
 make test
 ```
 
-Each bench of signoff/dowqcal.toml runs alone with `make BENCH`, at the corner that `CORNER` names (tt, slow_cold, slow_hot, fast_cold), for example `make calibrate CORNER=slow_hot`. `SAMPLES=0` leaves out the mismatch samples of a row, so `make isolation SAMPLES=0` runs the nominal circuit once. The drawn blocks' own benches run the same way (`make core_feedthrough`, `make replica_drop`, `make wiring`). To see the schematic figures beside the extracted ones, run signoff directly, for example `signoff sim signoff/dowqcal.toml convert --schematic --corner slow_hot`. The model bench runs with `make model-bench CORNER=...`, the logic's own benches with `make logic-bench`, `make logic-reset` and `make logic-flow`. `make signoff` runs every check of signoff/dowqcal.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md). Runs land in build/signoff/.
+Each bench of signoff/dowqcal.toml runs alone with `make BENCH`, at the corner that `CORNER` names (tt, slow_cold, slow_hot, fast_cold), for example `make calibrate CORNER=slow_hot`. A bench that holds a drawn cell draws it first, and one that holds the logic builds it first. `SAMPLES=0` leaves out the mismatch samples of a row, so `make isolation SAMPLES=0` runs the nominal circuit once. The drawn blocks' own benches run the same way (`make core_feedthrough`, `make replica_drop`, `make wiring`). To see the schematic figures beside the extracted ones, run signoff directly, for example `signoff sim signoff/dowqcal.toml convert --schematic --corner slow_hot`. The model bench runs with `make model-bench CORNER=...`, the logic's own benches with `make logic-bench`, `make logic-reset` and `make logic-flow`. `make signoff` runs every check of signoff/dowqcal.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md). Runs land in build/signoff/.
 
 ## Ports
 
@@ -138,6 +137,7 @@ After reset release the logic waits 2 cycles, then for each bit from the MSB set
 |---|---|---|
 | convert | supplies ramped from 0 V, calibration with RF and LO idle, then 42 GHz at -40 dBm against 30 GHz at -6 dBm | gain_db, power_mw, vce_max_v |
 | convert_fixed | the same with no calibration, the code held at 11 (typical's) and en high | gain_db |
+| band_edge | the same at 50 GHz RF, 34 GHz LO and 16 GHz IF, the code held at the one that calibration picks at the corner, from a table in the deck | code, gain_db |
 | isolation | the code held at 11 and en high, then the LO alone; 20 fixed-seed mismatch samples | lo_if_db |
 | calibrate | the search with the logic, then the replica at each of the 32 codes | cycles, code, best_code, code_error_lsb |
 | core_gain | core, buffer and bias with ideal tails trimmed to 400 mV, RF and LO as in convert | gain_db and the input, core and buffer stage gains |
@@ -157,7 +157,7 @@ After reset release the logic waits 2 cycles, then for each bit from the MSB set
 | replica_drop (signoff/core.toml) | the extracted replica alone at 1 mA | drop_mv |
 | wiring (signoff/core.toml) | the extracted mixer_core's capacitors | capacitance of the IF, RF, LO and quad-emitter nodes, and between RF and IF |
 
-Sources have 50 ohm a side and real edges, DC blocks are bench parts, and the IF load is 100 ohm differential. The spectrum is taken over the last 1 ns of a run, which holds whole periods of 42, 30 and 12 GHz. The ramp and the search run with a 50 ps maximum step, and a source of breakpoints holds the step near 0.5 ps over the last 3 ns only. The isolation bench holds the code that calibration picks at typical instead of searching for it, so that each of its 20 samples simulates 70 ns instead of 710 ns.
+Sources have 50 ohm a side and real edges, DC blocks are bench parts, and the IF load is 100 ohm differential. The spectrum is taken over the last 1 ns of a run, which holds whole periods of every tone, since all are whole GHz. The ramp and the search run with a 50 ps maximum step, and a source of breakpoints holds the step near 0.5 ps over the last 3 ns only. The isolation bench holds the code that calibration picks at typical instead of searching for it, so that each of its 20 samples simulates 70 ns instead of 710 ns. The band_edge bench holds, at each corner, the code that `signoff sim signoff/dowqcal.toml calibrate --corner C` prints there. The codes stand in one table in benches/band_edge.sp, which finds a corner's row by vdd and temperature. A corner with no row stops the run, and the bench's post script fails where the row found is not that of the corner that signoff ran or the code nodes do not hold its code. Rerun calibrate at every corner and change the table whenever the signal path, the DAC or the trim changes.
 
 ## Documents
 
