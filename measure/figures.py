@@ -1,42 +1,161 @@
 """Datasheet figures: model curves with transistor points, and the isolation samples.
 
 This script generates doc/figures/gain_over_if.png, gain_over_lo_power.png,
-output_over_input.png and isolation_samples.png. Run it from the project's root:
+output_over_input.png, gain_over_band.png and isolation_samples.png. Run it from
+the project's root:
 
     python3 -m measure.figures --run "CI run of 1234abc" \\
         --values build/signoff/dowqcal/spec/values.csv \\
         --parameters build/signoff/dowqcal/spec/model/tt/parameters.json \\
+        --band tt=build/signoff/dowqcal/spec/model/tt/parameters.json \\
+        --band slow_hot=build/signoff/dowqcal/spec/model/slow_hot/parameters.json \\
         --transistor 8:8.49 --transistor 12:7.86 --transistor 16:7.01 \\
         --transistor-run "convert_fixed at tt, make model-band" --out doc/figures
 
+Each corner's temperature comes from the corners of signoff/dowqcal.limits.toml.
 It needs matplotlib (3.11.2 was used).
 """
 
 import argparse
 import csv
+import math
 import os
 import sys
 import tempfile
+import tomllib
 
 from measure import model
 
 SIZE = (5.0, 3.2)
+BAND_SIZE = (8.0, 4.2)
 DPI = 110
+LIMITS = "signoff/dowqcal.limits.toml"
+
+# band map
+# Every tone is a whole number of GHz, so that it fits whole periods into the
+# model's 1 ns window.
+BAND_IF_GHZ = (8, 10, 12, 14, 16)
+BAND_RF_GHZ = (35, 50)
+BAND_LO_GHZ = (27, 34)
+
+# transistor points on the band map: row, RF, LO and IF in GHz, and its bench
+MIDDLE_ROWS = {
+    "conv_gain": "convert, calibrated",
+    "conv_gain_uncalibrated": "convert_fixed, tt's code held",
+}
+EDGE_ROW = "band_edge_gain"
+EDGE_SOURCE = "band_edge, the corner's calibrated code held"
+MIDDLE_GHZ = (42, 30, 12)
+EDGE_GHZ = (50, 34, 16)
 
 
 def fail(message):
     sys.exit(f"measure.figures: {message}")
 
 
-def read_isolation(path):
-    """The lo_if_isolation samples of a signoff values.csv, in sample order."""
+def corner_temperatures(path=LIMITS):
+    """Temperature of each corner of a limits file, in C."""
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except OSError as error:
+        fail(f"cannot read the corners of {path}: {error}")
+    except tomllib.TOMLDecodeError as error:
+        fail(f"{path} is not valid TOML: {error}")
+    corners = limits.get("corner")
+    if not isinstance(corners, list) or not corners:
+        fail(f"{path} holds no [[corner]] entries")
+    temperatures = {}
+    for entry in corners:
+        name = entry.get("name") if isinstance(entry, dict) else None
+        value = entry.get("temp") if isinstance(entry, dict) else None
+        if not isinstance(name, str) or isinstance(value, bool) or not isinstance(value, (int, float)):
+            fail(f"{path}: a corner without a name and a numeric temp: {entry!r}")
+        if name in temperatures:
+            fail(f"{path} names the corner {name} twice")
+        temperatures[name] = float(value)
+    return temperatures
+
+
+def corner_temperature(corner, path=LIMITS):
+    """One corner's temperature from the limits file; an unknown corner fails."""
+    temperatures = corner_temperatures(path)
+    if corner not in temperatures:
+        fail(f"the corner {corner!r} is not among those of {path} ({', '.join(temperatures)})")
+    return temperatures[corner]
+
+
+def band_grid(intermediates=BAND_IF_GHZ, rf_range=BAND_RF_GHZ, lo_range=BAND_LO_GHZ):
+    """(rf, lo, if) in whole GHz over the band, one curve per IF, the LO kept in its range."""
+    grid = []
+    for intermediate in intermediates:
+        if intermediate != int(intermediate) or intermediate <= 0:
+            fail(f"the band's IF {intermediate} GHz is not a positive whole number")
+        for rf in range(rf_range[0], rf_range[1] + 1):
+            lo = rf - intermediate
+            if lo_range[0] <= lo <= lo_range[1]:
+                grid.append((rf, lo, int(intermediate)))
+    if not grid:
+        fail("no point of the band keeps the LO in its range")
+    return grid
+
+
+def band_points(grid):
+    return [model.Point(rf * 1e9, lo * 1e9, model.SMALL_DBM, model.LO_DBM) for rf, lo, _ in grid]
+
+
+def lowest_gain(grid, gains):
+    """The point of the band with the least gain, and that gain; the first such point on a tie."""
+    if len(grid) != len(gains) or not grid:
+        fail("the band's points and gains differ in number")
+    index = min(range(len(gains)), key=lambda k: (gains[k], k))
+    return grid[index], gains[index]
+
+
+def read_rows(path):
+    """The rows of a signoff values.csv."""
     try:
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
     except OSError as error:
         fail(f"cannot read {path}: {error}")
-    if not rows or "row" not in rows[0] or "value" not in rows[0]:
-        fail(f"{path} is not a signoff values.csv (no row and value columns)")
+    if not rows or not {"row", "where", "value"} <= set(rows[0]):
+        fail(f"{path} is not a signoff values.csv (no row, where and value columns)")
+    return rows
+
+
+def corner_value(path, row, corner):
+    """The one value of a row at a corner in a signoff values.csv."""
+    found = [entry["value"] for entry in read_rows(path) if entry["row"] == row and entry["where"] == corner]
+    if not found:
+        fail(f"{path} holds no {row} at {corner}")
+    if len(found) > 1:
+        fail(f"{path} holds {len(found)} values of {row} at {corner}, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        fail(f"{path}: {row} at {corner} is '{found[0]}', not a number")
+    if not math.isfinite(value):
+        fail(f"{path}: {row} at {corner} is {found[0]}, not a finite number")
+    return value
+
+
+def band_parameters(texts):
+    """CORNER=PATH pairs, in the order given."""
+    pairs = []
+    for text in texts:
+        corner, separator, path = text.partition("=")
+        if not separator or not corner or not path:
+            fail(f"--band takes CORNER=PATH, not '{text}'")
+        if corner in (name for name, _ in pairs):
+            fail(f"--band names the corner {corner} twice")
+        pairs.append((corner, path))
+    return pairs
+
+
+def read_isolation(path):
+    """The lo_if_isolation samples of a signoff values.csv, in sample order."""
+    rows = read_rows(path)
     samples = []
     for row in rows:
         if row["row"] == "lo_if_isolation" and "sample" in row.get("where", ""):
@@ -68,9 +187,9 @@ def figure(plt, title, source):
     return fig, axes
 
 
-def save(fig, folder, name):
+def save(fig, folder, name, bottom=0.04):
     path = os.path.join(folder, name)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.tight_layout(rect=(0, bottom, 1, 1))
     fig.savefig(path)
     print(f"figures: wrote {path}")
 
@@ -80,6 +199,15 @@ def main(arguments=None):
     parser.add_argument("--run", required=True, help="name of the run that made the inputs, printed on each figure")
     parser.add_argument("--values", required=True, help="spec/values.csv of that signoff run")
     parser.add_argument("--parameters", required=True, help="parameters.json of that run's model bench at tt")
+    parser.add_argument("--band", action="append", default=[], metavar="CORNER=PATH",
+                        help="a corner of the band map and the parameters.json of its model bench (repeat)")
+    parser.add_argument("--middle-row", choices=sorted(MIDDLE_ROWS), default="conv_gain",
+                        help="the row of the transistor points at 42/30/12 GHz (default: conv_gain)")
+    parser.add_argument("--middle-values", help="values.csv that holds that row (default: --values)")
+    parser.add_argument("--edge-values",
+                        help=f"values.csv that holds {EDGE_ROW}, the points at 50/34/16 GHz (default: --values)")
+    parser.add_argument("--band-run", help="the run that made the band map's transistor points (default: --run)")
+    parser.add_argument("--limits", default=LIMITS, help="the limits file whose corners give the temperatures")
     parser.add_argument("--transistor", action="append", default=[],
                         help="a transistor gain point IF_GHZ:GAIN_DB at tt (repeat)")
     parser.add_argument("--transistor-run", default="", help="the run that made the transistor points")
@@ -92,21 +220,39 @@ def main(arguments=None):
         import matplotlib.pyplot as plt
     except ImportError:
         fail("matplotlib is missing; install it with python3 -m pip install matplotlib==3.11.2")
-    for path in (options.values, options.parameters):
+
+    # inputs
+    corners = band_parameters(options.band)
+    if not corners:
+        fail("--band names no corner, and the band map needs at least one")
+    middle_values = options.middle_values or options.values
+    edge_values = options.edge_values or options.values
+    for path in (options.values, options.parameters, middle_values, edge_values, *(path for _, path in corners)):
         if not os.path.isfile(path):
             fail(f"{path} is missing")
     if not os.path.isdir(options.out):
         fail(f"the output folder {options.out} is missing")
     points = transistor_points(options.transistor)
     isolation = read_isolation(options.values)
+    temperatures = {corner: corner_temperature(corner, options.limits) for corner in ["tt", *(c for c, _ in corners)]}
+    grid = band_grid()
+    measured = {corner: (corner_value(middle_values, options.middle_row, corner),
+                         corner_value(edge_values, EDGE_ROW, corner)) for corner, _ in corners}
 
-    # model curves at tt
-    print(f"figures: model curves at tt from {options.parameters}")
+    # model curves at tt, and the band at each corner
+    print(f"figures: model curves at tt, {temperatures['tt']:g} C, from {options.parameters}")
     try:
         parameters = model.read_parameters(options.parameters)
+        band_sets = [(corner, model.read_parameters(path)) for corner, path in corners]
         with tempfile.TemporaryDirectory(prefix="figures") as folder:
             osdi = model.compile_model(folder)
-            curves = model.curves(parameters, osdi=osdi, temperature=27.0, folder=folder)
+            curves = model.curves(parameters, osdi=osdi, temperature=temperatures["tt"], folder=folder)
+            band_gains = {}
+            for corner, values in band_sets:
+                print(f"figures: model over the band at {corner}, {temperatures[corner]:g} C, {len(grid)} points")
+                results = model.run_points(values, band_points(grid), osdi=osdi, temperature=temperatures[corner],
+                                           folder=folder, name=f"band_{corner}")
+                band_gains[corner] = [result.gain_db for result in results]
     except model.FAILURES as error:
         fail(str(error))
     model_source = f"Verilog-A model, parameters from the extracted core's block runs at tt; {options.run}"
@@ -148,6 +294,37 @@ def main(arguments=None):
     axes.set_ylabel("IF output (dBm)")
     axes.legend(fontsize=7)
     save(fig, options.out, "output_over_input.png")
+
+    # gain over the band at each corner
+    band_run = options.band_run or options.run
+    fig, panels = plt.subplots(1, len(corners), figsize=BAND_SIZE, dpi=DPI, sharey=True, squeeze=False)
+    fig.suptitle("Conversion gain over the band, model with transistor points, LO at -6 dBm", fontsize=10)
+    fig.text(0.01, 0.01, f"Verilog-A model, parameters from the extracted core's block runs at each corner; "
+             f"{options.run}. Transistors, extracted core; {band_run}.", fontsize=7, color="0.35")
+    for axes, (corner, _) in zip(panels[0], corners):
+        gains = band_gains[corner]
+        for intermediate in BAND_IF_GHZ:
+            chosen = [k for k, (_, _, f) in enumerate(grid) if f == intermediate]
+            axes.plot([grid[k][0] for k in chosen], [gains[k] for k in chosen], "-o", markersize=2.5,
+                      label=f"model, IF {intermediate} GHz")
+        middle, edge = measured[corner]
+        axes.plot([MIDDLE_GHZ[0]], [middle], "s", color="black", markersize=6,
+                  label=f"transistors, {'/'.join(map(str, MIDDLE_GHZ))} GHz ({MIDDLE_ROWS[options.middle_row]})")
+        axes.plot([EDGE_GHZ[0]], [edge], "D", color="C3", markersize=6,
+                  label=f"transistors, {'/'.join(map(str, EDGE_GHZ))} GHz ({EDGE_SOURCE})")
+        axes.axhline(5, color="0.4", linestyle="--", linewidth=0.8)
+        (rf, lo, intermediate), lowest = lowest_gain(grid, gains)
+        print(f"figures: {corner}: the model's lowest gain is {lowest:.2f} dB at {rf}/{lo}/{intermediate} GHz, "
+              f"transistors {middle:.2f} dB at 42/30/12 and {edge:.2f} dB at 50/34/16 GHz")
+        axes.set_title(f"{corner}, {temperatures[corner]:g} °C", fontsize=9)
+        axes.text(0.98, 0.97, f"model's lowest: {lowest:.2f} dB at {rf}/{lo}/{intermediate} GHz",
+                  transform=axes.transAxes, ha="right", va="top", fontsize=7)
+        axes.set_xlabel("RF (GHz), LO = RF − IF")
+        axes.grid(True, color="0.88")
+    panels[0][0].set_ylabel("gain (dB)")
+    handles, labels = panels[0][0].get_legend_handles_labels()
+    fig.legend(handles, labels, loc="lower center", bbox_to_anchor=(0.5, 0.05), ncol=3, fontsize=7, frameon=False)
+    save(fig, options.out, "gain_over_band.png", bottom=0.2)
 
     # isolation samples
     fig, axes = figure(plt, "LO-to-IF isolation, 20 fixed-seed mismatch samples, tt",

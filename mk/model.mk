@@ -28,13 +28,17 @@ model-band: logic gds
 	signoff sim model/transistor_band.toml convert_fixed_if16 --corner tt --at rf_hz=46e9 --out build/model_band/if16
 
 # datasheet figures from a finished `make signoff` run; RUN names it and
-# POINTS holds the transistor points IF_GHZ:GAIN_DB at tt from model-band
+# POINTS holds the transistor points IF_GHZ:GAIN_DB at tt from model-band.
+# The band map runs the model at each of BAND_CORNERS with that corner's
+# parameters, beside the run's convert and band_edge gains.
 RUN ?=
 POINTS ?=
 SIGNOFF_RUN ?= build/signoff/dowqcal/spec
+BAND_CORNERS ?= tt slow_hot
 
 datasheet-figures:
 	@test -n "$(RUN)" || { echo "make: set RUN to the name of the run, such as RUN='CI run of 1234abc'"; exit 1; }
 	$(PYTHON) -m measure.figures --run "$(RUN)" --values $(SIGNOFF_RUN)/values.csv \
 		--parameters $(SIGNOFF_RUN)/model/tt/parameters.json \
+		$(foreach corner,$(BAND_CORNERS),--band $(corner)=$(SIGNOFF_RUN)/model/$(corner)/parameters.json) \
 		$(foreach point,$(POINTS),--transistor $(point)) --transistor-run "make model-band" --out doc/figures

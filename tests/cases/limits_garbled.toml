@@ -1,0 +1,5 @@
+[[corner]]
+name = "tt"
+temp = 27
+[[corner
+name = "slow_hot"

@@ -102,6 +102,10 @@ The benches release reset 100 ns after the end of a 100 ns supply ramp. The sear
 
 Conversion gain over the IF band at tt, LO at 30 GHz: the model (line) with the parameters of the CI run of 8cfb7c1, and the transistors with the extracted core at 8, 12 and 16 GHz (squares, convert_fixed by `make model-band` on fb6a2d5).
 
+![Conversion gain over the band](figures/gain_over_band.png)
+
+Conversion gain over the band at tt and slow_hot, LO at −6 dBm. The lines are the model with each corner's parameters at that corner's temperature, one line for each IF of 8, 10, 12, 14 and 16 GHz over the RF that keeps the LO within 27 to 34 GHz. The squares are the transistors with the extracted core at 42 GHz RF and 12 GHz IF (convert, calibrated), and the diamonds at 50 GHz RF and 16 GHz IF (band_edge, the corner's calibrated code held). The figure's caption names the run that made both. The gain falls as RF and IF rise, so the band's far corner, 50 GHz RF against a 34 GHz LO, is its lowest point.
+
 ![Conversion gain over LO power](figures/gain_over_lo_power.png)
 
 Conversion gain over LO power at tt, 42 GHz RF and 12 GHz IF: the model with the parameters of the CI run of 8cfb7c1. The gain falls by 0.2 dB from −6 to −12 dBm.
@@ -118,4 +122,4 @@ LO-to-IF isolation of the 20 fixed-seed mismatch samples at tt, transistors with
 
 The drawn mixer_core, from the GDS of `make gds` (layout/plot.py): loads at the top, the quad's common-centroid cross, the transconductor row with RF from the west, the tail bars and the bridge MIM at the bottom. doc/layout.md describes it.
 
-The four plots are made by `make datasheet-figures RUN='CI run of 8cfb7c1' POINTS='8:8.49 12:7.86 16:7.01'` after a `make signoff` run, which calls measure/figures.py; the layout picture by `make layout-figure`.
+The plots are made by `make datasheet-figures RUN='CI run of 8cfb7c1' POINTS='8:8.49 12:7.86 16:7.01'` after a `make signoff` run, which calls measure/figures.py and takes each corner's temperature from signoff/dowqcal.limits.toml; the layout picture by `make layout-figure`. The band map needs a run that holds band_edge, so it is made with the next CI run.
