@@ -13,6 +13,8 @@ the project's root:
         --transistor-run "convert_fixed at tt, make model-band" --out doc/figures
 
 Each corner's temperature comes from the corners of signoff/dowqcal.limits.toml.
+--only curves, band or isolation makes some of the figures, and then needs only
+their inputs.
 It needs matplotlib (3.11.2 was used).
 """
 
@@ -22,6 +24,7 @@ import math
 import os
 import sys
 import tempfile
+import textwrap
 import tomllib
 
 from measure import model
@@ -47,6 +50,7 @@ EDGE_ROW = "band_edge_gain"
 EDGE_SOURCE = "band_edge, the corner's calibrated code held"
 MIDDLE_GHZ = (42, 30, 12)
 EDGE_GHZ = (50, 34, 16)
+FIGURES = ("curves", "band", "isolation")
 
 
 def fail(message):
@@ -194,71 +198,12 @@ def save(fig, folder, name, bottom=0.04):
     print(f"figures: wrote {path}")
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.figures", description=__doc__.splitlines()[0])
-    parser.add_argument("--run", required=True, help="name of the run that made the inputs, printed on each figure")
-    parser.add_argument("--values", required=True, help="spec/values.csv of that signoff run")
-    parser.add_argument("--parameters", required=True, help="parameters.json of that run's model bench at tt")
-    parser.add_argument("--band", action="append", default=[], metavar="CORNER=PATH",
-                        help="a corner of the band map and the parameters.json of its model bench (repeat)")
-    parser.add_argument("--middle-row", choices=sorted(MIDDLE_ROWS), default="conv_gain",
-                        help="the row of the transistor points at 42/30/12 GHz (default: conv_gain)")
-    parser.add_argument("--middle-values", help="values.csv that holds that row (default: --values)")
-    parser.add_argument("--edge-values",
-                        help=f"values.csv that holds {EDGE_ROW}, the points at 50/34/16 GHz (default: --values)")
-    parser.add_argument("--band-run", help="the run that made the band map's transistor points (default: --run)")
-    parser.add_argument("--limits", default=LIMITS, help="the limits file whose corners give the temperatures")
-    parser.add_argument("--transistor", action="append", default=[],
-                        help="a transistor gain point IF_GHZ:GAIN_DB at tt (repeat)")
-    parser.add_argument("--transistor-run", default="", help="the run that made the transistor points")
-    parser.add_argument("--out", default="doc/figures")
-    options = parser.parse_args(arguments)
-
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        fail("matplotlib is missing; install it with python3 -m pip install matplotlib==3.11.2")
-
-    # inputs
-    corners = band_parameters(options.band)
-    if not corners:
-        fail("--band names no corner, and the band map needs at least one")
-    middle_values = options.middle_values or options.values
-    edge_values = options.edge_values or options.values
-    for path in (options.values, options.parameters, middle_values, edge_values, *(path for _, path in corners)):
-        if not os.path.isfile(path):
-            fail(f"{path} is missing")
-    if not os.path.isdir(options.out):
-        fail(f"the output folder {options.out} is missing")
-    points = transistor_points(options.transistor)
-    isolation = read_isolation(options.values)
-    temperatures = {corner: corner_temperature(corner, options.limits) for corner in ["tt", *(c for c, _ in corners)]}
-    grid = band_grid()
-    measured = {corner: (corner_value(middle_values, options.middle_row, corner),
-                         corner_value(edge_values, EDGE_ROW, corner)) for corner, _ in corners}
-
-    # model curves at tt, and the band at each corner
-    print(f"figures: model curves at tt, {temperatures['tt']:g} C, from {options.parameters}")
-    try:
-        parameters = model.read_parameters(options.parameters)
-        band_sets = [(corner, model.read_parameters(path)) for corner, path in corners]
-        with tempfile.TemporaryDirectory(prefix="figures") as folder:
-            osdi = model.compile_model(folder)
-            curves = model.curves(parameters, osdi=osdi, temperature=temperatures["tt"], folder=folder)
-            band_gains = {}
-            for corner, values in band_sets:
-                print(f"figures: model over the band at {corner}, {temperatures[corner]:g} C, {len(grid)} points")
-                results = model.run_points(values, band_points(grid), osdi=osdi, temperature=temperatures[corner],
-                                           folder=folder, name=f"band_{corner}")
-                band_gains[corner] = [result.gain_db for result in results]
-    except model.FAILURES as error:
-        fail(str(error))
+def draw_curves(plt, options, curves, points, temperature):
+    """Gain over IF, gain over LO power and output over input at tt."""
     model_source = f"Verilog-A model, parameters from the extracted core's block runs at tt; {options.run}"
 
     # gain over the IF band
-    fig, axes = figure(plt, "Conversion gain over IF, LO 30 GHz at -6 dBm, tt", model_source)
+    fig, axes = figure(plt, f"Conversion gain over IF, LO 30 GHz at -6 dBm, tt, {temperature:g} °C", model_source)
     band = curves["gain_over_if"]
     axes.plot([f / 1e9 for f, _ in band], [g for _, g in band], "-o", markersize=3, label="model")
     if points:
@@ -295,13 +240,17 @@ def main(arguments=None):
     axes.legend(fontsize=7)
     save(fig, options.out, "output_over_input.png")
 
-    # gain over the band at each corner
+
+def draw_band(plt, options, grid, band_gains, measured, temperatures):
+    """Gain over the band, one panel for each corner, with the transistor points."""
     band_run = options.band_run or options.run
+    corners = list(band_gains)
     fig, panels = plt.subplots(1, len(corners), figsize=BAND_SIZE, dpi=DPI, sharey=True, squeeze=False)
     fig.suptitle("Conversion gain over the band, model with transistor points, LO at -6 dBm", fontsize=10)
-    fig.text(0.01, 0.01, f"Verilog-A model, parameters from the extracted core's block runs at each corner; "
-             f"{options.run}. Transistors, extracted core; {band_run}.", fontsize=7, color="0.35")
-    for axes, (corner, _) in zip(panels[0], corners):
+    caption = (f"Verilog-A model, parameters from the extracted core's block runs at each corner; {options.run}. "
+               f"Transistors, extracted core; {band_run}.")
+    fig.text(0.01, 0.01, textwrap.fill(caption, 150), fontsize=7, color="0.35")
+    for axes, corner in zip(panels[0], corners):
         gains = band_gains[corner]
         for intermediate in BAND_IF_GHZ:
             chosen = [k for k, (_, _, f) in enumerate(grid) if f == intermediate]
@@ -323,10 +272,11 @@ def main(arguments=None):
         axes.grid(True, color="0.88")
     panels[0][0].set_ylabel("gain (dB)")
     handles, labels = panels[0][0].get_legend_handles_labels()
-    fig.legend(handles, labels, loc="lower center", bbox_to_anchor=(0.5, 0.05), ncol=3, fontsize=7, frameon=False)
-    save(fig, options.out, "gain_over_band.png", bottom=0.2)
+    fig.legend(handles, labels, loc="lower center", bbox_to_anchor=(0.5, 0.07), ncol=3, fontsize=7, frameon=False)
+    save(fig, options.out, "gain_over_band.png", bottom=0.23)
 
-    # isolation samples
+
+def draw_isolation(plt, options, isolation):
     fig, axes = figure(plt, "LO-to-IF isolation, 20 fixed-seed mismatch samples, tt",
                        f"transistors, extracted mixer_core and replica; {options.run}")
     axes.bar(range(1, len(isolation) + 1), isolation, color="C0")
@@ -336,6 +286,92 @@ def main(arguments=None):
     axes.set_xticks(range(1, len(isolation) + 1, 2))
     axes.legend(fontsize=7)
     save(fig, options.out, "isolation_samples.png")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.figures", description=__doc__.splitlines()[0])
+    parser.add_argument("--run", required=True, help="name of the run that made the inputs, printed on each figure")
+    parser.add_argument("--values", required=True, help="spec/values.csv of that signoff run")
+    parser.add_argument("--parameters", help="parameters.json of that run's model bench at tt, for the curves")
+    parser.add_argument("--band", action="append", default=[], metavar="CORNER=PATH",
+                        help="a corner of the band map and the parameters.json of its model bench (repeat)")
+    parser.add_argument("--middle-row", choices=sorted(MIDDLE_ROWS), default="conv_gain",
+                        help="the row of the transistor points at 42/30/12 GHz (default: conv_gain)")
+    parser.add_argument("--middle-values", help="values.csv that holds that row (default: --values)")
+    parser.add_argument("--edge-values",
+                        help=f"values.csv that holds {EDGE_ROW}, the points at 50/34/16 GHz (default: --values)")
+    parser.add_argument("--band-run", help="the run that made the band map's transistor points (default: --run)")
+    parser.add_argument("--limits", default=LIMITS, help="the limits file whose corners give the temperatures")
+    parser.add_argument("--transistor", action="append", default=[],
+                        help="a transistor gain point IF_GHZ:GAIN_DB at tt (repeat)")
+    parser.add_argument("--transistor-run", default="", help="the run that made the transistor points")
+    parser.add_argument("--only", action="append", choices=FIGURES,
+                        help="make only these figures (repeat; default: all of them)")
+    parser.add_argument("--out", default="doc/figures")
+    options = parser.parse_args(arguments)
+    chosen = options.only or list(FIGURES)
+
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        fail("matplotlib is missing; install it with python3 -m pip install matplotlib==3.11.2")
+
+    # inputs
+    paths = [options.values]
+    if "curves" in chosen:
+        if not options.parameters:
+            fail("the curves need --parameters, the model bench's parameters.json at tt")
+        paths.append(options.parameters)
+    corners = band_parameters(options.band)
+    middle_values = options.middle_values or options.values
+    edge_values = options.edge_values or options.values
+    if "band" in chosen:
+        if not corners:
+            fail("--band names no corner, and the band map needs at least one")
+        paths += [middle_values, edge_values, *(path for _, path in corners)]
+    for path in paths:
+        if not os.path.isfile(path):
+            fail(f"{path} is missing")
+    if not os.path.isdir(options.out):
+        fail(f"the output folder {options.out} is missing")
+    points = transistor_points(options.transistor)
+    isolation = read_isolation(options.values) if "isolation" in chosen else None
+    temperatures = corner_temperatures(options.limits)
+    grid = band_grid()
+    measured = {}
+    if "band" in chosen:
+        for corner, _ in corners:
+            corner_temperature(corner, options.limits)
+            measured[corner] = (corner_value(middle_values, options.middle_row, corner),
+                                corner_value(edge_values, EDGE_ROW, corner))
+
+    # model runs
+    try:
+        typical = model.read_parameters(options.parameters) if "curves" in chosen else None
+        band_sets = [(corner, path, model.read_parameters(path)) for corner, path in corners] if "band" in chosen else []
+        with tempfile.TemporaryDirectory(prefix="figures") as folder:
+            osdi = model.compile_model(folder)
+            if "curves" in chosen:
+                tt = corner_temperature("tt", options.limits)
+                print(f"figures: model curves at tt, {tt:g} C, from {options.parameters}")
+                curves = model.curves(typical, osdi=osdi, temperature=tt, folder=folder)
+                draw_curves(plt, options, curves, points, tt)
+            if "band" in chosen:
+                band_gains = {}
+                for corner, path, parameters in band_sets:
+                    print(f"figures: model over the band at {corner}, {temperatures[corner]:g} C, "
+                          f"{len(grid)} points, from {path}")
+                    results = model.run_points(parameters, band_points(grid), osdi=osdi,
+                                               temperature=temperatures[corner], folder=folder, name=f"band_{corner}")
+                    band_gains[corner] = [result.gain_db for result in results]
+                draw_band(plt, options, grid, band_gains, measured, temperatures)
+    except model.FAILURES as error:
+        fail(str(error))
+
+    if "isolation" in chosen:
+        draw_isolation(plt, options, isolation)
     return 0
 
 

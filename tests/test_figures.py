@@ -174,6 +174,20 @@ def test_garbled_parameters_fail(tmp_path):
         figures.main(arguments(tmp_path, parameters, CASES / "band_values.csv", band))
 
 
+def test_curves_need_the_typical_parameters(tmp_path):
+    options = ["--run", "test run", "--values", str(CASES / "band_values.csv"), "--only", "curves",
+               "--out", str(tmp_path)]
+    with pytest.raises(SystemExit, match="the curves need --parameters"):
+        figures.main(options)
+
+
+def test_band_alone_needs_a_corner(tmp_path):
+    options = ["--run", "test run", "--values", str(CASES / "band_values.csv"), "--only", "band",
+               "--out", str(tmp_path)]
+    with pytest.raises(SystemExit, match="--band names no corner"):
+        figures.main(options)
+
+
 def test_figures_are_written(tmp_path, capsys):
     parameters = tmp_path / "parameters.json"
     parameters.write_text(json.dumps(PARAMETERS))
