@@ -83,7 +83,7 @@ The comparator's decision time is 0.61 ns at slow_cold (at most 2 ns), its offse
 
 The model reads 0.06 to 0.35 dB above the transistors at every corner and 0.2 to 0.3 dB over the IF band, and its compression point has no transistor run beside it (doc/model.md). The logic's flow routes the search logic (67 cells after synthesis) with no violation, and its worst paths are the reset's 5 ns bound at the slow Liberty and a hold path at the fast one (doc/flow.md).
 
-The trim centres the core's drop, not the replica's: the replica carries the sense divider's current as well, so the ladder trips half an LSB above 400 mV of core drop, and calibrate reports 1 LSB at the corners where the replica's own closest code is the one below (doc/gain-margin.md). Calibration does not narrow the gain's spread over the corners, because at 12 GHz the output pole and the followers follow R_L and temperature, which the trim does not hold. LO-to-IF isolation clears its row by the split tail and the two-instance quad devices (doc/failures/isolation-offset.md). The drawn core's wiring is sized for the kit's current density and misses its own capacitance budgets, which stand in signoff/pending with their attempts (doc/attempts/core-wiring.md); the gain and isolation rows hold on it. The comparator misses its trip error at the crossing of fast devices, 85 C and the lowest vdd_lv (doc/crossings.md), which stands in signoff/pending.
+The trim centres the core's drop, not the replica's: the replica carries the sense divider's current as well, so the ladder trips half an LSB above 400 mV of core drop, and calibrate reports 1 LSB at the corners where the replica's own closest code is the one below (doc/gain-margin.md). Calibration does not narrow the gain's spread over the corners, because at 12 GHz the output pole and the followers follow R_L and temperature, which the trim does not hold. LO-to-IF isolation clears its row by the split tail and the two-instance quad devices (doc/failures/isolation-offset.md). The drawn core's wiring is sized for the kit's current density and misses its own capacitance budgets, which stand in signoff/pending with their attempts (doc/attempts/core-wiring.md); the gain and isolation rows hold on it. The comparator misses its trip error at the crossing of fast devices, 85 C and the lowest vdd_lv (doc/crossings.md), which stands in signoff/pending. The band_edge bench, added after that run, gives 4.20 dB at slow_hot against its own 5 dB at 50 GHz RF, 34 GHz LO and 16 GHz IF, and 6.74, 5.59 and 8.50 dB at tt, slow_cold and fast_cold (`signoff sim signoff/dowqcal.toml band_edge` on commit 43ba1c4); it stands in signoff/pending with its causes.
 
 ## Running it
 

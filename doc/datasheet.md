@@ -66,6 +66,7 @@ RF at −40 dBm and LO at −6 dBm, both available from 100 Ω differential, IF 
 | Conversion gain, 8 GHz IF | 38 GHz RF, code 11 held, tt | | 8.49 | | dB | extracted, convert_fixed by `make model-band` on fb6a2d5, whose cells and bench are those of 8cfb7c1 |
 | Conversion gain, 16 GHz IF | 46 GHz RF, code 11 held, tt | | 7.01 | | dB | extracted, convert_fixed by `make model-band` on fb6a2d5, whose cells and bench are those of 8cfb7c1 |
 | Gain without calibration | code 11 held, 42/30/12 GHz | 6.12 | 7.86 | 9.05 | dB | extracted, convert_fixed |
+| Conversion gain, band edge | 50 GHz RF, 34 GHz LO, 16 GHz IF, the corner's calibrated code held | 4.20 | 6.74 | 8.50 | dB | extracted, band_edge by `signoff sim` on 43ba1c4 |
 | Gain flatness | 8 to 16 GHz IF, LO 30 GHz | 0.96 | 1.56 | 2.46 | dB | model |
 | Conversion gain at −12 dBm LO | 42/30/12 GHz | 5.65 | 7.85 | 9.30 | dB | model |
 | Input 1 dB compression | 50 GHz RF, 34 GHz LO | −13.6 | −12.9 | −12.1 | dBm | model |
@@ -79,7 +80,7 @@ RF at −40 dBm and LO at −6 dBm, both available from 100 Ω differential, IF 
 
 The model reads 0.06 to 0.35 dB above the transistors at every corner and 0.2 to 0.3 dB across the IF band (doc/model.md), so take its flatness, low-LO gain and compression figures with that offset in mind. No transistor run has measured the compression point.
 
-Every row of the specification is met. Two groups of the project's own rows stand in signoff/pending with their causes. The drawn core's wiring adds 14.9 fF to each IF node against 10 fF, 8.3 fF to each LO node against 8 fF, and more than its budget to the quad's emitter nodes (doc/attempts/core-wiring.md); the gain and isolation rows above hold with it. The comparator misses its trip error with fast devices at 85 °C and vdd_lv 1.08 V, a crossing outside the four corners (doc/failures/comparator-hot-fast-crossing.md). Where the specification has RF cross IF at right angles, the drawn core keeps its IF lines away from the RF lines altogether, and the extracted capacitance between them is zero (wiring_rf_if_coupling in signoff/core.toml).
+Every row of the specification is met. Three groups of the project's own rows stand in signoff/pending with their causes. At the band's far edge, 50 GHz RF against a 34 GHz LO, the gain misses the project's own 5 dB at slow_hot with 4.20 dB, while slow_cold gives 5.59 dB. The core's output pole and the RF input's roll-off take 1.7 dB more there than at 42/30/12 GHz, and the band map below shows the model's 16 GHz IF line under 5 dB at slow_hot. The drawn core's wiring adds 14.9 fF to each IF node against 10 fF, 8.3 fF to each LO node against 8 fF, and more than its budget to the quad's emitter nodes (doc/attempts/core-wiring.md); the gain and isolation rows above hold with it. The comparator misses its trip error with fast devices at 85 °C and vdd_lv 1.08 V, a crossing outside the four corners (doc/failures/comparator-hot-fast-crossing.md). Where the specification has RF cross IF at right angles, the drawn core keeps its IF lines away from the RF lines altogether, and the extracted capacitance between them is zero (wiring_rf_if_coupling in signoff/core.toml).
 
 ## Calibration
 
