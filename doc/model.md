@@ -110,6 +110,13 @@ Over the IF band at tt, with LO at 30 GHz and the RF tone moved, the transistors
 | 12 | 8.07 | 7.86 | 0.21 |
 | 16 | 7.22 | 7.01 | 0.21 |
 
+At the band's far edge, 50 GHz RF against a 34 GHz LO at −6 dBm and 16 GHz IF, the transistors' figures come from band_edge (the corner's calibrated code held, no calibration) by `signoff sim signoff/dowqcal.toml band_edge` on commit 43ba1c4, and the model's from the band map of measure/figures.py with the parameters of `signoff sim signoff/dowqcal.toml model --corner tt,slow_hot` on commit c03d22e, whose model benches are those of 43ba1c4.
+
+| Corner | Code | Model gain (dB) | Transistor gain (dB) | Model − transistors (dB) |
+|---|---|---|---|---|
+| tt | 11 | 7.00 | 6.74 | 0.26 |
+| slow_hot | 9 | 4.41 | 4.20 | 0.21 |
+
 The model reads 0.06 to 0.35 dB high at every corner and 0.2 to 0.3 dB across the band. No run has split the difference into its causes. A likely share is the LO's tanh, a switch that commutes in no time, while the quad at 30 GHz spends part of each period with both devices of a pair conducting, and its emitter node's capacitance takes some of the RF current while it does. The model's p1db_in_dbm comes from the tanh's compression with the measured degeneration. No transistor run has measured the compression point. A degenerated pair compresses later than a tanh with the same small-signal slope, so the model's −12.1 to −13.6 dBm is expected to lie below the transistors' figure, not above it.
 
 ## What the model leaves out
