@@ -83,26 +83,25 @@ The comparator's decision time is 0.61 ns at slow_cold (at most 2 ns), its offse
 
 The model reads 0.06 to 0.35 dB above the transistors at every corner and 0.2 to 0.3 dB over the IF band, and its compression point has no transistor run beside it (doc/model.md). The logic's flow routes the search logic (67 cells after synthesis) with no violation, and its worst paths are the reset's 5 ns bound at the slow Liberty and a hold path at the fast one (doc/flow.md).
 
-The trim centres the core's drop, not the replica's: the replica carries the sense divider's current as well, so the ladder trips half an LSB above 400 mV of core drop, and calibrate reports 1 LSB at the corners where the replica's own closest code is the one below (doc/gain-margin.md). Calibration does not narrow the gain's spread over the corners, because at 12 GHz the output pole and the followers follow R_L and temperature, which the trim does not hold. LO-to-IF isolation clears its row by the split tail and the two-instance quad devices (doc/failures/isolation-offset.md). The drawn core's wiring is sized for the kit's current density and misses its own capacitance budgets, which stand in signoff/pending with their attempts (doc/attempts/core-wiring.md); the gain and isolation rows hold on it. The comparator misses its trip error at the crossing of fast devices, 85 C and the lowest vdd_lv (doc/crossings.md), which stands in signoff/pending.
+The trim centres the core's drop, not the replica's: the replica carries the sense divider's current as well, so the ladder trips half an LSB above 400 mV of core drop, and calibrate reports 1 LSB at the corners where the replica's own closest code is the one below (doc/gain-margin.md). Calibration does not narrow the gain's spread over the corners, because at 12 GHz the output pole and the followers follow R_L and temperature, which the trim does not hold. LO-to-IF isolation clears its row by the split tail and the two-instance quad devices (doc/failures/isolation-offset.md). The drawn core's wiring is sized for the kit's current density and misses its own capacitance budgets, which stand in signoff/pending with their attempts (doc/attempts/core-wiring.md); the gain and isolation rows hold on it. The comparator misses its trip error at the crossing of fast devices, 85 C and the lowest vdd_lv (doc/crossings.md), which stands in signoff/pending. The band_edge bench, added after that run, gives 4.20 dB at slow_hot against its own 5 dB at 50 GHz RF, 34 GHz LO and 16 GHz IF, and 6.74, 5.59 and 8.50 dB at tt, slow_cold and fast_cold (`signoff sim signoff/dowqcal.toml band_edge` on commit 43ba1c4); it stands in signoff/pending with its causes.
 
 ## Running it
 
 You need the sign-off command `signoff`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, OpenVAF, KLayout with its Python module (`$PYTHON_EXE`), Magic and netgen (signoff calls them for DRC, LVS and extraction), Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, make, g++, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest. The datasheet's figures also need matplotlib. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its row and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing stands in signoff/pending.
 
-Draw the core, the replica and the IF buffer, then run the whole circuit at typical, with the logic in the loop, and print its gain:
+Run the whole circuit at typical, with the logic in the loop, and print its gain:
 
 ```
-make gds
 make convert
 ```
 
-`make gds` writes build/gds/mixer_core.gds, build/gds/replica.gds and build/gds/if_buffer.gds in seconds and prints each emitter path's wiring resistance, the buffer's ports and the worst DC current density on each layer; every bench that holds mixer_core, replica or if_buffer simulates their extracted netlists, so draw them first. One convert run takes about 5 minutes on one core. Run the tests:
+The command first draws the core, the replica and the IF buffer (`make gds`) and builds the logic for ngspice (`make logic`), because every bench that holds mixer_core, replica or if_buffer simulates their extracted netlists. `make gds` writes build/gds/mixer_core.gds, build/gds/replica.gds and build/gds/if_buffer.gds in seconds and prints each emitter path's wiring resistance, the buffer's ports and the worst DC current density on each layer. One convert run takes about 5 minutes on one core. Run the tests:
 
 ```
 make test
 ```
 
-Each bench of signoff/dowqcal.toml runs alone with `make BENCH`, at the corner that `CORNER` names (tt, slow_cold, slow_hot, fast_cold), for example `make calibrate CORNER=slow_hot`. `SAMPLES=0` leaves out the mismatch samples of a row, so `make isolation SAMPLES=0` runs the nominal circuit once. The drawn blocks' own benches run the same way (`make core_feedthrough`, `make replica_drop`, `make buffer_alone`, `make wiring`). To see the schematic figures beside the extracted ones, run signoff directly, for example `signoff sim signoff/dowqcal.toml convert --schematic --corner slow_hot`. The model bench runs with `make model-bench CORNER=...`, the logic's own benches with `make logic-bench`, `make logic-reset` and `make logic-flow`. `make signoff` runs every check of signoff/dowqcal.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md). Runs land in build/signoff/.
+Each bench of signoff/dowqcal.toml runs alone with `make BENCH`, at the corner that `CORNER` names (tt, slow_cold, slow_hot, fast_cold), for example `make calibrate CORNER=slow_hot`. A bench that holds a drawn cell draws it first, and one that holds the logic builds it first. `SAMPLES=0` leaves out the mismatch samples of a row, so `make isolation SAMPLES=0` runs the nominal circuit once. The drawn blocks' own benches run the same way (`make core_feedthrough`, `make replica_drop`, `make buffer_alone`, `make wiring`). To see the schematic figures beside the extracted ones, run signoff directly, for example `signoff sim signoff/dowqcal.toml convert --schematic --corner slow_hot`. The model bench runs with `make model-bench CORNER=...`, the logic's own benches with `make logic-bench`, `make logic-reset` and `make logic-flow`. `make signoff` runs every check of signoff/dowqcal.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md). Runs land in build/signoff/.
 
 ## Ports
 
@@ -138,6 +137,7 @@ After reset release the logic waits 2 cycles, then for each bit from the MSB set
 |---|---|---|
 | convert | supplies ramped from 0 V, calibration with RF and LO idle, then 42 GHz at -40 dBm against 30 GHz at -6 dBm | gain_db, power_mw, vce_max_v |
 | convert_fixed | the same with no calibration, the code held at 11 (typical's) and en high | gain_db |
+| band_edge | the same at 50 GHz RF, 34 GHz LO and 16 GHz IF, the code held at the one that calibration picks at the corner, from a table in the deck | code, gain_db |
 | isolation | the code held at 11 and en high, then the LO alone; 20 fixed-seed mismatch samples | lo_if_db |
 | calibrate | the search with the logic, then the replica at each of the 32 codes | cycles, code, best_code, code_error_lsb |
 | core_gain | core, buffer and bias with ideal tails trimmed to 400 mV, RF and LO as in convert | gain_db and the input, core and buffer stage gains |
@@ -158,7 +158,7 @@ After reset release the logic waits 2 cycles, then for each bit from the MSB set
 | buffer_alone (signoff/core.toml) | the extracted if_buffer alone, inputs at vdd less 400 mV through 100 ohm, output impedance at 12 GHz | rout_ohm, follower_ma |
 | wiring (signoff/core.toml) | the extracted mixer_core's capacitors | capacitance of the IF, RF, LO and quad-emitter nodes, and between RF and IF |
 
-Sources have 50 ohm a side and real edges, DC blocks are bench parts, and the IF load is 100 ohm differential. The spectrum is taken over the last 1 ns of a run, which holds whole periods of 42, 30 and 12 GHz. The ramp and the search run with a 50 ps maximum step, and a source of breakpoints holds the step near 0.5 ps over the last 3 ns only. The isolation bench holds the code that calibration picks at typical instead of searching for it, so that each of its 20 samples simulates 70 ns instead of 710 ns.
+Sources have 50 ohm a side and real edges, DC blocks are bench parts, and the IF load is 100 ohm differential. The spectrum is taken over the last 1 ns of a run, which holds whole periods of every tone, since all are whole GHz. The ramp and the search run with a 50 ps maximum step, and a source of breakpoints holds the step near 0.5 ps over the last 3 ns only. The isolation bench holds the code that calibration picks at typical instead of searching for it, so that each of its 20 samples simulates 70 ns instead of 710 ns. The band_edge bench holds, at each corner, the code that `signoff sim signoff/dowqcal.toml calibrate --corner C` prints there. The codes stand in one table in benches/band_edge.sp, which finds a corner's row by vdd and temperature. A corner with no row stops the run, and the bench's post script fails where the row found is not that of the corner that signoff ran or the code nodes do not hold its code. Rerun calibrate at every corner and change the table whenever the signal path, the DAC or the trim changes.
 
 ## Documents
 

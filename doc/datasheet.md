@@ -66,6 +66,7 @@ RF at −40 dBm and LO at −6 dBm, both available from 100 Ω differential, IF 
 | Conversion gain, 8 GHz IF | 38 GHz RF, code 11 held, tt | | 8.49 | | dB | extracted, convert_fixed by `make model-band` on fb6a2d5, whose cells and bench are those of 8cfb7c1 |
 | Conversion gain, 16 GHz IF | 46 GHz RF, code 11 held, tt | | 7.01 | | dB | extracted, convert_fixed by `make model-band` on fb6a2d5, whose cells and bench are those of 8cfb7c1 |
 | Gain without calibration | code 11 held, 42/30/12 GHz | 6.12 | 7.86 | 9.05 | dB | extracted, convert_fixed |
+| Conversion gain, band edge | 50 GHz RF, 34 GHz LO, 16 GHz IF, the corner's calibrated code held | 4.20 | 6.74 | 8.50 | dB | extracted, band_edge by `signoff sim` on 43ba1c4 |
 | Gain flatness | 8 to 16 GHz IF, LO 30 GHz | 0.96 | 1.56 | 2.46 | dB | model |
 | Conversion gain at −12 dBm LO | 42/30/12 GHz | 5.65 | 7.85 | 9.30 | dB | model |
 | Input 1 dB compression | 50 GHz RF, 34 GHz LO | −13.6 | −12.9 | −12.1 | dBm | model |
@@ -79,7 +80,7 @@ RF at −40 dBm and LO at −6 dBm, both available from 100 Ω differential, IF 
 
 The model reads 0.06 to 0.35 dB above the transistors at every corner and 0.2 to 0.3 dB across the IF band (doc/model.md), so take its flatness, low-LO gain and compression figures with that offset in mind. No transistor run has measured the compression point.
 
-Every row of the specification is met. Two groups of the project's own rows stand in signoff/pending with their causes. The drawn core's wiring adds 14.9 fF to each IF node against 10 fF, 8.3 fF to each LO node against 8 fF, and more than its budget to the quad's emitter nodes (doc/attempts/core-wiring.md); the gain and isolation rows above hold with it. The comparator misses its trip error with fast devices at 85 °C and vdd_lv 1.08 V, a crossing outside the four corners (doc/failures/comparator-hot-fast-crossing.md). Where the specification has RF cross IF at right angles, the drawn core keeps its IF lines away from the RF lines altogether, and the extracted capacitance between them is zero (wiring_rf_if_coupling in signoff/core.toml).
+Every row of the specification is met. Three groups of the project's own rows stand in signoff/pending with their causes. At the band's far edge, 50 GHz RF against a 34 GHz LO, the gain misses the project's own 5 dB at slow_hot with 4.20 dB, while slow_cold gives 5.59 dB. The core's output pole and the RF input's roll-off take 1.7 dB more there than at 42/30/12 GHz, and the band map below shows the model's 16 GHz IF line under 5 dB at slow_hot. The drawn core's wiring adds 14.9 fF to each IF node against 10 fF, 8.3 fF to each LO node against 8 fF, and more than its budget to the quad's emitter nodes (doc/attempts/core-wiring.md); the gain and isolation rows above hold with it. The comparator misses its trip error with fast devices at 85 °C and vdd_lv 1.08 V, a crossing outside the four corners (doc/failures/comparator-hot-fast-crossing.md). Where the specification has RF cross IF at right angles, the drawn core keeps its IF lines away from the RF lines altogether, and the extracted capacitance between them is zero (wiring_rf_if_coupling in signoff/core.toml).
 
 ## Calibration
 
@@ -102,6 +103,10 @@ The benches release reset 100 ns after the end of a 100 ns supply ramp. The sear
 
 Conversion gain over the IF band at tt, LO at 30 GHz: the model (line) with the parameters of the CI run of 8cfb7c1, and the transistors with the extracted core at 8, 12 and 16 GHz (squares, convert_fixed by `make model-band` on fb6a2d5).
 
+![Conversion gain over the band](figures/gain_over_band.png)
+
+Conversion gain over the band at tt and slow_hot, LO at −6 dBm. The lines are the model with each corner's parameters at that corner's temperature, one line for each IF of 8, 10, 12, 14 and 16 GHz over the RF that keeps the LO within 27 to 34 GHz. The squares are the transistors with the extracted core at 42 GHz RF and 12 GHz IF (convert, calibrated), and the diamonds at 50 GHz RF and 16 GHz IF (band_edge, the corner's calibrated code held). The figure's caption names the run that made both. The gain falls as RF and IF rise, so the band's far corner, 50 GHz RF against a 34 GHz LO, is its lowest point.
+
 ![Conversion gain over LO power](figures/gain_over_lo_power.png)
 
 Conversion gain over LO power at tt, 42 GHz RF and 12 GHz IF: the model with the parameters of the CI run of 8cfb7c1. The gain falls by 0.2 dB from −6 to −12 dBm.
@@ -118,4 +123,4 @@ LO-to-IF isolation of the 20 fixed-seed mismatch samples at tt, transistors with
 
 The drawn mixer_core, from the GDS of `make gds` (layout/plot.py): loads at the top, the quad's common-centroid cross, the transconductor row with RF from the west, the tail bars and the bridge MIM at the bottom. doc/layout.md describes it.
 
-The four plots are made by `make datasheet-figures RUN='CI run of 8cfb7c1' POINTS='8:8.49 12:7.86 16:7.01'` after a `make signoff` run, which calls measure/figures.py; the layout picture by `make layout-figure`.
+The plots are made by `make datasheet-figures RUN='CI run of 8cfb7c1' POINTS='8:8.49 12:7.86 16:7.01'` after a `make signoff` run, which calls measure/figures.py and takes each corner's temperature from signoff/dowqcal.limits.toml; the layout picture by `make layout-figure`. The band map needs a run that holds band_edge, so it is made with the next CI run.
