@@ -6,9 +6,9 @@ PYTHON ?= python3
 
 # Benches of signoff/dowqcal.toml; each runs alone at one corner with
 # `make BENCH CORNER=slow_hot`. SAMPLES=0 skips the mismatch samples of a row.
-# Benches that hold mixer_core or replica simulate their extracted layouts, so
+# Benches that hold mixer_core, replica or if_buffer simulate their extracted layouts, so
 # they draw them first; those that hold the search logic build it first.
-DRAWN_BENCHES := convert convert_fixed band_edge isolation calibrate \
+DRAWN_BENCHES := convert convert_fixed band_edge isolation calibrate port_impedance \
 	core_gain core_pole buffer_rout bias_levels replica_match
 LOGIC_BENCHES := convert calibrate logic_cosim
 BENCHES := $(DRAWN_BENCHES) \

@@ -10,8 +10,7 @@ port impedance over frequency with the trimmed tail
 .include benches/lib/if_load.spice
 
 * the IF run to the followers, as in the macro
-cw_if_run_p if_p 0 8f
-cw_if_run_n if_n 0 8f
+xrun if_p if_n 0 if_run
 
 * ports on 50 ohm and DC blocks
 rrf_p rf_p rf_feed_p 50

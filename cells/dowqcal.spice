@@ -25,14 +25,17 @@ xrun if_p if_n vss if_run
 .ends dowqcal
 
 * IF run
-* Each run is a 0.35 um line from the buffer's input on its east edge to the west
-* end of the core's IF bar, with the buffer's origin at (-10.0, 37.825) in the
-* core's coordinates (doc/layout.md). The signal-path benches instantiate this
-* subcircuit too, so that the estimate lives here alone.
+* Each run is a 0.35 um line from the west end of the core's IF bar north along
+* the loads to the buffer's input on its east edge, with the buffer's origin at
+* (-10.0, 70.0) in the core's coordinates (doc/layout.md), where the buffer
+* clears the RF stoppers at the core's south-west and every core shape by 1 um.
+* The signal-path benches instantiate this subcircuit too, so that the estimate
+* lives here alone.
 .subckt if_run if_p if_n vss
-* 2.0 um of Metal2 to the if_p bar at x -8.0, 0.076 fF per um and the line's end
-cw_if_run_p if_p vss 0.2f
-* 4.8 um of Metal3 to the if_n bar at x -5.2, 0.067 fF per um, its via from Metal2
-* and its crossing of the core's if_p tap
-cw_if_run_n if_n vss 0.4f
+* 2 um west and 32 um north of Metal2 from the if_p bar at x -8.0, 0.076 fF per um
+cw_if_run_p if_p vss 2.6f
+* 4.8 um of Metal3 from the if_n bar at x -5.2, then 32 um north, 0.067 fF per um
+cw_if_run_n if_n vss 2.5f
+* the two runs side by side, 1.5 um apart over 32 um
+cw_if_run_pn if_p if_n 0.5f
 .ends if_run
