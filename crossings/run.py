@@ -8,14 +8,15 @@ import re
 import subprocess
 import sys
 
-CORNERS = ["slow_cold_high", "fast_hot_low", "slow_devices_fast_passives", "fast_devices_slow_passives"]
-BENCHES = ["core_gain", "core_pole", "buffer_rout", "bias_levels", "replica_match", "dac_compliance",
+CORNERS = ["slow_cold_high", "fast_hot_low", "slow_devices_fast_passives", "fast_devices_slow_passives", "fast_hot_high"]
+BENCHES = ["core_gain", "core_pole", "buffer_rout", "port_impedance", "bias_levels", "replica_match", "dac_compliance",
            "dac_settle", "comparator_trip", "comparator_kickback", "comparator_decision", "trim_offset"]
 CONDITIONS = {
     "slow_cold_high": "ss, res, cap and hbt wcs, -20 C, vdd 3.45 V, vdd_lv 1.32 V",
     "fast_hot_low": "ff, res, cap and hbt bcs, 85 C, vdd 3.15 V, vdd_lv 1.08 V",
     "slow_devices_fast_passives": "ss, hbt wcs, res and cap bcs, -20 C, vdd 3.15 V, vdd_lv 1.08 V",
     "fast_devices_slow_passives": "ff, hbt bcs, res and cap wcs, 85 C, vdd 3.45 V, vdd_lv 1.32 V",
+    "fast_hot_high": "ff, res, cap and hbt bcs, 85 C, vdd 3.45 V, vdd_lv 1.32 V",
 }
 OUT = "build/crossings"
 

@@ -3,5 +3,5 @@
 .PHONY: crossings
 
 crossings: logic gds
-	@echo "make: crossings, about 45 runs of a few minutes each on 4 cores"
+	@echo "make: crossings, about 61 runs of a few minutes each on 4 cores"
 	$(PYTHON) crossings/run.py

@@ -70,13 +70,24 @@ def test_drawn_cell_has_no_wire_loads(name):
 
 def test_core_devices_are_separate_instances_on_split_tails():
     instances = netlist.subcircuits(cell_text("mixer_core"))["mixer_core"]["instances"]
-    bases = {"rf_p": 0, "rf_n": 0, "lo_p": 0, "lo_n": 0}
+    bases = {"base_p": 0, "base_n": 0, "lo_p": 0, "lo_n": 0}
     for tokens in instances:
         if tokens[-2 if "=" in tokens[-1] else -1] == "npn13g2":
             bases[tokens[2]] += 1
-    assert bases == {"rf_p": 4, "rf_n": 4, "lo_p": 4, "lo_n": 4}
-    bridge = [tokens for tokens in instances if "cap_cmim" in tokens]
-    assert len(bridge) == 1 and sorted(bridge[0][1:3]) == ["tail_n", "tail_p"]
+    assert bases == {"base_p": 4, "base_n": 4, "lo_p": 4, "lo_n": 4}
+    capacitors = [tokens for tokens in instances if "cap_cmim" in tokens]
+    bridge = [tokens for tokens in capacitors if sorted(tokens[1:3]) == ["tail_n", "tail_p"]]
+    assert len(bridge) == 1
+
+    # one bypass across each degeneration unit, on its own side's tail
+    bypasses = sorted(tuple(tokens[1:3]) for tokens in capacitors if tokens not in bridge)
+    assert bypasses == sorted([("tail_p", f"ep{k}") for k in range(1, 5)] + [("tail_n", f"en{k}") for k in range(1, 5)])
+
+
+def test_core_bases_sit_behind_their_stoppers():
+    instances = netlist.subcircuits(cell_text("mixer_core"))["mixer_core"]["instances"]
+    stoppers = sorted(tuple(tokens[1:3]) for tokens in instances if "rppd" in tokens)
+    assert stoppers == [("rf_n", "base_n"), ("rf_p", "base_p")]
 
 
 def test_macro_uses_every_leaf_once():
@@ -91,7 +102,7 @@ def test_if_run_holds_only_wire_loads():
     assert library["if_run"]["ports"] == ["if_p", "if_n", "vss"]
     assert library["if_run"]["instances"] == []
     lines = [line for line in netlist.logical_lines(cell_text("dowqcal")) if line.startswith("cw_")]
-    assert sorted(line.split()[0] for line in lines) == ["cw_if_run_n", "cw_if_run_p"]
+    assert sorted(line.split()[0] for line in lines) == ["cw_if_run_n", "cw_if_run_p", "cw_if_run_pn"]
 
 
 def bench_lines_against_bias(library, count):
