@@ -2,10 +2,15 @@ port impedance over frequency with the trimmed tail
 
 * Core, buffer and bias on the ideal tail trimmed to 400 mV, as core_gain runs
 * them. Each port is read alone, with a test current and without its own source
-* or load, while the other ports sit on theirs. A real part that stays positive
-* from 1 to 300 GHz means the port is passive, so no passive source or load that
-* a user connects can make the macro oscillate; the bypassed degeneration makes
-* the RF bases regenerative.
+* or load, while the other ports sit on theirs. A differential real part that
+* stays positive from 1 to 300 GHz means the port is passive in the mode that
+* its 100 ohm differential source or load drives, so no such termination can
+* make the macro oscillate; the bypassed degeneration makes the RF bases
+* regenerative. The common-mode real parts are printed: the quad is a follower
+* into its emitter nodes' capacitance for the LO's common mode, and the ideal
+* tails leave the transconductors' emitters free for the RF's, so both read
+* negative, and each port needs a resistive common-mode termination.
+.include cells/dowqcal.spice
 .include benches/lib/core_fixture.spice
 .include benches/lib/if_load.spice
 
@@ -31,14 +36,22 @@ iout_p 0 out_p dc 0 ac 0
 iout_n 0 out_n dc 0 ac 0
 
 .control
+* Each port is driven with 0.5 A into one pin and out of the other, so its
+* differential impedance is twice v_p - v_n; then with 0.5 A into each pin, so
+* its common-mode impedance, both pins against ground, is (v_p + v_n) / 2.
+
 * RF port without its source
 alter rrf_p = 1e12
 alter rrf_n = 1e12
 alter @irf_p[acmag] = 0.5
 alter @irf_n[acmag] = -0.5
 ac dec 50 1g 300g
-let resistance = real(v(rf_p) - v(rf_n))
+let resistance = 2 * real(v(rf_p) - v(rf_n))
 meas ac rf_rin_min_ohm min resistance
+alter @irf_n[acmag] = 0.5
+ac dec 50 1g 300g
+let resistance = real(v(rf_p) + v(rf_n)) / 2
+meas ac rf_common_min_ohm min resistance
 alter @irf_p[acmag] = 0
 alter @irf_n[acmag] = 0
 alter rrf_p = 50
@@ -50,32 +63,29 @@ alter rlo_n = 1e12
 alter @ilo_p[acmag] = 0.5
 alter @ilo_n[acmag] = -0.5
 ac dec 50 1g 300g
-let resistance = real(v(lo_p) - v(lo_n))
+let resistance = 2 * real(v(lo_p) - v(lo_n))
 meas ac lo_rin_min_ohm min resistance
+alter @ilo_n[acmag] = 0.5
+ac dec 50 1g 300g
+let resistance = real(v(lo_p) + v(lo_n)) / 2
+meas ac lo_common_min_ohm min resistance
 alter @ilo_p[acmag] = 0
 alter @ilo_n[acmag] = 0
 alter rlo_p = 50
 alter rlo_n = 50
 
-* IF outputs without their load, differential and common mode
+* IF outputs without their load
 alter rload = 1e12
 alter @iout_p[acmag] = 0.5
 alter @iout_n[acmag] = -0.5
 ac dec 50 1g 300g
-let resistance = real(v(out_p) - v(out_n))
-meas ac out_differential_min_ohm min resistance
-set differential = "$&out_differential_min_ohm"
+let resistance = 2 * real(v(out_p) - v(out_n))
+meas ac out_rout_min_ohm min resistance
 alter @iout_n[acmag] = 0.5
 ac dec 50 1g 300g
 let resistance = real(v(out_p) + v(out_n)) / 2
 meas ac out_common_min_ohm min resistance
 
-* the meas of the earlier analysis lives in its own plot, so it comes back as a variable
-let out_rout_min_ohm = $differential
-if out_common_min_ohm < out_rout_min_ohm
-  let out_rout_min_ohm = out_common_min_ohm
-end
-echo "out_rout_min_ohm = $&out_rout_min_ohm"
 .endc
 
 .end

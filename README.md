@@ -1,6 +1,6 @@
 # dowqcal
 
-dowqcal is a Q-band down-converter macro for IHP SG13G2. A double-balanced Gilbert mixer converts 35 to 50 GHz RF against a 27 to 34 GHz LO at -6 dBm to an 8 to 16 GHz IF, and emitter followers drive the IF into 100 ohm differential. At power-up a successive-approximation loop sets a 5-bit tail-current DAC until a replica half-cell drops 400 mV across its rsil load. Because the core's load and degeneration are rsil units matched to the replica's, the trimmed gain is left with the drift of v_T and r_e alone. The macro is meant for the warm stage of radio-astronomy receivers, one macro per polarization and sub-band across many antennas.
+dowqcal is a Q-band down-converter macro for IHP SG13G2. A double-balanced Gilbert mixer converts 35 to 50 GHz RF against a 27 to 34 GHz LO at -6 dBm to an 8 to 16 GHz IF, and emitter followers drive the IF into 100 ohm differential. At power-up a successive-approximation loop sets a 5-bit tail-current DAC until a replica half-cell drops 400 mV across its rsil load. Because the core's load and degeneration are rsil units matched to the replica's, the trimmed gain is left with the drift of v_T and r_e and with what happens at the RF and IF frequencies, and a MIM bypass across each degeneration unit, whose zero tracks rsil as the IF pole does, narrows that spread. The macro is meant for the warm stage of radio-astronomy receivers, one macro per polarization and sub-band across many antennas.
 
 The circuit is hand-written SPICE on the kit's devices, the search logic is SystemVerilog run in ngspice through d_cosim and Verilator, a Verilog-A model carries the long sweeps, and the measurement code is Python. doc/datasheet.md is the datasheet for placing the macro.
 
@@ -24,7 +24,7 @@ The circuit is hand-written SPICE on the kit's devices, the search logic is Syst
 
 | Cell | File | Contents |
 |---|---|---|
-| mixer_core | cells/mixer_core.spice, drawn by layout/core.py | 4 + 4 separate Nx 1 transconductors with one 50 ohm rsil unit each, on two tail ports bridged by a 1 pF MIM; each quad device two Nx 1 instances; 100 ohm rsil loads, all from one 50 ohm rsil unit |
+| mixer_core | cells/mixer_core.spice, drawn by layout/core.py | 4 + 4 separate Nx 1 transconductors with one 50 ohm rsil unit each, bypassed by a 45 fF MIM, on two tail ports bridged by a 1 pF MIM; an 8.3 ohm rppd stopper in each RF port; each quad device two Nx 1 instances; 100 ohm rsil loads, all from one 50 ohm rsil unit |
 | if_buffer | cells/if_buffer.spice, drawn by layout/if_buffer.py | Nx 8 followers at 7 mA a side, Nx 8 level-shift diodes bypassed by 5 pF MIM, sg13_hv tails of 42 fingers a side interleaved in two rows |
 | tail_dac | cells/tail_dac.spice | I_tail = 0.33 mA x (13 + code); every cell has a core part, split into two matched halves for tail_p and tail_n, and an eighth for the replica; en gates the core's code units |
 | replica | cells/replica.spice, drawn by layout/core.py | one transconductor unit, one switch held on, 400 ohm load, at I_tail/8 |

@@ -1,76 +1,73 @@
 # Gain margin and spread
 
-The gain rows are judged on the extracted core, so the schematic carries estimated wire loads on every net that the drawn core will carry: 8 fF on each of rf_p, rf_n, lo_p and lo_n, 10 fF on each core output node, 8 fF more on the IF run to the followers, 6 fF on each quad emitter node and 15 fF on each tail node. With those in place the schematic must reach 5.6 dB at every corner with at most 1.7 dB of spread from tt, so that the drawn core has room for its wiring.
+The trim holds the load drop at 400 mV, so at low frequency the gain follows R_L/(R_E + r_e + v_T/I) with R_L/R_E fixed by matched rsil. What it cannot hold is everything that happens at 42, 30 and 12 GHz: the IF pole follows R_L and the node capacitance, the HBTs' speed follows their process corner, current density and temperature, and the followers' current follows the rppd reference and vdd. The specification allows 2 dB of spread from typical (gain_spread_db); the project aims at 1.5 dB (gain_spread_margin_db in signoff/dowqcal.toml), both on the extracted signal path after calibration.
 
-## Stage by stage
+The design now bypasses each transconductor's degeneration with a 45 fF MIM and puts an 8.3 ohm rppd stopper in series with each RF port. The bypass lowers the emitter impedance at 42 GHz most where rsil is highest (85 C, res wcs), so the RF transconductance rises where the trimmed current and the IF pole fall. Its zero, R_E C, tracks rsil as the IF pole R_L C_node does. The bypass also makes the bases regenerative between about 25 and 100 GHz, and the stoppers keep the RF port's real part positive at every corner and crossing (the rows rf_port_resistance, lo_port_resistance and out_port_resistance).
 
-The core_gain bench (benches/core_gain.sp) drives the core, the buffer and the bias block at an ideal tail trimmed to 400 mV of load drop, and splits the gain into three voltage ratios: EMF to the RF bases at 42 GHz (input), RF bases to the core's output at 12 GHz (core), and core output to the 100 ohm load (buffer). Rerun it with `make core_gain CORNER=slow_hot`.
+## Where the spread comes from
 
-The table below comes from runs on the schematic with its estimated wire loads, made while designing, before commit 0682360 replaced mixer_core and replica by their drawn layouts; no commit holds that schematic, so `--schematic` on a later commit gives the hand-written core without wire loads instead. The first design's rows ran on a scratch copy of the cells with a deck of the same form as core_gain.
+The core_gain bench (benches/core_gain.sp) drives the core, the buffer and the bias block at an ideal tail trimmed to 400 mV of load drop, and splits the gain into three voltage ratios: EMF to the RF ports at 42 GHz (input), RF ports to the core's output at 12 GHz (core), and core output to the 100 ohm load (buffer). Rerun it with `make core_gain CORNER=slow_hot`. The rows below are from the drawing of commit be3a920 (the core before the bypass, extracted, with the schematic buffer and its estimated wire loads), run while designing on a scratch copy.
 
-| Design | Corner | Input (dB) | Core (dB) | Buffer (dB) | Gain (dB) |
+| Tones (RF/LO/IF GHz) | Corner | Input (dB) | Core (dB) | Buffer (dB) | Gain (dB) |
 |---|---|---|---|---|---|
-| split tail, 8 × 150 ohm a side, followers 5 mA | tt | −2.28 | 5.18 | −2.39 | 6.53 |
-| | slow_hot | −2.70 | 4.00 | −2.93 | 4.39 |
-| as built: 4 × 50 ohm a side, followers 7 mA | tt | −1.47 | 5.76 | −2.11 | 8.20 |
-| | slow_hot | −1.74 | 4.67 | −2.51 | 6.44 |
-| | slow_cold | −1.64 | 5.06 | −2.29 | 7.16 |
-| | fast_cold | −1.24 | 6.44 | −1.80 | 9.42 |
+| 42/30/12 | tt | −1.54 | 5.42 | −2.16 | 7.74 |
+| | slow_hot | −1.82 | 4.05 | −2.57 | 5.68 |
+| 20/12/8 | tt | −0.57 | 6.15 | −2.10 | 9.50 |
+| | slow_hot | −0.69 | 5.45 | −2.43 | 8.35 |
 
-At slow_hot the first design lost 2.1 dB against tt: 0.4 dB at the input, where the transconductors' input capacitance grows with the wcs corner, 1.2 dB in the core, and 0.5 dB in the followers. About 0.3 dB of the core's share is the trimmed low-frequency gain, R_L/(R_E + r_e + v_T/I) a side, because v_T rises and the trimmed current falls. The rest is the output pole, whose R_L is 35 % higher at slow_hot, and the slower HBTs at 85 C and a quarter less current.
+The gain is the sum of the three ratios and 6.02 dB, because it compares the power delivered into 100 ohm with the power available from a 100 ohm source. At 20/12/8 GHz the corners lie 1.14 dB apart, at 42/30/12 GHz 2.06 dB. The core's IF pole, 27.0 GHz at tt and 18.8 GHz at slow_hot (core_pole), alone costs 0.74 dB more at slow_hot at 12 GHz; the trimmed low-frequency gain about 0.35 dB; the transconductors' speed at 42 GHz about 0.3 dB; the followers 0.42 dB, of which 0.2 dB is their current, 5.76 mA at slow_hot against 7.11 mA at tt (buffer_rout).
 
 ## Levers, measured
 
-Each line is one run of the core and buffer at tt and slow_hot at the trimmed tail, with the wire loads above, on a scratch copy of the cells (schematic, made while designing, not committed).
+Each line is one change to a scratch copy of that extracted netlist, run with core_gain at the ideal trimmed tail at tt and slow_hot, and for the last candidates at slow_cold, fast_cold and the two crossings of passives against devices (slow devices with fast passives, sdfp, and the reverse, fdsp; doc/crossings.md). The RF port's real part is the least over 1 to 300 GHz at the four corners and the two crossings, from a deck of the form of benches/port_impedance.sp. None of these copies is committed.
 
-| Change from the first design | tt (dB) | slow_hot (dB) | tt − slow_hot (dB) |
+| Change | tt (dB) | slow_hot (dB) | tt − slow_hot (dB) | Other corners and crossings (dB) | RF port's least real part (ohm) |
+|---|---|---|---|---|---|
+| none | 7.74 | 5.68 | 2.06 | slow_cold 6.66, fast_cold 9.20, sdfp 5.80 | 8.0 |
+| IF nodes 5 fF lighter (a negative capacitor standing in for less wiring) | 7.85 | 5.88 | 1.97 | | |
+| IF nodes 10 fF lighter | 7.98 | 6.07 | 1.91 | | |
+| followers held at tt's 7.1 mA at slow_hot (reference resistor shortened for the run) | | 5.89 | | fast_cold held at 7.24 mA: 9.10 | |
+| R_L 75 ohm (four strings a side) at 10.8 mA, R_E as it is, before the medium step of the tones' start | 6.09 | 4.52 | 1.57 | | |
+| the same with five transconductors a side (R_E 10 ohm) | 6.93 | 5.21 | 1.73 | slow_cold 5.59, fast_cold 8.26, sdfp 4.37 | 2.1 |
+| every rsil unit 37.5 ohm, so the whole core at 1.33 times the current | 6.97 | 5.37 | 1.60 | slow_cold 5.53, fast_cold 8.20, sdfp 4.24 | 7.6 |
+| bypass 30 fF a unit to its tail | 8.39 | 6.68 | 1.71 | fast_cold 9.58, sdfp 6.14 | −0.3 |
+| bypass 45 fF | 8.86 | 7.29 | 1.57 | fast_cold 9.88, sdfp 6.39 | −4.2 |
+| degeneration doubled (two units), no bypass | 5.13 | | | | 6.1 |
+| degeneration doubled, bypass 40 fF, 25 ohm ideal stopper | 7.71 | 6.51 | 1.20 | slow_cold 6.70, fast_cold 8.11, sdfp 4.78 | −8.1 |
+| degeneration doubled, bypass 35 fF, 25 ohm ideal stopper | 7.33 | 6.16 | 1.17 | sdfp 4.52 | −5.7 |
+| bypass 45 fF, 12.5 ohm ideal stopper | 8.55 | 6.91 | 1.64 | slow_cold 7.43, fast_cold 9.67, sdfp 6.01 | 2.4 |
+| bypass 45 fF, 12.5 ohm rppd stopper | 8.40 | 6.74 | 1.66 | slow_cold 7.25, fast_cold 9.52, sdfp 5.88 | 3.0 |
+| bypass 45 fF, 12.5 ohm rsil stopper | 8.51 | 6.75 | 1.75 | sdfp 6.06 | 4.1 |
+| bypass 30 fF between each ep and en pair instead of to the tails, 12.5 ohm rppd stopper | 9.11 | 7.37 | 1.74 | sdfp 6.43 | 3.6 |
+| bypass 100 fF in series with one rsil unit | 9.36 | 7.26 | 2.10 | | −3.0 |
+
+Less R_L at more current moves the IF pole up but costs level, and the HBTs, already near their fastest current density at the cold corners, lose speed there when the current rises, so slow_cold and the sdfp crossing fall below 5 dB. Doubling the degeneration and bypassing it narrows the spread most, to 1.2 dB, but the bypass is weakest where rsil and the MIM are both at their low corner, and the sdfp crossing fell to 4.5 to 4.8 dB. A single unit with a 45 fF bypass raises every corner and crossing, and its negative resistance at the bases is what the stopper has to cancel. The stopper's own temperature coefficient matters: rsil's +3100 ppm/K raises it at slow_hot and cost 0.09 dB of spread against rppd. A bypass with a resistor in series loses the compression, because the resistor does not track the corner of R_E times C.
+
+The trim's quantization was sized from the runs below instead of by a new DAC: a finer LSB also needs the ladder's half-LSB offset moved (cal_code_error would reach 2 LSB at fast_cold with the present ladder), and the trip point sits in cells/sense.spice, which the comparator's redesign will change next.
+
+## The bypass and the stoppers, drawn
+
+layout/core.py draws a 45 fF MIM over each transconductor's unit and the two rppd stoppers at the west end of the base lines (doc/layout.md). Each line below is the extracted netlist of a drawing, with the schematic buffer and its estimated wire loads until the buffer was drawn, then the drawn buffer.
+
+| Drawing | core_gain tt, slow_hot (dB) | convert tt, slow_cold, slow_hot, fast_cold (dB) | Spread from tt (dB) |
 |---|---|---|---|
-| none | 6.53 | 4.39 | 2.14 |
-| R_E 100 ohm, 8 instances a side | 8.06 | 5.75 | 2.31 |
-| the same, followers Nx 4 | 7.56 | 5.30 | 2.26 |
-| the same, followers Nx 6 | 7.91 | 5.64 | 2.27 |
-| R_E 100 ohm, followers at 1.2 times the current | 8.17 | 5.93 | 2.24 |
-| R_E 100 ohm, followers at 1.5 times the current | 8.26 | 6.07 | 2.19 |
-| R_E 100 ohm, 6 instances a side | 7.21 | 5.16 | 2.05 |
-| R_E 50 ohm, 4 instances a side | 8.03 | 6.14 | 1.89 |
-| the same, followers at 1.3 times the current | 8.14 | 6.34 | 1.80 |
-| the same, followers at 1.6 times the current | 8.18 | 6.42 | 1.76 |
-| the same, followers Nx 12 at 1.6 times | 8.26 | 6.38 | 1.88 |
-| 4 instances, followers 1.3 times, 0.5 pF bridge | 8.20 | 6.37 | 1.83 |
+| bypass and 12.5 ohm stoppers, schematic buffer with 8 fF IF run (not committed) | 7.91, 6.28 | 8.00, 6.82, 6.49, 9.01 | 1.51 |
+| 8.3 ohm stoppers (commit 64ff04d) | 7.85, 6.26 | | |
+| the same with the buffer drawn and the IF run estimated for its place (commit e1fe506) | 8.22, 6.68 | 8.30, 7.17, 6.87, 9.24 | 1.42 |
+| with the code held at 11 (convert_fixed), the same commit | | 8.30, 6.79, 7.13, 9.05 | 1.51 |
 
-Cutting R_E buys absolute gain but widens the spread, because r_e and v_T/I then weigh more. What narrows it is current density in the transconductors: four Nx 1 instances at 1 mA each instead of eight at 0.5 mA halve the RF input capacitance and run each HBT nearer its fastest f_T, which helps most at 85 C. The split tail keeps their DC offset out of the LO leak, so fewer instances cost isolation only through the quad-emitter path (doc/failures/isolation-offset.md). The follower current helps slow_hot more than tt, with diminishing returns past 7 mA; the design takes 7 mA a side (13 mW more at tt). Larger followers load the core's output node and lose more than they gain.
+The drawn stoppers cost about 0.5 dB of level at every corner against the same core with ideal stoppers: their 24 um inner pads and the longer base lines put 16 fF on each base node (doc/attempts/core-wiring.md). A wider, lower-valued rppd raised the spread's margin by 0.05 dB and cost 0.06 dB of level, because its pads grew with it. The drawn buffer and its place north-west of the core took 0.37 dB at tt and 0.42 dB at slow_hot back, mostly from the 8 fF IF run estimate that the schematic carried.
 
-## Whole circuit, schematic with wire loads
+The RF port's least real part on the drawn core is 6.5 ohm at tt, 7.9 at slow_cold, 8.5 at slow_hot and 5.1 at fast_cold (port_impedance, commit 64ff04d), and 4.3 ohm at the crossing of fast devices with slow passives (doc/crossings.md).
 
-The convert bench (ramp, calibration and conversion) on this schematic with its wire loads:
+## Quantization of the trim
 
-| Corner | Code | Core drop (mV) | Gain (dB) |
-|---|---|---|---|
-| tt | 11 | 401.9 | 8.21 |
-| slow_cold | 17 | 399.2 | 7.16 |
-| slow_hot | 8 | 387.2 | 6.43 |
-| fast_cold | 13 | 395.3 | 9.36 |
-
-The spread from tt is 1.78 dB (tt to slow_hot), 0.08 dB above the 1.7 dB aim and within the specification's 2 dB. Of it, 0.27 dB is the trim's quantization at slow_hot, where code 9 would put the replica 0.6 mV above its trip point and the core ends 13 mV below 400 mV. Power at tt is 84.5 mW. The figures above were made by `signoff sim signoff/dowqcal.toml convert` on the schematic with estimated wire loads, before the core was drawn and before commit 0682360; no commit holds that schematic.
-
-## Extracted core
-
-Once drawn, mixer_core and replica lost their estimated wire loads and every bench simulates their extracted netlists. The drawn core carries more than the estimates on two nets that had no budget: the quad-emitter nodes qe_p and qe_n, and the IF lines once they were widened for the kit's current density (doc/attempts/core-wiring.md). A scratch copy of the schematic with the first drawing's qe capacitance (16.5 fF to ground and 11.7 fF between qe_p and qe_n, against 6 fF) lost 0.46 dB at tt and 0.82 dB at slow_hot, 0.31 and 0.56 dB of it from the coupling alone, because the differential RF current into the quad's emitters sees the coupling twice. On the third drawing (commit 0682360) the core_gain bench gave 7.69 dB at tt and 5.58 dB at slow_hot at the ideal trimmed tail, with the core stage 1.43 dB apart against 1.09 dB on the schematic. The drawing in the project, whose wiring is sized segment by segment for the hot current, gives 7.81 dB at tt (input −1.51, core 5.44, buffer −2.15 dB) and 5.77 dB at slow_hot (−1.77, 4.09, −2.56 dB) in the CI run of commit c220a18.
-
-The buffer was tried again on the third drawing (commit 0682360, core_gain at the ideal trimmed tail, tt and slow_hot, a scratch copy of if_buffer):
-
-| Follower | tt (dB) | slow_hot (dB) | tt − slow_hot (dB) |
-|---|---|---|---|
-| Nx 8 at 7 mA (as built) | 7.69 | 5.58 | 2.10 |
-| Nx 6 at 7 mA | 7.52 | 5.46 | 2.06 |
-| Nx 8 at 8.5 mA | 7.74 | 5.68 | 2.05 |
-| Nx 6 at 8.5 mA | 7.58 | 5.56 | 2.02 |
-| Nx 4 at 7 mA | 7.13 | 5.08 | 2.06 |
-
-None moves the spread by more than 0.08 dB, and each costs gain or 10 mW, so the buffer stays as built.
-
-The trim also decides the spread: one code moves the gain by about 0.35 dB, and the replica drops about 4.7 mV more than the core's loads because the divider current flows only through it. With the ladder's trip at 409 mV of replica drop, the core's own trip sat only a quarter LSB above 400 mV, and slow_hot ended on code 8 with 387 mV across the core's loads. The ladder now trips at 413.8 mV (5 of 43.5 units), half an LSB above 400 mV for the core, and slow_hot ends on code 9 with about 405 mV. The replica's own drop at code 9 is 409.5 mV, so calibrate reports that code as 1 LSB from the replica's closest code (8, 392.3 mV), within the specification's 1 LSB.
+The calibrated gain sits above the ideal-tail gain by 0.08 dB at tt and 0.19 dB at slow_hot on commit e1fe506, because calibrate ends on code 11 and code 9 there, each a little above 400 mV of core drop. One code moved the gain by about 0.35 dB before the bypass. The ladder trips half an LSB above 400 mV for the core, since the replica also carries the sense divider's current: with the ladder's trip at 409 mV of replica drop, the core's own trip sat only a quarter LSB above 400 mV and slow_hot ended on code 8 with 387 mV across the core's loads; the ladder now trips at 413.8 mV (5 of 43.5 units). The replica's own drop at code 9 is 409.5 mV at slow_hot, so calibrate reports that code as 1 LSB from the replica's closest code (8, 392.3 mV), within the specification's 1 LSB.
 
 ## Result
 
-The CI run of commit c220a18 gives, on the extracted core, 7.87 dB at tt, 6.80 dB at slow_cold, 5.92 dB at slow_hot and 9.24 dB at fast_cold after calibration, so the spread from tt is 1.94 dB against the specification's 2 dB, and 7.86, 6.47, 6.12 and 9.04 dB with the code held at 11. The schematic with the hand-written core and no wire loads gives 1.49 dB of spread. The schematic aim of 1.7 dB with wire loads was missed by 0.08 dB, and the extracted core keeps 0.06 dB of margin to the specification.
+The figures of this section come from the runs named above until the CI run replaces them in the README. On the extracted signal path (mixer_core, replica and if_buffer drawn) the calibrated gain is 8.30 dB at tt, 7.17 at slow_cold, 6.87 at slow_hot and 9.24 at fast_cold: 1.42 dB of spread against the project's 1.5 dB and the specification's 2 dB, and slow_hot 1.87 dB above the 5 dB row, where it was 0.92 dB. With the code held at 11 the spread is 1.51 dB.
+
+## Earlier designs
+
+The first design (split tail, eight 150 ohm instances a side, followers at 5 mA) gave 6.53 dB at tt and 4.39 dB at slow_hot on the schematic with estimated wire loads. Four 50 ohm instances a side at 1 mA each, which run each HBT nearer its fastest f_T and halve the RF input capacitance, and followers at 7 mA a side took it to 8.20 and 6.44 dB; cutting R_E further bought level and widened the spread. Once drawn (commit 2e83b5a), the core carried 14.9 fF of wiring on each IF node and 17.9 fF on each quad-emitter node against budgets of 10 and 16 fF, and the CI run of commit 8cfb7c1 gave 7.87, 6.80, 5.92 and 9.24 dB, 1.94 dB of spread. The tables of those runs are in this file's history (commit cc72341).

@@ -1,6 +1,6 @@
 # Drawn mixer core, replica and IF buffer
 
-layout/core.py draws mixer_core and replica with klayout.db from the kit's own devices. It places the fixed npn13G2 cell (Nx 1) of sg13g2_pr.gds, and runs the rsil and cmim PCells of the kit's KLayout library once each and stores them as static cells. Every rsil is the 50 ohm unit (w 1 um, l 5.9 um) in one orientation, body north to south, in the core and in the replica. The kit's layers, via rules, DC current limits and device access live in layout/kit.py, which every layout script shares. The script writes build/gds/mixer_core.gds and build/gds/replica.gds, which are never committed, and signoff/core.toml judges them with the kit's DRC deck, LVS against cells/mixer_core.spice and cells/replica.spice, and one row on each block alone.
+layout/core.py draws mixer_core and replica with klayout.db from the kit's own devices. It places the fixed npn13G2 cell (Nx 1) of sg13g2_pr.gds, and runs the rsil, cmim and rppd PCells of the kit's KLayout library once for each size and stores them as static cells. Every rsil is the 50 ohm unit (w 1 um, l 5.9 um) in one orientation, body north to south, in the core and in the replica. The kit's layers, via rules, DC current limits and device access live in layout/kit.py, which every layout script shares. The script writes build/gds/mixer_core.gds and build/gds/replica.gds, which are never committed, and signoff/core.toml judges them with the kit's DRC deck, LVS against cells/mixer_core.spice and cells/replica.spice, and one row on each block alone.
 
 ![mixer_core as drawn](figures/core_layout.png)
 
@@ -21,7 +21,7 @@ You need $PDK_ROOT and $PYTHON_EXE (the Python with the klayout module). The scr
 
 ## Floorplan of mixer_core
 
-North is up, the axis of symmetry is x = 0, and y = 0 is the centre line of the transconductor row. The core is 63 by 135 um (8511 um2 in signoff's figure).
+North is up, the axis of symmetry is x = 0, and y = 0 is the centre line of the transconductor row. The core is 89 by 135 um (11950 um2 in signoff's figure); the base stoppers at its south-west took it from 63 um wide.
 
 | Region | y (um) | Contents |
 |---|---|---|
@@ -32,8 +32,10 @@ North is up, the axis of symmetry is x = 0, and y = 0 is the centre line of the 
 | qe straps | 0.5 to 32.0 | one a net in the channel between the quad columns, qe_p on Metal2 and qe_n on Metal4, 1.0 um wide down to the first emitter of the lower pair and 2.0 um below it; they change sides between rows 2 and 3 |
 | Transconductor row | -3.3 to 3.8 | eight npn13G2 at 7.1 um pitch, p n n p n p p n west to east |
 | qe bars | 0.5 to 4.5 | over the transconductor cells, qe_n on Metal5 (top edge 1.9) and qe_p on Metal3 (bottom edge 3.1), each segment 1.03 um tall where it carries 1.97 mA and 0.8 um where it carries 0.99 mA |
-| RF lines | -5.95 to -3.65 | rf_n (north) and rf_p (south) on Metal2, from the west |
+| Base lines | -5.95 to -3.65 | base_n (north) and base_p (south) on Metal2, from the stoppers in the west |
+| Base stoppers | -7.0 to -2.6 | rppd 24 by 0.5 um a side at x -58.7 to -34.5, rf_p's below its line and rf_n's above |
 | Degeneration | -13.4 to -6.8 | one unit under each transconductor, west of its centre |
+| Bypass MIMs | -12.3 to -4.0 | cap_cmim 3.6 by 8.3 um over each transconductor's unit, on Metal5 and TopMetal1 |
 | Tail bars | -23.9 to -13.5 | tail_n (north) and tail_p (south), Metal3, Metal4, Metal5 and TopMetal1 |
 | Bridge | -51.5 to -24.5 | cap_cmim 25.8 um square on the axis; tail_p is its TopMetal1 top plate, tail_n its Metal5 bottom plate |
 
@@ -47,11 +49,15 @@ Each transconductor's emitter leaves on a band of Metal1 and Metal2 to the west,
 
 The load strings reach their bars on Metal1 1.9 um wide, the links between units are 1.9 um wide, and each string lands on its bar through 4 by 3 cuts a level.
 
+Each transconductor's degeneration unit is bypassed by a 45 fF MIM that stands over the unit and the base lines, where no other Metal5 or TopMetal1 runs. Its Metal5 bottom plate reaches north to the device's emitter leg and lands on the leg's Metal2 through a stack of Via2 to Via4; its TopMetal1 top plate runs south as a 2.52 um finger, as wide as the plate so that no notch forms (TM1.b), onto its own tail's TopMetal1. The n-side fingers end on tail_n's TopMetal1. The p-side fingers pass through 5.8 um gaps in tail_n's TopMetal1 onto tail_p's, and tail_n's TopMetal1 is left out between two gaps narrower than TM1.a, so tail_n carries its current on Metal3 to Metal5 there; the emitter path count below includes the gaps. The MIMs carry no DC current.
+
+The two base stoppers are rppd 24 um wide and 0.5 um long (8.3 ohm) at the west end of the base lines, one pad on its line over the stopper's whole width, the other under the port's Metal2, so the RF ports leave the core on the stoppers' outer pads. rf_n's stopper stands above the two lines and rf_p's below them.
+
 ## Ports
 
 | Port | Layer | Place (x, y in um) | Notes |
 |---|---|---|---|
-| rf_p, rf_n | Metal2 | west end of the RF lines, (-25.9, -5.8) and (-25.9, -3.8) | RF enters from the west |
+| rf_p, rf_n | Metal2 | outer pads of the base stoppers, (-58.2, -6.9) and (-58.2, -2.7) | RF enters from the west |
 | lo_p, lo_n | Metal3 | east connectors, (12.45, 19.6) and (10.45, 19.6) | LO enters from the east |
 | if_p, if_n | Metal2, Metal3 | west end of the if_p bar (-7.7, 36.7), east end of the if_n bar (7.7, 39.0) | between the quad and the loads |
 | vdd | Metal2 | (0, 81.9) | rail at the north edge |
@@ -79,13 +85,15 @@ From `signoff extract signoff/core.toml mixer_core`, all capacitors on each node
 | Node | fF | Budget | Largest parts |
 |---|---|---|---|
 | if_p, if_n | 14.89, 14.44 | 10 | substrate 8.5 and 7.8, each other 2.77, qe nodes 3.1 each |
-| rf_p, rf_n | 7.61, 7.46 | 8 | substrate 3.3 and 2.4, each other 1.39, emitters 2.8 and 3.5 |
+| rf_p, rf_n | 6.94, 6.94 | 8 | substrate 3.8, across the stopper to its base node 2.5 |
+| base_p, base_n | 16.24, 15.80 | 8, as the RF nodes | substrate 6.3 and 5.4, each other 2.77, across the stopper 2.5, emitters 3.6 and 4.4; the stoppers' inner pads and the base lines' 8 um more to reach them |
 | lo_p, lo_n | 8.30, 7.69 | 8 | substrate 4.4 and 3.8, each other 1.40, qe nodes 2.2 and 2.1 |
 | qe_p, qe_n | 17.65, 17.88 | 16 | substrate 8.6 and 8.0, each other 2.31, IF nodes 3.1 each, LO nodes 2.3 and 1.9 |
 | qe_p to qe_n | 2.31 | 2 | mostly the two lower strap stretches, which overlap by 0.51 um on Metal2 and Metal4, and the turns |
-| tail_p, tail_n | 83, 89 | none | the tail bars and the bridge plates, 60 of it between the two |
+| ep1 to ep4, en1 to en4 | 5.4 to 6.4 | none | substrate 2.3 to 2.8 (mostly the bypass MIMs' bottom plates), tails 1.1 to 1.8 |
+| tail_p, tail_n | 92, 100 | none | the tail bars and the bridge plates, 65 of it between the two |
 
-Net LO-to-IF coupling is 0.016 fF on if_p and 0.028 fF on if_n (lo_n against lo_p), within the 0.5 fF of DR14. The IF, qe, qe coupling and lo_p figures are still over their budgets: wiring that carries the hot DC current at the kit's limits is three to seven times as wide as the 0.3 um wiring it replaced (see below and doc/failures/layout-qe-coupling.md).
+Net LO-to-IF coupling is 0.016 fF on if_p and 0.028 fF on if_n (lo_n against lo_p), within the 0.5 fF of DR14. The RF nodes' budget of 8 fF is held by the row wiring_rf_lo on rf_p, rf_n, base_p and base_n together, since the stopper only splits each RF node in two; the base nodes are twice the budget, which costs level and not spread (doc/gain-margin.md). The IF, qe, qe coupling, base and lo_p figures are still over their budgets: wiring that carries the hot DC current at the kit's limits is three to seven times as wide as the 0.3 um wiring it replaced (see below and doc/failures/layout-qe-coupling.md).
 
 ### Resistance and current density
 
