@@ -4,12 +4,12 @@ LO to IF isolation at 30 GHz, code held at the typical corner's
 
 * code held, no search
 * Each mismatch sample holds the code that calibration picks at the typical
-* corner instead of searching for its own, so that a sample simulates 70 ns and
+* corner instead of searching for its own, so that a sample simulates 157 ns and
 * not 710 ns. A sample whose own search would end one code away carries 4 %
-* more or less tail current than this one. The tones start at 60 ns, before the
-* DAC's gate reference has settled (about 100 ns), which the nominal sample reads
-* 0.7 dB high: 61.6 dB against 60.9 dB with the tones from 253 ns at tt.
-.param ramp=20n enable_at=30n start=60n fine=64n
+* more or less tail current than this one. The tones start at 150 ns, once the
+* DAC's gate reference has brought the core's load drop to within 0.5 % of its
+* final 403 mV at tt; at 66 ns it was still 258 mV.
+.param ramp=20n enable_at=30n start=150n fine=154n
 .param rf_dbm=-40 lo_dbm=-6 rf_on=0 lo_on=1
 .include benches/lib/converter_fixture.spice
 .include benches/lib/fixed_code.spice

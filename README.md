@@ -158,7 +158,7 @@ After reset release the logic waits 2 cycles, then for each bit from the MSB set
 | buffer_alone (signoff/core.toml) | the extracted if_buffer alone, inputs at vdd less 400 mV through 100 ohm, output impedance at 12 GHz | rout_ohm, follower_ma |
 | wiring (signoff/core.toml) | the extracted mixer_core's capacitors | capacitance of the IF, RF, LO and quad-emitter nodes, and between RF and IF |
 
-Sources have 50 ohm a side and real edges, DC blocks are bench parts, and the IF load is 100 ohm differential. The spectrum is taken over the last 1 ns of a run, which holds whole periods of every tone, since all are whole GHz. The ramp and the search run with a 50 ps maximum step, and a source of breakpoints holds the step near 0.5 ps over the last 3 ns only. The isolation bench holds the code that calibration picks at typical instead of searching for it, so that each of its 20 samples simulates 70 ns instead of 710 ns. The band_edge bench holds, at each corner, the code that `signoff sim signoff/dowqcal.toml calibrate --corner C` prints there. The codes stand in one table in benches/band_edge.sp, which finds a corner's row by vdd and temperature. A corner with no row stops the run, and the bench's post script fails where the row found is not that of the corner that signoff ran or the code nodes do not hold its code. Rerun calibrate at every corner and change the table whenever the signal path, the DAC or the trim changes.
+Sources have 50 ohm a side and real edges, DC blocks are bench parts, and the IF load is 100 ohm differential. The spectrum is taken over the last 1 ns of a run, which holds whole periods of every tone, since all are whole GHz. The ramp and the search run with a 50 ps maximum step, and sources of breakpoints hold the step near 5 ps from the tones' start and near 0.5 ps over the last 3 ns. The isolation bench holds the code that calibration picks at typical instead of searching for it, so that each of its 20 samples simulates 157 ns instead of 710 ns; its LO starts at 150 ns, once the core's load drop has settled. The band_edge bench holds, at each corner, the code that `signoff sim signoff/dowqcal.toml calibrate --corner C` prints there. The codes stand in one table in benches/band_edge.sp, which finds a corner's row by vdd and temperature. A corner with no row stops the run, and the bench's post script fails where the row found is not that of the corner that signoff ran or the code nodes do not hold its code. Rerun calibrate at every corner and change the table whenever the signal path, the DAC or the trim changes.
 
 ## Documents
 

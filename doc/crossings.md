@@ -16,9 +16,12 @@ Each block's shortest bench was run once at the crossings of the specification's
 | slow_cold_high | core_gain | Gain of core and buffer at an ideal tail trimmed to 400 mV of load drop, 42 GHz RF, 30 GHz LO at -6 dBm, 12 GHz IF; the stage gains are printed beside it | at least 5 | 7.2474 | dB | met on the schematic | `signoff sim crossings/crossings.toml core_gain --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/core_gain` |
 | slow_cold_high | core_pole | Pole of each core output node with the buffer and the trimmed tail, so that the IF pole costs little at 12 GHz | at least 16 | 26.816 | GHz | met on the schematic | `signoff sim crossings/crossings.toml core_pole --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/core_pole` |
 | slow_cold_high | buffer_rout | Output impedance of each IF buffer side at 12 GHz, with the trimmed core behind it | at most 20 | 11.002 | ohm | met on the schematic | `signoff sim crossings/crossings.toml buffer_rout --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/buffer_rout` |
-| slow_cold_high | port_impedance | Smallest real part of the RF port's differential impedance from 1 to 300 GHz, without the source; the bypassed degeneration makes the bases regenerative, and a positive real part keeps the port passive | at least 0 |  | ohm | not measured | `signoff sim crossings/crossings.toml port_impedance --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/port_impedance` |
-| slow_cold_high | port_impedance | Smallest real part of the LO port's differential impedance from 1 to 300 GHz, without the source | at least 0 |  | ohm | not measured | `signoff sim crossings/crossings.toml port_impedance --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/port_impedance` |
-| slow_cold_high | port_impedance | Smallest real part of the IF output port's impedance from 1 to 300 GHz, differential and common mode, without the load | at least 0 |  | ohm | not measured | `signoff sim crossings/crossings.toml port_impedance --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/port_impedance` |
+| slow_cold_high | port_impedance | Smallest real part of the RF port's differential impedance from 1 to 300 GHz, without the source; the bypassed degeneration makes the bases regenerative, and a positive real part keeps the port passive in the mode of its 100 ohm differential source | at least 0 | 15.83 | ohm | met on the schematic | `signoff sim crossings/crossings.toml port_impedance --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/port_impedance` |
+| slow_cold_high | port_impedance | Smallest real part of the LO port's differential impedance from 1 to 300 GHz, without the source | at least 0 | 18.437 | ohm | met on the schematic | `signoff sim crossings/crossings.toml port_impedance --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/port_impedance` |
+| slow_cold_high | port_impedance | Smallest real part of the IF output port's differential impedance from 1 to 300 GHz, without the load | at least 0 | 1.5929 | ohm | met on the schematic | `signoff sim crossings/crossings.toml port_impedance --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/port_impedance` |
+| slow_cold_high | port_impedance | Smallest real part of the RF port's common-mode impedance from 1 to 300 GHz, both pins against ground, on the bench's ideal tails; negative, so the port needs a resistive common-mode termination | no limit | -11.139 | ohm | measured on the schematic (stretch) | `signoff sim crossings/crossings.toml port_impedance --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/port_impedance` |
+| slow_cold_high | port_impedance | Smallest real part of the LO port's common-mode impedance from 1 to 300 GHz, both pins against ground; the quad is a follower into its emitter nodes for the common mode, negative, so the port needs a resistive common-mode termination | no limit | -14.708 | ohm | measured on the schematic (stretch) | `signoff sim crossings/crossings.toml port_impedance --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/port_impedance` |
+| slow_cold_high | port_impedance | Smallest real part of the IF output port's common-mode impedance from 1 to 300 GHz, both pins against ground, without the load | no limit | 0.50223 | ohm | measured on the schematic (stretch) | `signoff sim crossings/crossings.toml port_impedance --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/port_impedance` |
 | slow_cold_high | bias_levels | Voltage across the tail DAC with the trimmed tail, at least the 0.55 V at which the DAC is shown to work | at least 0.55 | 0.80317 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/bias_levels` |
 | slow_cold_high | bias_levels | Common mode of out_p and out_n with the trimmed tail, within the macro's port range | at least 0.75, at most 1.45 | 1.2188 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/bias_levels` |
 | slow_cold_high | replica_match | Core load drop against the replica's at the code whose replica drop is closest to 400 mV, en high; half an LSB | at most 8 | 2.6636 | mV | met on the schematic | `signoff sim crossings/crossings.toml replica_match --corner slow_cold_high --samples 0 --out build/crossings/slow_cold_high/replica_match` |
@@ -41,9 +44,12 @@ Each block's shortest bench was run once at the crossings of the specification's
 | fast_hot_low | core_gain | Gain of core and buffer at an ideal tail trimmed to 400 mV of load drop, 42 GHz RF, 30 GHz LO at -6 dBm, 12 GHz IF; the stage gains are printed beside it | at least 5 | 8.7468 | dB | met on the schematic | `signoff sim crossings/crossings.toml core_gain --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/core_gain` |
 | fast_hot_low | core_pole | Pole of each core output node with the buffer and the trimmed tail, so that the IF pole costs little at 12 GHz | at least 16 | 26.986 | GHz | met on the schematic | `signoff sim crossings/crossings.toml core_pole --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/core_pole` |
 | fast_hot_low | buffer_rout | Output impedance of each IF buffer side at 12 GHz, with the trimmed core behind it | at most 20 | 10.261 | ohm | met on the schematic | `signoff sim crossings/crossings.toml buffer_rout --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/buffer_rout` |
-| fast_hot_low | port_impedance | Smallest real part of the RF port's differential impedance from 1 to 300 GHz, without the source; the bypassed degeneration makes the bases regenerative, and a positive real part keeps the port passive | at least 0 |  | ohm | not measured | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/port_impedance` |
-| fast_hot_low | port_impedance | Smallest real part of the LO port's differential impedance from 1 to 300 GHz, without the source | at least 0 |  | ohm | not measured | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/port_impedance` |
-| fast_hot_low | port_impedance | Smallest real part of the IF output port's impedance from 1 to 300 GHz, differential and common mode, without the load | at least 0 |  | ohm | not measured | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/port_impedance` |
+| fast_hot_low | port_impedance | Smallest real part of the RF port's differential impedance from 1 to 300 GHz, without the source; the bypassed degeneration makes the bases regenerative, and a positive real part keeps the port passive in the mode of its 100 ohm differential source | at least 0 | 10.911 | ohm | met on the schematic | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/port_impedance` |
+| fast_hot_low | port_impedance | Smallest real part of the LO port's differential impedance from 1 to 300 GHz, without the source | at least 0 | 16.022 | ohm | met on the schematic | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/port_impedance` |
+| fast_hot_low | port_impedance | Smallest real part of the IF output port's differential impedance from 1 to 300 GHz, without the load | at least 0 | 1.608 | ohm | met on the schematic | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/port_impedance` |
+| fast_hot_low | port_impedance | Smallest real part of the RF port's common-mode impedance from 1 to 300 GHz, both pins against ground, on the bench's ideal tails; negative, so the port needs a resistive common-mode termination | no limit | -11.023 | ohm | measured on the schematic (stretch) | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/port_impedance` |
+| fast_hot_low | port_impedance | Smallest real part of the LO port's common-mode impedance from 1 to 300 GHz, both pins against ground; the quad is a follower into its emitter nodes for the common mode, negative, so the port needs a resistive common-mode termination | no limit | -13.919 | ohm | measured on the schematic (stretch) | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/port_impedance` |
+| fast_hot_low | port_impedance | Smallest real part of the IF output port's common-mode impedance from 1 to 300 GHz, both pins against ground, without the load | no limit | 0.49895 | ohm | measured on the schematic (stretch) | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/port_impedance` |
 | fast_hot_low | bias_levels | Voltage across the tail DAC with the trimmed tail, at least the 0.55 V at which the DAC is shown to work | at least 0.55 | 0.78548 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/bias_levels` |
 | fast_hot_low | bias_levels | Common mode of out_p and out_n with the trimmed tail, within the macro's port range | at least 0.75, at most 1.45 | 1.1316 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/bias_levels` |
 | fast_hot_low | replica_match | Core load drop against the replica's at the code whose replica drop is closest to 400 mV, en high; half an LSB | at most 8 | 7.2499 | mV | met on the schematic | `signoff sim crossings/crossings.toml replica_match --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low/replica_match` |
@@ -66,9 +72,12 @@ Each block's shortest bench was run once at the crossings of the specification's
 | slow_devices_fast_passives | core_gain | Gain of core and buffer at an ideal tail trimmed to 400 mV of load drop, 42 GHz RF, 30 GHz LO at -6 dBm, 12 GHz IF; the stage gains are printed beside it | at least 5 | 5.8006 | dB | met on the schematic | `signoff sim crossings/crossings.toml core_gain --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/core_gain` |
 | slow_devices_fast_passives | core_pole | Pole of each core output node with the buffer and the trimmed tail, so that the IF pole costs little at 12 GHz | at least 16 | 33.044 | GHz | met on the schematic | `signoff sim crossings/crossings.toml core_pole --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/core_pole` |
 | slow_devices_fast_passives | buffer_rout | Output impedance of each IF buffer side at 12 GHz, with the trimmed core behind it | at most 20 | 10.66 | ohm | met on the schematic | `signoff sim crossings/crossings.toml buffer_rout --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/buffer_rout` |
-| slow_devices_fast_passives | port_impedance | Smallest real part of the RF port's differential impedance from 1 to 300 GHz, without the source; the bypassed degeneration makes the bases regenerative, and a positive real part keeps the port passive | at least 0 |  | ohm | not measured | `signoff sim crossings/crossings.toml port_impedance --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/port_impedance` |
-| slow_devices_fast_passives | port_impedance | Smallest real part of the LO port's differential impedance from 1 to 300 GHz, without the source | at least 0 |  | ohm | not measured | `signoff sim crossings/crossings.toml port_impedance --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/port_impedance` |
-| slow_devices_fast_passives | port_impedance | Smallest real part of the IF output port's impedance from 1 to 300 GHz, differential and common mode, without the load | at least 0 |  | ohm | not measured | `signoff sim crossings/crossings.toml port_impedance --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/port_impedance` |
+| slow_devices_fast_passives | port_impedance | Smallest real part of the RF port's differential impedance from 1 to 300 GHz, without the source; the bypassed degeneration makes the bases regenerative, and a positive real part keeps the port passive in the mode of its 100 ohm differential source | at least 0 | 17.706 | ohm | met on the schematic | `signoff sim crossings/crossings.toml port_impedance --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/port_impedance` |
+| slow_devices_fast_passives | port_impedance | Smallest real part of the LO port's differential impedance from 1 to 300 GHz, without the source | at least 0 | 18.527 | ohm | met on the schematic | `signoff sim crossings/crossings.toml port_impedance --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/port_impedance` |
+| slow_devices_fast_passives | port_impedance | Smallest real part of the IF output port's differential impedance from 1 to 300 GHz, without the load | at least 0 | 1.6069 | ohm | met on the schematic | `signoff sim crossings/crossings.toml port_impedance --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/port_impedance` |
+| slow_devices_fast_passives | port_impedance | Smallest real part of the RF port's common-mode impedance from 1 to 300 GHz, both pins against ground, on the bench's ideal tails; negative, so the port needs a resistive common-mode termination | no limit | -10.482 | ohm | measured on the schematic (stretch) | `signoff sim crossings/crossings.toml port_impedance --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/port_impedance` |
+| slow_devices_fast_passives | port_impedance | Smallest real part of the LO port's common-mode impedance from 1 to 300 GHz, both pins against ground; the quad is a follower into its emitter nodes for the common mode, negative, so the port needs a resistive common-mode termination | no limit | -14.109 | ohm | measured on the schematic (stretch) | `signoff sim crossings/crossings.toml port_impedance --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/port_impedance` |
+| slow_devices_fast_passives | port_impedance | Smallest real part of the IF output port's common-mode impedance from 1 to 300 GHz, both pins against ground, without the load | no limit | 0.50597 | ohm | measured on the schematic (stretch) | `signoff sim crossings/crossings.toml port_impedance --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/port_impedance` |
 | slow_devices_fast_passives | bias_levels | Voltage across the tail DAC with the trimmed tail, at least the 0.55 V at which the DAC is shown to work | at least 0.55 | 0.61183 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/bias_levels` |
 | slow_devices_fast_passives | bias_levels | Common mode of out_p and out_n with the trimmed tail, within the macro's port range | at least 0.75, at most 1.45 | 0.91684 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/bias_levels` |
 | slow_devices_fast_passives | replica_match | Core load drop against the replica's at the code whose replica drop is closest to 400 mV, en high; half an LSB | at most 8 | 3.741 | mV | met on the schematic | `signoff sim crossings/crossings.toml replica_match --corner slow_devices_fast_passives --samples 0 --out build/crossings/slow_devices_fast_passives/replica_match` |
@@ -91,9 +100,12 @@ Each block's shortest bench was run once at the crossings of the specification's
 | fast_devices_slow_passives | core_gain | Gain of core and buffer at an ideal tail trimmed to 400 mV of load drop, 42 GHz RF, 30 GHz LO at -6 dBm, 12 GHz IF; the stage gains are printed beside it | at least 5 | 9.6658 | dB | met on the schematic | `signoff sim crossings/crossings.toml core_gain --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/core_gain` |
 | fast_devices_slow_passives | core_pole | Pole of each core output node with the buffer and the trimmed tail, so that the IF pole costs little at 12 GHz | at least 16 | 21.68 | GHz | met on the schematic | `signoff sim crossings/crossings.toml core_pole --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/core_pole` |
 | fast_devices_slow_passives | buffer_rout | Output impedance of each IF buffer side at 12 GHz, with the trimmed core behind it | at most 20 | 10.777 | ohm | met on the schematic | `signoff sim crossings/crossings.toml buffer_rout --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/buffer_rout` |
-| fast_devices_slow_passives | port_impedance | Smallest real part of the RF port's differential impedance from 1 to 300 GHz, without the source; the bypassed degeneration makes the bases regenerative, and a positive real part keeps the port passive | at least 0 |  | ohm | not measured | `signoff sim crossings/crossings.toml port_impedance --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/port_impedance` |
-| fast_devices_slow_passives | port_impedance | Smallest real part of the LO port's differential impedance from 1 to 300 GHz, without the source | at least 0 |  | ohm | not measured | `signoff sim crossings/crossings.toml port_impedance --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/port_impedance` |
-| fast_devices_slow_passives | port_impedance | Smallest real part of the IF output port's impedance from 1 to 300 GHz, differential and common mode, without the load | at least 0 |  | ohm | not measured | `signoff sim crossings/crossings.toml port_impedance --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/port_impedance` |
+| fast_devices_slow_passives | port_impedance | Smallest real part of the RF port's differential impedance from 1 to 300 GHz, without the source; the bypassed degeneration makes the bases regenerative, and a positive real part keeps the port passive in the mode of its 100 ohm differential source | at least 0 | 8.5482 | ohm | met on the schematic | `signoff sim crossings/crossings.toml port_impedance --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/port_impedance` |
+| fast_devices_slow_passives | port_impedance | Smallest real part of the LO port's differential impedance from 1 to 300 GHz, without the source | at least 0 | 15.552 | ohm | met on the schematic | `signoff sim crossings/crossings.toml port_impedance --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/port_impedance` |
+| fast_devices_slow_passives | port_impedance | Smallest real part of the IF output port's differential impedance from 1 to 300 GHz, without the load | at least 0 | 1.5922 | ohm | met on the schematic | `signoff sim crossings/crossings.toml port_impedance --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/port_impedance` |
+| fast_devices_slow_passives | port_impedance | Smallest real part of the RF port's common-mode impedance from 1 to 300 GHz, both pins against ground, on the bench's ideal tails; negative, so the port needs a resistive common-mode termination | no limit | -11.893 | ohm | measured on the schematic (stretch) | `signoff sim crossings/crossings.toml port_impedance --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/port_impedance` |
+| fast_devices_slow_passives | port_impedance | Smallest real part of the LO port's common-mode impedance from 1 to 300 GHz, both pins against ground; the quad is a follower into its emitter nodes for the common mode, negative, so the port needs a resistive common-mode termination | no limit | -14.724 | ohm | measured on the schematic (stretch) | `signoff sim crossings/crossings.toml port_impedance --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/port_impedance` |
+| fast_devices_slow_passives | port_impedance | Smallest real part of the IF output port's common-mode impedance from 1 to 300 GHz, both pins against ground, without the load | no limit | 0.49488 | ohm | measured on the schematic (stretch) | `signoff sim crossings/crossings.toml port_impedance --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/port_impedance` |
 | fast_devices_slow_passives | bias_levels | Voltage across the tail DAC with the trimmed tail, at least the 0.55 V at which the DAC is shown to work | at least 0.55 | 0.96986 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/bias_levels` |
 | fast_devices_slow_passives | bias_levels | Common mode of out_p and out_n with the trimmed tail, within the macro's port range | at least 0.75, at most 1.45 | 1.4342 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/bias_levels` |
 | fast_devices_slow_passives | replica_match | Core load drop against the replica's at the code whose replica drop is closest to 400 mV, en high; half an LSB | at most 8 | 5.5211 | mV | met on the schematic | `signoff sim crossings/crossings.toml replica_match --corner fast_devices_slow_passives --samples 0 --out build/crossings/fast_devices_slow_passives/replica_match` |
@@ -116,9 +128,12 @@ Each block's shortest bench was run once at the crossings of the specification's
 | fast_hot_high | core_gain | Gain of core and buffer at an ideal tail trimmed to 400 mV of load drop, 42 GHz RF, 30 GHz LO at -6 dBm, 12 GHz IF; the stage gains are printed beside it | at least 5 | 8.8776 | dB | met on the schematic | `signoff sim crossings/crossings.toml core_gain --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high/core_gain` |
 | fast_hot_high | core_pole | Pole of each core output node with the buffer and the trimmed tail, so that the IF pole costs little at 12 GHz | at least 16 | 27.233 | GHz | met on the schematic | `signoff sim crossings/crossings.toml core_pole --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high/core_pole` |
 | fast_hot_high | buffer_rout | Output impedance of each IF buffer side at 12 GHz, with the trimmed core behind it | at most 20 | 9.7026 | ohm | met on the schematic | `signoff sim crossings/crossings.toml buffer_rout --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high/buffer_rout` |
-| fast_hot_high | port_impedance | Smallest real part of the RF port's differential impedance from 1 to 300 GHz, without the source; the bypassed degeneration makes the bases regenerative, and a positive real part keeps the port passive | at least 0 |  | ohm | not measured | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high/port_impedance` |
-| fast_hot_high | port_impedance | Smallest real part of the LO port's differential impedance from 1 to 300 GHz, without the source | at least 0 |  | ohm | not measured | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high/port_impedance` |
-| fast_hot_high | port_impedance | Smallest real part of the IF output port's impedance from 1 to 300 GHz, differential and common mode, without the load | at least 0 |  | ohm | not measured | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high/port_impedance` |
+| fast_hot_high | port_impedance | Smallest real part of the RF port's differential impedance from 1 to 300 GHz, without the source; the bypassed degeneration makes the bases regenerative, and a positive real part keeps the port passive in the mode of its 100 ohm differential source | at least 0 | 10.887 | ohm | met on the schematic | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high/port_impedance` |
+| fast_hot_high | port_impedance | Smallest real part of the LO port's differential impedance from 1 to 300 GHz, without the source | at least 0 | 16 | ohm | met on the schematic | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high/port_impedance` |
+| fast_hot_high | port_impedance | Smallest real part of the IF output port's differential impedance from 1 to 300 GHz, without the load | at least 0 | 1.6548 | ohm | met on the schematic | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high/port_impedance` |
+| fast_hot_high | port_impedance | Smallest real part of the RF port's common-mode impedance from 1 to 300 GHz, both pins against ground, on the bench's ideal tails; negative, so the port needs a resistive common-mode termination | no limit | -11.066 | ohm | measured on the schematic (stretch) | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high/port_impedance` |
+| fast_hot_high | port_impedance | Smallest real part of the LO port's common-mode impedance from 1 to 300 GHz, both pins against ground; the quad is a follower into its emitter nodes for the common mode, negative, so the port needs a resistive common-mode termination | no limit | -14.092 | ohm | measured on the schematic (stretch) | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high/port_impedance` |
+| fast_hot_high | port_impedance | Smallest real part of the IF output port's common-mode impedance from 1 to 300 GHz, both pins against ground, without the load | no limit | 0.51782 | ohm | measured on the schematic (stretch) | `signoff sim crossings/crossings.toml port_impedance --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high/port_impedance` |
 | fast_hot_high | bias_levels | Voltage across the tail DAC with the trimmed tail, at least the 0.55 V at which the DAC is shown to work | at least 0.55 | 0.95305 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high/bias_levels` |
 | fast_hot_high | bias_levels | Common mode of out_p and out_n with the trimmed tail, within the macro's port range | at least 0.75, at most 1.45 | 1.4176 | V | met on the schematic | `signoff sim crossings/crossings.toml bias_levels --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high/bias_levels` |
 | fast_hot_high | replica_match | Core load drop against the replica's at the code whose replica drop is closest to 400 mV, en high; half an LSB | at most 8 | 7.7957 | mV | met on the schematic | `signoff sim crossings/crossings.toml replica_match --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high/replica_match` |
@@ -141,7 +156,7 @@ Each block's shortest bench was run once at the crossings of the specification's
 | slow_hot, DAC high | convert | Highest collector-emitter voltage of any HBT over the whole run, the DAC unit a fifth high | at most 1.5 | 1.3265 | V | met on the schematic | `signoff sim crossings/dac_high.toml convert --corner slow_hot --samples 0 --out build/crossings/slow_hot/convert` |
 | slow_hot, DAC high | convert | Conversion gain after calibration, the DAC unit a fifth high | at least 5 | 6.8102 | dB | met on the schematic | `signoff sim crossings/dac_high.toml convert --corner slow_hot --samples 0 --out build/crossings/slow_hot/convert` |
 
-21 of the rows above are not met; rows marked measured have no limit.
+6 of the rows above are not met; rows marked measured have no limit.
 
 ## Findings
 
