@@ -5,8 +5,8 @@
 * base stoppers
 * The bypass below makes each base regenerative between 25 and 100 GHz. 8.3 ohm
 * of rppd a side, whose value hardly moves with temperature, keeps the RF port's
-* real part above 4 ohm at every corner and crossing; rsil of the same value
-* rises at 85 C and cost 0.09 dB of the spread at slow_hot.
+* differential real part above 8 ohm at every corner and crossing; rsil of the
+* same value rises at 85 C and cost 0.09 dB of the spread at slow_hot.
 xrbase_p rf_p base_p vss rppd w=24e-6 l=0.5e-6
 xrbase_n rf_n base_n vss rppd w=24e-6 l=0.5e-6
 

@@ -177,3 +177,65 @@ plan as stated and is covered as shown.
      - No crossing is drawn; the coupling that a crossing would add is held instead.
      - signoff/core.toml wiring (wiring_rf_if_coupling, at most 0.2 fF between any RF and IF node of the
        extracted core; it reads 0).
+
+Review of the bypassed degeneration
+-----------------------------------
+
+The MIM bypass across each degeneration unit, the base stoppers and the port bench were
+reviewed by one reviewer who had no part in them, given the specification, the plan, the
+changed cells, benches and configurations and the measured figures, by reading and hand
+calculation with no simulation. Each finding below was then run where a run could settle it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - B1
+     - benches/port_impedance.sp did not include the macro's file after the IF run became a
+       subcircuit there, so every run stopped with an unknown subcircuit and the port rows were
+       measured nowhere.
+     - high
+     - The deck includes cells/dowqcal.spice, as core_gain does.
+     - port_impedance at every corner (rf_port_resistance, lo_port_resistance, out_port_resistance);
+       `make crossings`.
+   * - B2
+     - At slow devices with fast passives the gain at an ideal tail is 5.80 dB against 8.22 dB at
+       tt, 2.42 dB apart, where it was 1.94 dB before the bypass; the four corners pair slow HBTs with
+       slow passives, and the bypass follows the passives.
+     - high
+     - None in this revision: every smaller bypass left the corners' spread above 1.5 dB and the
+       crossing still 2.1 dB or more below tt (doc/gain-margin.md). Listed in doc/crossings.md and
+       doc/gain-margin.md; conv_gain holds there.
+     - `make crossings` (core_gain at slow_devices_fast_passives, 5 dB row met).
+   * - B3
+     - The band edge at the same crossing was estimated at 4.6 to 4.8 dB, and band_edge cannot run
+       there, since its code table finds slow_cold's row by vdd and temperature.
+     - medium
+     - Run once outside CI with the crossing's own calibrated code (doc/crossings.md).
+     - The crossing's band-edge run, recorded in crossings/findings.md.
+   * - B4
+     - The LO port's common-mode real part is about -14 ohm between 50 and 100 GHz, the quad being a
+       follower into its emitter nodes, and the RF port's reads -11 ohm on the bench's ideal tails
+       (-39 ohm before the stoppers); a low-loss common-mode termination with bond-wire inductance
+       could oscillate.
+     - medium
+     - The port bench prints both common-mode figures (rf_port_common_resistance,
+       lo_port_common_resistance, stretch rows); the datasheet asks for a resistive common-mode
+       termination at both input ports. Damping the quad's emitter nodes is not done.
+     - port_impedance at every corner (printed rows).
+   * - B5
+     - The isolation bench measured the LO from 60 ns, when the core's load drop was 258 mV of its
+       final 403 mV at tt, so leak terms that follow the tail current read optimistic.
+     - medium
+     - The LO starts at 150 ns, where the drop is within 0.5 % of its final value.
+     - isolation (lo_if_isolation, 20 fixed-seed samples).
+   * - B6
+     - The port rows printed half the differential real part and called it differential.
+     - low
+     - The deck takes twice v_p - v_n for the differential impedance.
+     - port_impedance.

@@ -221,10 +221,21 @@ class Kit:
         for folder in ("", "pycell4klayout-api/source/python"):
             sys.path.insert(0, str(paths["pycells"] / folder))
         os.environ.setdefault("KLAYOUT_PATH", str(paths["pycells"].parent))
+
+        # The library writes each PCell module, preprocessed, to the temporary folder
+        # under a fixed name, loads it and deletes it, so two scripts that load it at
+        # once delete each other's files. Each process gets a folder of its own.
+        import shutil
+        import tempfile
+        private = tempfile.mkdtemp(prefix="pycells-")
+        shared, tempfile.tempdir = tempfile.tempdir, private
         try:
             import sg13g2_pycell_lib  # noqa: F401
         except Exception as error:  # the library's own import errors vary
             fail(f"the kit's PCell library did not load from {paths['pycells']}: {error}")
+        finally:
+            tempfile.tempdir = shared
+            shutil.rmtree(private, ignore_errors=True)
         layout.technology_name = "sg13g2"
         self.layout = layout
 

@@ -19,7 +19,7 @@ The gain is the sum of the three ratios and 6.02 dB, because it compares the pow
 
 ## Levers, measured
 
-Each line is one change to a scratch copy of that extracted netlist, run with core_gain at the ideal trimmed tail at tt and slow_hot, and for the last candidates at slow_cold, fast_cold and the two crossings of passives against devices (slow devices with fast passives, sdfp, and the reverse, fdsp; doc/crossings.md). The RF port's real part is the least over 1 to 300 GHz at the four corners and the two crossings, from a deck of the form of benches/port_impedance.sp. None of these copies is committed.
+Each line is one change to a scratch copy of that extracted netlist, run with core_gain at the ideal trimmed tail at tt and slow_hot, and for the last candidates at slow_cold, fast_cold and the two crossings of passives against devices (slow devices with fast passives, sdfp, and the reverse, fdsp; doc/crossings.md). The RF port's real part is the least over 1 to 300 GHz at the four corners and the two crossings, from a deck of the form of benches/port_impedance.sp, taken per side (half the differential figure that the bench now prints). None of these copies is committed.
 
 | Change | tt (dB) | slow_hot (dB) | tt − slow_hot (dB) | Other corners and crossings (dB) | RF port's least real part (ohm) |
 |---|---|---|---|---|---|
@@ -58,7 +58,19 @@ layout/core.py draws a 45 fF MIM over each transconductor's unit and the two rpp
 
 The drawn stoppers cost about 0.5 dB of level at every corner against the same core with ideal stoppers: their 24 um inner pads and the longer base lines put 16 fF on each base node (doc/attempts/core-wiring.md). A wider, lower-valued rppd raised the spread's margin by 0.05 dB and cost 0.06 dB of level, because its pads grew with it. The drawn buffer and its place north-west of the core took 0.37 dB at tt and 0.42 dB at slow_hot back, mostly from the 8 fF IF run estimate that the schematic carried.
 
-The RF port's least real part on the drawn core is 6.5 ohm at tt, 7.9 at slow_cold, 8.5 at slow_hot and 5.1 at fast_cold (port_impedance, commit 64ff04d), and 4.3 ohm at the crossing of fast devices with slow passives (doc/crossings.md).
+The RF port's least differential real part on the drawn core is 13.0 ohm at tt, 15.9 at slow_cold, 17.0 at slow_hot and 10.3 at fast_cold (port_impedance), and 8.5 ohm at the crossing of fast devices with slow passives (doc/crossings.md). Its common-mode real part reads about -11 ohm, on the bench's ideal tails, and the LO port's about -14 ohm, as it did before the bypass (-39 and -14 ohm), so both ports need a resistive common-mode termination (doc/design_review.rst, B4).
+
+## Crossings
+
+The four corners pair slow HBTs with slow passives and fast with fast. The bypass's zero follows the passives, so at the crossings of devices against passives it widens the range that it narrows at the corners. At an ideal trimmed tail, slow devices with fast passives give 5.80 dB and fast devices with slow passives 9.67 dB, 2.42 dB below and 1.45 dB above tt's 8.22 dB (`make crossings` on commit 6651ecb), where the first crossing lay 1.94 dB below tt before the bypass. After calibration the first crossing gives 5.83 dB, 2.47 dB below tt, and its band edge 4.76 dB, under the project's 5 dB (crossings/findings.md). A smaller bypass does not cure it. On scratch copies of the drawn core with the schematic buffer, the crossing's distance below tt and the corners' spread were:
+
+| Bypass a unit | tt − slow_hot (dB) | tt − crossing (dB) |
+|---|---|---|
+| 45 fF, as drawn | 1.61 | 2.50 |
+| 30 fF | 1.73 | 2.29 |
+| 15 fF | 1.91 | 2.10 |
+
+The crossing is slow because its HBTs are slow and its trimmed current is the highest of all (10.7 mA, fast rsil at -20 C), which the trials with more current above showed to cost speed at -20 C. A bypass whose capacitance followed the HBT corner instead of the MIM's would act where the HBTs are slow, but an Nx 1 npn13G2's junctions hold 1 to 3 fF at this bias (its operating point at tt), so 45 fF a unit would take over a hundred dummy devices.
 
 ## Quantization of the trim
 
