@@ -15,7 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import (LINE_LIMITS, METALS, NPN_BASE, NPN_BOX, NPN_COLLECTOR,  # noqa: E402
                  NPN_EMITTER_M1, NPN_EMITTER_M2, CurrentCheck, Drawing, Kit, current_report, fail,
-                 kit_paths, sheet_resistances, snap, substrate_tie, width_for)
+                 open_kit, snap, substrate_tie, width_for)
 
 # sizes that runs may change
 DEGENERATION_UNITS = 1      # rsil units in each transconductor emitter
@@ -941,16 +941,8 @@ def main():
     parser.add_argument("--out", default="build/gds", help="folder for mixer_core.gds and replica.gds")
     parser.add_argument("--schematics", default="cells", help="folder of mixer_core.spice and replica.spice")
     arguments = parser.parse_args()
-    try:
-        import klayout.db as db
-    except ImportError:
-        fail("the klayout module is missing; run this script with $PYTHON_EXE")
-
     check_schematics(Path(arguments.schematics))
-    paths = kit_paths()
-    sheets = sheet_resistances(paths["itf"])
-    out = Path(arguments.out)
-    out.mkdir(parents=True, exist_ok=True)
+    db, paths, sheets, out = open_kit(arguments.out)
 
     worst = 0.0
     density = 0.0

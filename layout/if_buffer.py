@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import (CurrentCheck, Drawing, Kit, contacts, current_report, cut_array, fail,  # noqa: E402
-                 kit_paths, npn_pins, schematic_instances, sheet_resistances, substrate_tie, um)
+                 npn_pins, open_kit, schematic_instances, substrate_tie, um)
 
 # sizes that runs may change
 FOLLOWER_NX = 8             # emitters of each follower
@@ -358,16 +358,8 @@ def main():
     parser.add_argument("--out", default="build/gds", help="folder for if_buffer.gds")
     parser.add_argument("--schematics", default="cells", help="folder of if_buffer.spice")
     arguments = parser.parse_args()
-    try:
-        import klayout.db as db
-    except ImportError:
-        fail("the klayout module is missing; run this script with $PYTHON_EXE")
-
     check_schematic(Path(arguments.schematics))
-    paths = kit_paths()
-    sheets = sheet_resistances(paths["itf"])
-    out = Path(arguments.out)
-    out.mkdir(parents=True, exist_ok=True)
+    db, paths, sheets, out = open_kit(arguments.out)
 
     layout = db.Layout()
     layout.dbu = 0.001

@@ -201,6 +201,19 @@ def cut_array(via, x1, y1, x2, y2, inset=None):
     return columns, rows
 
 
+def open_kit(out):
+    """The klayout.db module, the kit's paths, its sheet resistances and the output folder, made."""
+    try:
+        import klayout.db as db
+    except ImportError:
+        fail("the klayout module is missing; run this script with $PYTHON_EXE")
+    paths = kit_paths()
+    sheets = sheet_resistances(paths["itf"])
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    return db, paths, sheets, out
+
+
 def snap(value):
     return round(value * 200) / 200   # 5 nm grid
 
