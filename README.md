@@ -37,36 +37,38 @@ The circuit is hand-written SPICE on the kit's devices, the search logic is Syst
 
 ## Results
 
-The figures come from the CI run of commit 8cfb7c1 on a clean clone (`signoff run signoff/dowqcal.toml` and `signoff run signoff/core.toml`), which took 804 s on 8 cores and 91.0 minutes of CPU time. mixer_core and replica are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads; the column Netlist says which. The schematic rows beside the gain and isolation rows repeat them with the hand-written mixer_core and replica, which carry no wire loads, from `signoff sim signoff/dowqcal.toml BENCH --schematic` on commit c220a18, whose cells are those of 8cfb7c1 and whose convert and isolation benches differ only in writing the tone frequencies as parameters of the same value. The model rows come from the Verilog-A model with its parameters measured at each corner on the same netlists (doc/model.md). The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The rows down to logic_hold are the specification's, the rest the project's own.
+The figures come from the CI run of commit 61663a0 on a clean clone (`signoff run signoff/dowqcal.toml` and `signoff run signoff/core.toml`), which took 2186 s on 8 cores and 258.5 minutes of CPU time. mixer_core, replica and if_buffer are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads; the column Netlist says which. The model rows come from the Verilog-A model with its parameters measured at each corner on the same netlists (doc/model.md). The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The rows down to logic_hold are the specification's, the rest the project's own.
 
 | Row | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
-| conv_gain | Conversion gain, 42 GHz RF, 30 GHz LO, 12 GHz IF | at least 5 dB | 7.87 | 6.8 | 5.92 | 9.24 | extracted core | convert |
-| | the same | | 8.81 | 7.77 | 7.32 | 9.91 | schematic core | convert |
-| gain_spread_db | Largest distance of a corner's gain from typical's | at most 2 dB | 1.94 | | | | extracted core | convert (goal) |
-| | the same | | 1.49 | | | | schematic core | convert |
-| conv_gain_uncalibrated | The same, no calibration, code 11 | printed | 7.86 | 6.47 | 6.12 | 9.04 | extracted core | convert_fixed |
-| lo_if_isolation | LO-to-IF isolation at 30 GHz, worst of 20 fixed-seed mismatch samples | at least 30 dB | 37.9 | | | | extracted core | isolation |
-| | the same | | 32.6 | | | | schematic core | isolation |
-| hbt_vce | Highest V_CE of any HBT, whole run | at most 1.5 V | 1.4 | 1.43 | 1.36 | 1.44 | extracted core | convert |
-| power | Total power while converting | at most 100 mW at tt | 84.5 | | | | extracted core | convert |
-| cal_cycles | Cycles from reset release to done | at most 40 | 38 | 38 | 38 | 38 | extracted core | calibrate |
-| cal_code_error | Code against the replica's closest in an exhaustive sweep | at most 1 LSB | 0 | 0 | 1 | 1 | extracted core | calibrate |
-| p1db_input | Input 1 dB compression, 50 GHz RF, 34 GHz LO | at least -20 dBm | -12.9 | -12.2 | -12.1 | -13.6 | model | model |
-| model_gain_typical | The model's conversion gain, 42/30/12 GHz | printed | 8.07 | 7.15 | 5.98 | 9.45 | model | model |
-| model_agreement_db | Model against transistors at tt | at most 1 dB | 0.2 | | | | model, extracted core | model, convert (goal) |
-| gain_flatness | Gain flatness, 8 to 16 GHz IF | at most 3 dB (stretch) | 1.56 | 1.64 | 2.46 | 0.96 | model | model |
-| gain_low_lo | Conversion gain at -12 dBm LO | at least 0 dB (stretch) | 7.85 | 7 | 5.65 | 9.3 | model | model |
+| conv_gain | Conversion gain after calibration, 42 GHz RF, 30 GHz LO, 12 GHz IF | at least 5 dB | 8.30 | 7.17 | 6.87 | 9.24 | extracted | convert |
+| conv_gain_uncalibrated | The same with no calibration, code 11 held | printed | 8.30 | 6.79 | 7.13 | 9.05 | extracted | convert_fixed |
+| gain_spread_db | Largest distance of a corner's calibrated gain from typical's | at most 2 dB | 1.42 | | | | extracted | convert (goal) |
+| gain_spread_margin_db | The same, the project's aim | at most 1.5 dB | 1.42 | | | | extracted | convert (goal) |
+| lo_if_isolation | LO-to-IF isolation at 30 GHz, worst of 20 fixed-seed mismatch samples | at least 30 dB | 33.7 | | | | extracted | isolation |
+| hbt_vce | Highest V_CE of any HBT, whole run | at most 1.5 V | 1.40 | 1.43 | 1.36 | 1.44 | extracted | convert |
+| power | Total power while converting | at most 100 mW at tt | 84.5 | | | | extracted | convert |
+| cal_cycles | Cycles from reset release to done | at most 40 | 38 | 38 | 38 | 38 | extracted | calibrate |
+| cal_code_error | Code against the replica's closest in an exhaustive sweep | at most 1 LSB | 0 | 0 | 1 | 1 | extracted | calibrate |
+| p1db_input | Input 1 dB compression, 50 GHz RF, 34 GHz LO | at least -20 dBm | -13.0 | -12.2 | -12.7 | -13.2 | model | model |
+| model_gain_typical | The model's conversion gain, 42/30/12 GHz | printed | 8.47 | | | | model | model |
+| model_agreement_db | Model against transistors at tt | at most 1 dB | 0.17 | | | | model, extracted | model, convert (goal) |
+| gain_flatness | Gain flatness, 8 to 16 GHz IF | at most 3 dB (stretch) | 1.47 | 1.59 | 2.35 | 0.97 | model | model |
+| gain_low_lo | Conversion gain at -12 dBm LO | at least 0 dB (stretch) | 8.25 | 7.32 | 6.51 | 9.30 | model | model |
 | logic_bench | Failed checks of the logic's self-checking bench, 498 cases | 0 | 0 | | | | RTL | logic |
 | logic_reset | Outputs unknown at any edge after reset, Icarus | 0 | 0 | | | | RTL | logic_reset |
 | logic_route | Routing and DRC violations of the stock flow | 0 | 0 | | | | routed logic | logic_flow |
 | logic_setup, logic_hold | Worst slack at the slow and fast Liberty, 5 % derate | at least 0 ns | 4.28, 0.118 | | | | routed logic | logic_flow |
-| signal_path_gain | Core and buffer at an ideal trimmed tail | at least 5 dB | 7.81 | 6.74 | 5.77 | 9.21 | extracted core | core_gain |
-| core_output_pole | Core output node pole | at least 16 GHz | 27 | 26.8 | 18.8 | 38.9 | extracted core | core_pole |
-| buffer_output_resistance | Buffer output impedance at 12 GHz | at most 20 ohm | 10 | 11 | 14.1 | 7.54 | extracted core | buffer_rout |
-| dac_headroom | Voltage across the DAC | at least 0.55 V | 0.789 | 0.636 | 0.728 | 0.85 | extracted core | bias_levels |
-| output_common_mode | Output common mode | 0.75 to 1.45 V | 1.16 | 0.934 | 1.1 | 1.25 | extracted core | bias_levels |
-| replica_core_match | Core drop against the replica's | at most 8 mV | 4.19 | 2.57 | 3.41 | 4.68 | extracted core | replica_match |
+| band_edge_gain | Conversion gain at 50 GHz RF, 34 GHz LO, 16 GHz IF, the corner's calibrated code held | at least 5 dB | 7.22 | 5.98 | 5.17 | 8.52 | extracted | band_edge |
+| signal_path_gain | Core and buffer at an ideal trimmed tail | at least 5 dB | 8.22 | 7.11 | 6.68 | 9.22 | extracted | core_gain |
+| core_output_pole | Core output node pole | at least 16 GHz | 26.8 | 26.6 | 18.7 | 38.4 | extracted | core_pole |
+| rf_port_resistance, lo_port_resistance | Least real part of the RF and LO ports' differential impedance, 1 to 300 GHz | at least 0 ohm | 13.0, 17.5 | 15.9, 18.5 | 17.0, 20.5 | 10.3, 14.5 | extracted | port_impedance |
+| out_port_resistance | The same for the IF output without its load | at least 0 ohm | 1.61 | 1.56 | 1.42 | 1.88 | extracted | port_impedance |
+| rf_port_common_resistance, lo_port_common_resistance | Least real part of the RF and LO ports' common-mode impedance | printed | -11.2, -14.4 | -11.1, -14.5 | -13.2, -15.0 | -9.2, -13.8 | extracted | port_impedance |
+| buffer_output_resistance | Buffer output impedance at 12 GHz | at most 20 ohm | 10.5 | 11.6 | 14.9 | 7.87 | extracted | buffer_rout |
+| dac_headroom | Voltage across the DAC | at least 0.55 V | 0.789 | 0.636 | 0.728 | 0.850 | extracted | bias_levels |
+| output_common_mode | Output common mode | 0.75 to 1.45 V | 1.16 | 0.934 | 1.10 | 1.25 | extracted | bias_levels |
+| replica_core_match | Core drop against the replica's | at most 8 mV | 4.19 | 2.57 | 3.41 | 4.68 | extracted | replica_match |
 | dac_compliance | DAC current, 0.55 V against 0.9 V | at most 1 % | 0.714 | 0.723 | 0.724 | 0.706 | schematic | dac_compliance |
 | dac_half_balance | tail_p half against tail_n half | at most 0.5 % | 0 | 0 | 0 | 0 | schematic | dac_compliance |
 | dac_settle | Replica settling after a 16 LSB step | at most 40 ns | 30.5 | 32.8 | 37.1 | 26.5 | schematic | dac_settle |
@@ -75,15 +77,20 @@ The figures come from the CI run of commit 8cfb7c1 on a clean clone (`signoff ru
 | comparator_kickback | Kickback at the next decision | at most 1.4 mV | 0.0207 | 0.0485 | 0.039 | 0.0125 | schematic | comparator_kickback |
 | trim_trip_point | Trip point against its design value, 20 fixed-seed samples | -1 to 1 LSB | -0.66 to 0.87 | | | | schematic | trim_offset |
 | divider_settle | Divider tap after a 0.4 V step | at most 10 ns | 5.16 | 5.54 | 5.53 | 5.77 | schematic | trim_offset |
-| core_feedthrough | LO-to-IF feedthrough of mixer_core alone, no mismatch | at least 50 dB | 57.7 | 58.7 | 62.2 | 56.3 | extracted core | core_feedthrough |
-| wiring_if, wiring_rf_lo, wiring_qe, wiring_qe_coupling | Extracted capacitance of the IF, RF and LO, quad-emitter nodes and between the quad-emitter nodes | 10, 8, 16, 2 fF | 14.9, 8.3, 17.9, 2.31 (not met) | | | | extracted core | wiring |
-| wiring_rf_if_coupling | Extracted capacitance between any RF and any IF node; RF and IF lines never cross | at most 0.2 fF | 0 | | | | extracted core | wiring |
+| core_feedthrough | LO-to-IF feedthrough of mixer_core alone, no mismatch | at least 50 dB | 57.6 | 59.0 | 61.4 | 56.8 | extracted core | core_feedthrough |
+| buffer_alone_output_resistance | Output impedance of if_buffer alone at 12 GHz | at most 20 ohm | 9.97 | 11.1 | 13.3 | 7.75 | extracted buffer | buffer_alone |
+| wiring_if, wiring_rf_lo, wiring_qe, wiring_qe_coupling | Extracted capacitance of the IF nodes, the RF, base and LO nodes, the quad-emitter nodes and between those | 10, 8, 16, 2 fF | 14.9, 16.2, 17.8, 2.31 (not met) | | | | extracted core | wiring |
+| wiring_rf_if_coupling | Extracted capacitance between any RF or base node and any IF node; RF and IF lines never cross | at most 0.2 fF | 0 | | | | extracted core | wiring |
 
-The comparator's decision time is 0.61 ns at slow_cold (at most 2 ns), its offset sigma 1.99 mV over 30 samples at tt (at most 2 mV), its power at most 0.78 mW, and the logic reaches done in 38 cycles with the right code through d_cosim (logic_cosim). The replica alone drops 394.7 mV at 1 mA at tt, and both drawn cells pass DRC and LVS. The DAC spans 4.4 to 14.7 mA at tt.
+The gain's spread from tt is 1.42 dB after calibration and 1.51 dB with the code held at 11; before the degeneration bypass and the drawn buffer (CI run of commit 8cfb7c1) they were 1.94 and 1.74 dB, and slow_hot stood 0.92 dB above 5 dB where it now stands 1.87 dB above. doc/gain-margin.md gives the levers that were sized and the runs behind each. At the crossing of slow devices with fast passives, which CI does not run, the calibrated gain is 5.83 dB, 2.47 dB below tt's, and the band edge 4.76 dB, under the project's 5 dB (crossings/findings.md).
 
-The model reads 0.06 to 0.35 dB above the transistors at every corner and 0.2 to 0.3 dB over the IF band, and its compression point has no transistor run beside it (doc/model.md). The logic's flow routes the search logic (67 cells after synthesis) with no violation, and its worst paths are the reset's 5 ns bound at the slow Liberty and a hold path at the fast one (doc/flow.md).
+The comparator's decision time is 0.61 ns at slow_cold (at most 2 ns), its offset sigma 1.99 mV over 30 samples at tt (at most 2 mV), its power at most 0.78 mW, and the logic reaches done in 38 cycles with the right code through d_cosim (logic_cosim). The replica alone drops 394.7 mV at 1 mA at tt, and all three drawn cells pass DRC and LVS. The DAC spans 4.4 to 14.7 mA at tt.
 
-The trim centres the core's drop, not the replica's: the replica carries the sense divider's current as well, so the ladder trips half an LSB above 400 mV of core drop, and calibrate reports 1 LSB at the corners where the replica's own closest code is the one below (doc/gain-margin.md). Calibration does not narrow the gain's spread over the corners, because at 12 GHz the output pole and the followers follow R_L and temperature, which the trim does not hold. LO-to-IF isolation clears its row by the split tail and the two-instance quad devices (doc/failures/isolation-offset.md). The drawn core's wiring is sized for the kit's current density and misses its own capacitance budgets, which stand in signoff/pending with their attempts (doc/attempts/core-wiring.md); the gain and isolation rows hold on it. The comparator misses its trip error at the crossing of fast devices, 85 C and the lowest vdd_lv (doc/crossings.md), which stands in signoff/pending. The band_edge bench, added after that run, gives 4.20 dB at slow_hot against its own 5 dB at 50 GHz RF, 34 GHz LO and 16 GHz IF, and 6.74, 5.59 and 8.50 dB at tt, slow_cold and fast_cold (`signoff sim signoff/dowqcal.toml band_edge` on commit 43ba1c4); it stands in signoff/pending with its causes.
+The model reads -0.03 to 0.30 dB from the transistors at every corner and 0.15 to 0.30 dB over the IF band, and its compression point has no transistor run beside it (doc/model.md). The logic's flow routes the search logic (67 cells after synthesis) with no violation, and its worst paths are the reset's 5 ns bound at the slow Liberty and a hold path at the fast one (doc/flow.md).
+
+The trim centres the core's drop, not the replica's: the replica carries the sense divider's current as well, so the ladder trips half an LSB above 400 mV of core drop, and calibrate reports 1 LSB at the corners where the replica's own closest code is the one below (doc/gain-margin.md). LO-to-IF isolation clears its row by the split tail and the two-instance quad devices (doc/failures/isolation-offset.md); its bench now measures once the core's tail has settled, and the worst sample reads 33.7 dB where the earlier timing read 37.9 dB on the core before the bypass (doc/failures/isolation-bench-settling.md). The RF and LO ports' common-mode real parts are negative, so drive both from terminations that are resistive to ground in common mode (doc/datasheet.md). The drawn core's wiring misses its own capacitance budgets, which stand in signoff/pending with their attempts (doc/attempts/core-wiring.md); the gain and isolation rows hold on it. The comparator misses its trip error at the crossing of fast devices, 85 C and the lowest vdd_lv (doc/crossings.md), which stands in signoff/pending.
+
+This run took 258.5 CPU-minutes on this machine, where the project aims at 150. The machine is slower than the one that ran the CI of commit 8cfb7c1 in 91 CPU-minutes: one convert run of commit cc72341, whose cells are those of 8cfb7c1, takes 9.3 minutes here against the 5 minutes recorded for it. The band_edge bench added about 20 CPU-minutes.
 
 ## Running it
 

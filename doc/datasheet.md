@@ -2,7 +2,7 @@
 
 dowqcal is a Q-band down-converter macro for IHP SG13G2. A double-balanced Gilbert mixer converts 35 to 50 GHz RF against a 27 to 34 GHz LO at −6 dBm to an 8 to 16 GHz IF, and emitter followers drive the IF into 100 Ω differential. At power-up a 5-bit successive-approximation loop sets the mixer's tail current until a replica half-cell drops 400 mV across its rsil load, so that the conversion gain stays at 5 dB or more at every corner. You place one macro per polarization and sub-band in the warm stage of a radio-astronomy receiver, and the search logic (rtl/sar.sv) beside it in the digital area.
 
-Every figure below names its source and the run that made it. "Extracted" means the whole macro in ngspice with mixer_core and replica from their extracted layouts (capacitance only) and every other block from its schematic with estimated wire loads. "Model" means the Verilog-A model of doc/model.md with parameters measured from block runs on those netlists at the same corner. Unless a row says otherwise, the run is the CI run of commit 8cfb7c1 (`signoff run signoff/dowqcal.toml`), at the four corners of signoff/dowqcal.limits.toml: tt (27 °C, 3.3 V, vdd_lv 1.2 V), slow_cold, slow_hot (3.15 V, vdd_lv 1.08 V) and fast_cold (3.45 V, vdd_lv 1.32 V).
+Every figure below names its source and the run that made it. "Extracted" means the whole macro in ngspice with mixer_core, replica and if_buffer from their extracted layouts (capacitance only) and every other block from its schematic with estimated wire loads, among them the IF run between the core and the buffer. "Model" means the Verilog-A model of doc/model.md with parameters measured from block runs on those netlists at the same corner. Unless a row says otherwise, the run is the CI run of commit 61663a0 (`signoff run signoff/dowqcal.toml`), at the four corners of signoff/dowqcal.limits.toml: tt (27 °C, 3.3 V, vdd_lv 1.2 V), slow_cold, slow_hot (3.15 V, vdd_lv 1.08 V) and fast_cold (3.45 V, vdd_lv 1.32 V).
 
 ## Block diagram
 
@@ -33,8 +33,8 @@ The sar logic is a separate digital block. It connects to the macro's clk, comp,
 | vdd | supply | 3.15 to 3.45 V | core, replica, buffers, DAC, bias, dividers |
 | vdd_lv | supply | 1.08 to 1.32 V | comparator and DAC switches |
 | vss | ground | 0 V | ground and substrate |
-| rf_p, rf_n | input | biased on chip | RF bases, unterminated; drive from a 100 Ω differential source through off-chip DC blocks |
-| lo_p, lo_n | input | biased on chip | LO bases, unterminated; −6 dBm available from 100 Ω differential |
+| rf_p, rf_n | input | biased on chip | RF bases behind 8.3 Ω stoppers, unterminated; drive from a 100 Ω differential source through off-chip DC blocks, resistive to ground in common mode |
+| lo_p, lo_n | input | biased on chip | LO bases, unterminated; −6 dBm available from 100 Ω differential, resistive to ground in common mode |
 | out_p, out_n | output | common mode 0.93 to 1.25 V | IF into 100 Ω differential through off-chip DC blocks |
 | vref | input | 1.2 V | reference for the trim, 4.3 µA |
 | clk | input | vdd_lv | comparator clock, 100 MHz |
@@ -61,26 +61,34 @@ RF at −40 dBm and LO at −6 dBm, both available from 100 Ω differential, IF 
 | Supply, vdd | | 3.15 | 3.3 | 3.45 | V | specification |
 | Supply, vdd_lv | | 1.08 | 1.2 | 1.32 | V | specification |
 | Power while converting | tt | | 84.5 | | mW | extracted, convert |
-| Conversion gain | 42 GHz RF, 30 GHz LO, 12 GHz IF | 5.92 | 7.87 | 9.24 | dB | extracted, convert |
-| Gain spread | largest distance of a corner from tt | | | 1.94 | dB | extracted, convert |
-| Conversion gain, 8 GHz IF | 38 GHz RF, code 11 held, tt | | 8.49 | | dB | extracted, convert_fixed by `make model-band` on fb6a2d5, whose cells and bench are those of 8cfb7c1 |
-| Conversion gain, 16 GHz IF | 46 GHz RF, code 11 held, tt | | 7.01 | | dB | extracted, convert_fixed by `make model-band` on fb6a2d5, whose cells and bench are those of 8cfb7c1 |
-| Gain without calibration | code 11 held, 42/30/12 GHz | 6.12 | 7.86 | 9.05 | dB | extracted, convert_fixed |
-| Conversion gain, band edge | 50 GHz RF, 34 GHz LO, 16 GHz IF, the corner's calibrated code held | 4.20 | 6.74 | 8.50 | dB | extracted, band_edge by `signoff sim` on 43ba1c4 |
-| Gain flatness | 8 to 16 GHz IF, LO 30 GHz | 0.96 | 1.56 | 2.46 | dB | model |
-| Conversion gain at −12 dBm LO | 42/30/12 GHz | 5.65 | 7.85 | 9.30 | dB | model |
-| Input 1 dB compression | 50 GHz RF, 34 GHz LO | −13.6 | −12.9 | −12.1 | dBm | model |
-| LO-to-IF isolation | 30 GHz LO alone, tt, 20 fixed-seed mismatch samples | 37.9 | 46.0 (median) | 62.9 | dB | extracted, isolation |
+| Conversion gain | 42 GHz RF, 30 GHz LO, 12 GHz IF | 6.87 | 8.30 | 9.24 | dB | extracted, convert |
+| Gain spread | largest distance of a corner from tt | | | 1.42 | dB | extracted, convert |
+| Conversion gain, 8 GHz IF | 38 GHz RF, code 11 held, tt | | 8.85 | | dB | extracted, convert_fixed by `make model-band` on commit e1fe506, whose cells are those of 61663a0 |
+| Conversion gain, 16 GHz IF | 46 GHz RF, code 11 held, tt | | 7.53 | | dB | extracted, convert_fixed by `make model-band` on commit e1fe506, whose cells are those of 61663a0 |
+| Gain without calibration | code 11 held, 42/30/12 GHz | 6.79 | 8.30 | 9.05 | dB | extracted, convert_fixed |
+| Conversion gain, band edge | 50 GHz RF, 34 GHz LO, 16 GHz IF, the corner's calibrated code held | 5.17 | 7.22 | 8.52 | dB | extracted, band_edge |
+| Gain flatness | 8 to 16 GHz IF, LO 30 GHz | 0.97 | 1.47 | 2.35 | dB | model |
+| Conversion gain at −12 dBm LO | 42/30/12 GHz | 6.51 | 8.25 | 9.30 | dB | model |
+| Input 1 dB compression | 50 GHz RF, 34 GHz LO | −13.2 | −13.0 | −12.2 | dBm | model |
+| LO-to-IF isolation | 30 GHz LO alone, tt, 20 fixed-seed mismatch samples | 33.7 | 42.4 (median) | 64.0 | dB | extracted, isolation |
+| RF port, least real part | differential, 1 to 300 GHz, without the source | 10.3 | 13.0 | 17.0 | Ω | extracted, port_impedance |
+| RF port, least real part | common mode, 1 to 300 GHz, on ideal tails | −13.2 | −11.2 | −9.2 | Ω | extracted, port_impedance |
+| LO port, least real part | differential, 1 to 300 GHz, without the source | 14.5 | 17.5 | 20.5 | Ω | extracted, port_impedance |
+| LO port, least real part | common mode, 1 to 300 GHz | −15.0 | −14.4 | −13.8 | Ω | extracted, port_impedance |
 | Output common mode | | 0.93 | 1.16 | 1.25 | V | extracted, bias_levels |
-| Output impedance, each side | 12 GHz | 7.5 | 10.0 | 14.1 | Ω | extracted, buffer_rout |
+| Output impedance, each side | 12 GHz | 7.9 | 10.5 | 14.9 | Ω | extracted, buffer_rout |
 | Highest HBT V_CE | whole run from power-up | | 1.40 | 1.44 | V | extracted, convert |
 | Calibration time | from reset release to done | 38 | 38 | 38 | cycles | extracted, calibrate |
 | Calibrated code against the best | exhaustive sweep of the replica | 0 | 0 | 1 | LSB | extracted, calibrate |
-| Model against transistors | conversion gain, tt | | 0.20 | | dB | model and extracted |
+| Model against transistors | conversion gain, tt | | 0.17 | | dB | model and extracted |
 
-The model reads 0.06 to 0.35 dB above the transistors at every corner and 0.2 to 0.3 dB across the IF band (doc/model.md), so take its flatness, low-LO gain and compression figures with that offset in mind. No transistor run has measured the compression point.
+The model reads −0.03 to 0.30 dB from the transistors at every corner and 0.15 to 0.30 dB across the IF band (doc/model.md), so take its flatness, low-LO gain and compression figures with that offset in mind. No transistor run has measured the compression point.
 
-Every row of the specification is met. Three groups of the project's own rows stand in signoff/pending with their causes. At the band's far edge, 50 GHz RF against a 34 GHz LO, the gain misses the project's own 5 dB at slow_hot with 4.20 dB, while slow_cold gives 5.59 dB. The core's output pole and the RF input's roll-off take 1.7 dB more there than at 42/30/12 GHz, and the band map below shows the model's 16 GHz IF line under 5 dB at slow_hot. The drawn core's wiring adds 14.9 fF to each IF node against 10 fF, 8.3 fF to each LO node against 8 fF, and more than its budget to the quad's emitter nodes (doc/attempts/core-wiring.md); the gain and isolation rows above hold with it. The comparator misses its trip error with fast devices at 85 °C and vdd_lv 1.08 V, a crossing outside the four corners (doc/failures/comparator-hot-fast-crossing.md). Where the specification has RF cross IF at right angles, the drawn core keeps its IF lines away from the RF lines altogether, and the extracted capacitance between them is zero (wiring_rf_if_coupling in signoff/core.toml).
+Every row of the specification is met. The project's own rows that stand in signoff/pending are the core's wiring budgets and the comparator's trip error at a hot crossing. The drawn core's wiring adds 14.9 fF to each IF node against 10 fF, 16.2 fF to each RF base node behind its stopper against 8 fF, and more than its budget to the quad's emitter nodes (doc/attempts/core-wiring.md); the gain and isolation rows above hold with it. The comparator misses its trip error with fast devices at 85 °C and vdd_lv 1.08 V, a crossing outside the four corners (doc/failures/comparator-hot-fast-crossing.md). At slow devices with fast passives, another crossing, the calibrated gain is 5.83 dB, 2.47 dB below typical, and the band edge 4.76 dB (crossings/findings.md). Where the specification has RF cross IF at right angles, the drawn core keeps its IF lines away from the RF lines altogether, and the extracted capacitance between them is zero (wiring_rf_if_coupling in signoff/core.toml).
+
+## Driving the ports
+
+Each transconductor's degeneration is bypassed by a MIM, which makes the RF bases regenerative between about 25 and 100 GHz; the 8.3 Ω stoppers in the RF ports keep the differential real part of every port positive from 1 to 300 GHz at every corner and crossing, so no passive differential source or load can make the macro oscillate. In common mode the RF and LO ports read −9 to −15 Ω between about 50 and 100 GHz: the quad is a follower into its emitter nodes' capacitance, and the RF figure is taken on ideal tails. Terminate both inputs resistively to ground in common mode, as a 50 Ω resistor from each pin to ground does on the benches (25 Ω in common mode), and avoid a low-loss centre-tapped balun with series inductance on either input.
 
 ## Calibration
 
@@ -101,26 +109,26 @@ The benches release reset 100 ns after the end of a 100 ns supply ramp. The sear
 
 ![Conversion gain over IF](figures/gain_over_if.png)
 
-Conversion gain over the IF band at tt, LO at 30 GHz: the model (line) with the parameters of the CI run of 8cfb7c1, and the transistors with the extracted core at 8, 12 and 16 GHz (squares, convert_fixed by `make model-band` on fb6a2d5).
+Conversion gain over the IF band at tt, LO at 30 GHz: the model (line) with the parameters of the CI run of 61663a0, and the transistors with the extracted core and buffer at 8, 12 and 16 GHz (squares, code 11 held, convert_fixed by `make model-band` on commit e1fe506 at 8 and 16 GHz and the CI run at 12 GHz).
 
 ![Conversion gain over the band](figures/gain_over_band.png)
 
-Conversion gain over the band at tt and slow_hot, LO at −6 dBm. The lines are the model with each corner's parameters at that corner's temperature, one line for each IF of 8, 10, 12, 14 and 16 GHz over the RF that keeps the LO within 27 to 34 GHz. The squares are the transistors with the extracted core at 42 GHz RF and 12 GHz IF (convert, calibrated), and the diamonds at 50 GHz RF and 16 GHz IF (band_edge, the corner's calibrated code held). The figure's caption names the run that made both. The gain falls as RF and IF rise, so the band's far corner, 50 GHz RF against a 34 GHz LO, is its lowest point.
+Conversion gain over the band at tt and slow_hot, LO at −6 dBm. The lines are the model with each corner's parameters at that corner's temperature, one line for each IF of 8, 10, 12, 14 and 16 GHz over the RF that keeps the LO within 27 to 34 GHz. The squares are the transistors with the extracted core and buffer at 42 GHz RF and 12 GHz IF (convert, calibrated), and the diamonds at 50 GHz RF and 16 GHz IF (band_edge, the corner's calibrated code held), all from the CI run of 61663a0. The gain falls as RF and IF rise, so the band's far corner, 50 GHz RF against a 34 GHz LO, is its lowest point: 7.22 dB at tt and 5.17 dB at slow_hot on the transistors, where the model reads 7.44 and 5.30 dB.
 
 ![Conversion gain over LO power](figures/gain_over_lo_power.png)
 
-Conversion gain over LO power at tt, 42 GHz RF and 12 GHz IF: the model with the parameters of the CI run of 8cfb7c1. The gain falls by 0.2 dB from −6 to −12 dBm.
+Conversion gain over LO power at tt, 42 GHz RF and 12 GHz IF: the model with the parameters of the CI run of 61663a0. The gain falls by 0.2 dB from −6 to −12 dBm.
 
 ![IF output over RF input](figures/output_over_input.png)
 
-IF output power over RF input power at tt, 50 GHz RF and 34 GHz LO, with the 1 dB compression point: the model with the parameters of the CI run of 8cfb7c1.
+IF output power over RF input power at tt, 50 GHz RF and 34 GHz LO, with the 1 dB compression point: the model with the parameters of the CI run of 61663a0.
 
 ![LO-to-IF isolation of the mismatch samples](figures/isolation_samples.png)
 
-LO-to-IF isolation of the 20 fixed-seed mismatch samples at tt, transistors with the extracted core, CI run of 8cfb7c1.
+LO-to-IF isolation of the 20 fixed-seed mismatch samples at tt, transistors with the extracted core and buffer, CI run of 61663a0.
 
 ![The drawn mixer core](figures/core_layout.png)
 
-The drawn mixer_core, from the GDS of `make gds` (layout/plot.py): loads at the top, the quad's common-centroid cross, the transconductor row with RF from the west, the tail bars and the bridge MIM at the bottom. doc/layout.md describes it.
+The drawn mixer_core, from the GDS of `make gds` (layout/plot.py): loads at the top, the quad's common-centroid cross, the transconductor row with a bypass MIM over each degeneration unit, the base stoppers where RF enters from the west, the tail bars and the bridge MIM at the bottom. doc/layout.md describes it and the drawn IF buffer (doc/figures/buffer_layout.png).
 
-The plots are made by `make datasheet-figures RUN='CI run of 8cfb7c1' POINTS='8:8.49 12:7.86 16:7.01'` after a `make signoff` run, which calls measure/figures.py and takes each corner's temperature from signoff/dowqcal.limits.toml; the layout picture by `make layout-figure`. The band map needs a run that holds band_edge, so it is made with the next CI run.
+The plots are made by `make datasheet-figures RUN='CI run of 61663a0' POINTS='8:8.85 12:8.30 16:7.53' SIGNOFF_RUN=...` from the CI run's build/signoff/dowqcal/spec, which calls measure/figures.py and takes each corner's temperature from signoff/dowqcal.limits.toml; the layout pictures by `make layout-figure`.

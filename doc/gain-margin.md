@@ -78,7 +78,7 @@ The calibrated gain sits above the ideal-tail gain by 0.08 dB at tt and 0.19 dB 
 
 ## Result
 
-The figures of this section come from the runs named above until the CI run replaces them in the README. On the extracted signal path (mixer_core, replica and if_buffer drawn) the calibrated gain is 8.30 dB at tt, 7.17 at slow_cold, 6.87 at slow_hot and 9.24 at fast_cold: 1.42 dB of spread against the project's 1.5 dB and the specification's 2 dB, and slow_hot 1.87 dB above the 5 dB row, where it was 0.92 dB. With the code held at 11 the spread is 1.51 dB.
+The figures of this section come from the CI run of commit 61663a0, whose cells are those of e1fe506. On the extracted signal path (mixer_core, replica and if_buffer drawn) the calibrated gain is 8.30 dB at tt, 7.17 at slow_cold, 6.87 at slow_hot and 9.24 at fast_cold: 1.42 dB of spread against the project's 1.5 dB and the specification's 2 dB, and slow_hot 1.87 dB above the 5 dB row, where it was 0.92 dB. With the code held at 11 the spread is 1.51 dB.
 
 ## Earlier designs
 

@@ -87,37 +87,37 @@ The model bench (`model` in signoff/dowqcal.toml, `make model-bench CORNER=...`)
 | 2 | benches/model_core.sp: the macro's analog blocks at that code, en high | i_tail (both tail meters), r_load (core load drop over half of i_tail), buffer_current (the weaker follower tail), rf_gain and lo_gain's port part (base over EMF, AC at 35 to 50 and 27 to 34 GHz), f_pole (the output node's impedance, buffer and load attached), buffer_gain and buffer_rout (at 12 GHz with the load resistor opened, the follower's EMF and its output impedance) |
 | 3 | benches/model_transconductance.sp: the core with its outputs held and the LO steered 0.3 V, run twice | r_emitter from the pair's DC slope with the two tails joined, as the bridge joins them at RF; the pair's roll-off from that slope to 35 to 50 GHz with the core as drawn |
 
-r_emitter is 1/g − 2v_T/i_tail, with g the pair's DC transconductance. It holds the rsil units, the HBTs' own emitter resistance and the wiring, about 20 Ω a side at tt against the 12.5 Ω of the four 50 Ω units. The pair's transconductance falls from its DC slope by a third at 42 GHz, through the bases, the bridge and the quad's emitter node. That loss comes in ahead of the tanh as part of rf_gain and rf_pole, which are fitted to the product of the ports' division and the roll-off, so the tanh sees the base voltage that would give the pair's RF current at DC. Folding the loss into r_emitter instead would have given it about 22 Ω at tt and a tanh that compresses later than the pair does. Each of rf_gain, rf_pole, lo_gain and lo_pole is a least-squares fit of one pole to the magnitudes in 1/|a|², so a ratio that does not fall with frequency gives a pole at 10 THz.
+r_emitter is 1/g − 2v_T/i_tail, with g the pair's DC transconductance. It holds the rsil units, the HBTs' own emitter resistance and the wiring, about 20 Ω a side at tt against the 12.5 Ω of the four 50 Ω units. The MIM across each unit carries no DC, so r_emitter keeps the units' full value while the degeneration at 42 GHz is smaller; the pair's RF transconductance against its DC slope, through the stoppers, the bases, the bypass, the bridge and the quad's emitter node, goes into rf_gain and rf_pole. That loss comes in ahead of the tanh as part of rf_gain and rf_pole, which are fitted to the product of the ports' division and the roll-off, so the tanh sees the base voltage that would give the pair's RF current at DC. Folding the loss into r_emitter instead would have given it about 22 Ω at tt and a tanh that compresses later than the pair does. Each of rf_gain, rf_pole, lo_gain and lo_pole is a least-squares fit of one pole to the magnitudes in 1/|a|², so a ratio that does not fall with frequency gives a pole at 10 THz.
 
 The bench writes parameters.json into its run folder and prints each parameter as parameter_NAME beside the four figures. The three decks take about 10 s and the sweep about 10 s at one corner.
 
 ## Agreement with the transistors
 
-The model's gain at 42 GHz RF, 30 GHz LO at −6 dBm and 12 GHz IF against the transistors' conv_gain, both from the CI run of 8cfb7c1 (`signoff run signoff/dowqcal.toml`). The transistors' figure is the whole macro with the extracted core, calibrated by the logic. The goal model_agreement_db holds the typical corner to 1 dB. The other corners are printed by the same run and judged by nothing.
+The model's gain at 42 GHz RF, 30 GHz LO at −6 dBm and 12 GHz IF against the transistors' conv_gain, both from the CI run of 61663a0 (`signoff run signoff/dowqcal.toml`). The transistors' figure is the whole macro with the extracted core and buffer, calibrated by the logic. The model bench's own trim run settles on code 13 at fast_cold, where the search of calibrate ends on 14, so the model's fast_cold parameters sit one code below the transistors'. The goal model_agreement_db holds the typical corner to 1 dB. The other corners are printed by the same run and judged by nothing.
 
 | Corner | Code | Model gain (dB) | Transistor gain (dB) | Model − transistors (dB) |
 |---|---|---|---|---|
-| tt | 11 | 8.07 | 7.87 | 0.20 |
-| slow_cold | 17 | 7.15 | 6.80 | 0.35 |
-| slow_hot | 9 | 5.98 | 5.92 | 0.06 |
-| fast_cold | 13 | 9.45 | 9.24 | 0.20 |
+| tt | 11 | 8.47 | 8.30 | 0.17 |
+| slow_cold | 17 | 7.47 | 7.17 | 0.30 |
+| slow_hot | 9 | 6.84 | 6.87 | −0.03 |
+| fast_cold | 13 (14 for the transistors) | 9.45 | 9.24 | 0.21 |
 
-Over the IF band at tt, with LO at 30 GHz and the RF tone moved, the transistors' figures come from convert_fixed (code 11 held, no calibration) by `make model-band` on the sources of fb6a2d5, whose cells and convert_fixed bench are those of 8cfb7c1, and the model's from `python3 -m measure.model curves` with the parameters of the CI run of 8cfb7c1 at tt.
+Over the IF band at tt, with LO at 30 GHz and the RF tone moved, the transistors' figures come from convert_fixed (code 11 held, no calibration) by `make model-band` on commit e1fe506, whose cells are those of 61663a0, and from the CI run at 12 GHz, and the model's from the curve of measure/figures.py with the parameters of the CI run of 61663a0 at tt.
 
 | IF (GHz) | Model gain (dB) | Transistor gain (dB) | Model − transistors (dB) |
 |---|---|---|---|
-| 8 | 8.79 | 8.49 | 0.30 |
-| 12 | 8.07 | 7.86 | 0.21 |
-| 16 | 7.22 | 7.01 | 0.21 |
+| 8 | 9.15 | 8.85 | 0.30 |
+| 12 | 8.47 | 8.30 | 0.17 |
+| 16 | 7.68 | 7.53 | 0.15 |
 
-At the band's far edge, 50 GHz RF against a 34 GHz LO at −6 dBm and 16 GHz IF, the transistors' figures come from band_edge (the corner's calibrated code held, no calibration) by `signoff sim signoff/dowqcal.toml band_edge` on commit 43ba1c4, and the model's from the band map of measure/figures.py with the parameters of `signoff sim signoff/dowqcal.toml model --corner tt,slow_hot` on commit c03d22e, whose model benches are those of 43ba1c4.
+At the band's far edge, 50 GHz RF against a 34 GHz LO at −6 dBm and 16 GHz IF, the transistors' figures come from band_edge (the corner's calibrated code held, no calibration) and the model's from the band map of measure/figures.py, both with the CI run of 61663a0.
 
 | Corner | Code | Model gain (dB) | Transistor gain (dB) | Model − transistors (dB) |
 |---|---|---|---|---|
-| tt | 11 | 7.00 | 6.74 | 0.26 |
-| slow_hot | 9 | 4.41 | 4.20 | 0.21 |
+| tt | 11 | 7.44 | 7.22 | 0.22 |
+| slow_hot | 9 | 5.30 | 5.17 | 0.13 |
 
-The model reads 0.06 to 0.35 dB high at every corner and 0.2 to 0.3 dB across the band. No run has split the difference into its causes. A likely share is the LO's tanh, a switch that commutes in no time, while the quad at 30 GHz spends part of each period with both devices of a pair conducting, and its emitter node's capacitance takes some of the RF current while it does. The model's p1db_in_dbm comes from the tanh's compression with the measured degeneration. No transistor run has measured the compression point. A degenerated pair compresses later than a tanh with the same small-signal slope, so the model's −12.1 to −13.6 dBm is expected to lie below the transistors' figure, not above it.
+The model reads −0.03 to 0.30 dB from the transistors at every corner and 0.15 to 0.30 dB across the band. No run has split the difference into its causes. A likely share is the LO's tanh, a switch that commutes in no time, while the quad at 30 GHz spends part of each period with both devices of a pair conducting, and its emitter node's capacitance takes some of the RF current while it does. The model's p1db_in_dbm comes from the tanh's compression with the measured degeneration. No transistor run has measured the compression point. A degenerated pair compresses later than a tanh with the same small-signal slope, so the model's −12.2 to −13.2 dBm is expected to lie below the transistors' figure, not above it. The bypass lowers the transistors' degeneration at 50 GHz below the DC value that the tanh takes, which moves their compression the other way; no run has measured by how much.
 
 ## What the model leaves out
 
