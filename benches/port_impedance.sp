@@ -1,31 +1,34 @@
-port impedance over frequency with the trimmed tail
+port impedance of the macro at its calibrated code
 
-* Core, buffer and bias on the ideal tail trimmed to 400 mV, as core_gain runs
-* them. Each port is read alone, with a test current and without its own source
-* or load, while the other ports sit on theirs. A differential real part that
-* stays positive from 1 to 300 GHz means the port is passive in the mode that
-* its 100 ohm differential source or load drives, so no such termination can
-* make the macro oscillate; the bypassed degeneration makes the RF bases
-* regenerative. The common-mode real parts are printed: the quad is a follower
-* into its emitter nodes' capacitance for the LO's common mode, and the ideal
-* tails leave the transconductors' emitters free for the RF's, so both read
-* negative, and each port needs a resistive common-mode termination.
+* The whole macro on DC supplies, the DAC's own tails at the code that
+* calibration picks at the corner, held from the code table with en high, and
+* the clock stopped. Each differential port is read alone with a test current,
+* without its own source or load, while the other ports sit on theirs; a
+* positive real part from 1 to 300 GHz means that no termination of that mode
+* can make the port oscillate. The RF and LO common modes meet at the quad's
+* emitters, so they are read as one two-port from two runs with both sources
+* open, and the two-port must be passive: common_passivity_min_ohm is the least
+* eigenvalue of the Hermitian part of its impedance matrix, which is at least 0
+* exactly when Re Z11, Re Z22 and 4 Re Z11 Re Z22 - |Z12 + Z21*|^2 are.
 .include cells/dowqcal.spice
-.include benches/lib/core_fixture.spice
+.include benches/lib/calibrated_code.spice
+.include benches/lib/fixed_code.spice
+.include benches/lib/ac_ports.spice
 .include benches/lib/if_load.spice
 
-* the IF run to the followers, as in the macro
-xrun if_p if_n 0 if_run
+* code and enable held from the operating point on
+* After the fixture, since the last .param of a name wins.
+.param ramp=1n enable_at=1n held_from_start=1
 
-* ports on 50 ohm and DC blocks
-rrf_p rf_p rf_feed_p 50
-rrf_n rf_n rf_feed_n 50
-rlo_p lo_p lo_feed_p 50
-rlo_n lo_n lo_feed_n 50
-crf_p rf_feed_p 0 2p
-crf_n rf_feed_n 0 2p
-clo_p lo_feed_p 0 2p
-clo_n lo_feed_n 0 2p
+* DC supplies and reference, clock held low
+vsupply vdd 0 {vdd}
+vlow vdd_lv 0 {vdd_lv}
+vreference reference_source 0 1.2
+rreference reference_source vref 100
+vclock clock_in 0 0
+xclock_buffer clk clock_in vdd_lv 0 sg13g2_buf_4
+
+xdut vdd vdd_lv 0 rf_p rf_n lo_p lo_n out_p out_n vref clk code4 code3 code2 code1 code0 en comp dowqcal
 
 * test currents
 irf_p 0 rf_p dc 0 ac 0
@@ -36,11 +39,64 @@ iout_p 0 out_p dc 0 ac 0
 iout_n 0 out_n dc 0 ac 0
 
 .control
-* Each port is driven with 0.5 A into one pin and out of the other, so its
-* differential impedance is twice v_p - v_n; then with 0.5 A into each pin, so
-* its common-mode impedance, both pins against ground, is (v_p + v_n) / 2.
+* A common-mode run drives 0.5 A into each pin of a port, so the port's
+* common-mode impedance, both pins against ground, is (v_p + v_n) / 2. A
+* differential run drives 0.5 A into one pin and out of the other, so the
+* impedance is twice v_p - v_n.
 
-* RF port without its source
+* operating point and the code it holds
+op
+let tail_v = v(xdut.tail_p)
+echo "tail_v = $&tail_v"
+let half = v(vdd_lv) / 2
+let code_nodes = 16 * (v(code4) gt half) + 8 * (v(code3) gt half) + 4 * (v(code2) gt half) + 2 * (v(code1) gt half) + (v(code0) gt half)
+echo "code_nodes = $&code_nodes"
+
+* RF common mode, both sources open
+alter rrf_p = 1e12
+alter rrf_n = 1e12
+alter rlo_p = 1e12
+alter rlo_n = 1e12
+alter @irf_p[acmag] = 0.5
+alter @irf_n[acmag] = 0.5
+ac dec 50 1g 300g
+let z11 = (v(rf_p) + v(rf_n)) / 2
+let z21 = (v(lo_p) + v(lo_n)) / 2
+let resistance = real(z11)
+meas ac rf_common_min_ohm min resistance
+meas ac rf_common_min_at_hz min_at resistance
+alter @irf_p[acmag] = 0
+alter @irf_n[acmag] = 0
+
+* LO common mode, both sources open
+* The two-port comes from this run and the first, which must be the deck's
+* first AC run: a vector of another plot is reached by the plot's name, and a
+* missing z11 in ac1 stops the run with an error.
+alter @ilo_p[acmag] = 0.5
+alter @ilo_n[acmag] = 0.5
+ac dec 50 1g 300g
+let z12 = (v(rf_p) + v(rf_n)) / 2
+let z22 = (v(lo_p) + v(lo_n)) / 2
+let resistance = real(z22)
+meas ac lo_common_min_ohm min resistance
+meas ac lo_common_min_at_hz min_at resistance
+alter @ilo_p[acmag] = 0
+alter @ilo_n[acmag] = 0
+
+* common-mode two-port
+let r11 = real(ac1.z11)
+let r22 = real(z22)
+let coupling = (z12 + conj(ac1.z21)) / 2
+let spread = (r11 - r22) / 2
+let least = (r11 + r22) / 2 - sqrt(spread * spread + real(coupling * conj(coupling)))
+meas ac common_passivity_min_ohm min least
+meas ac common_passivity_min_at_hz min_at least
+alter rrf_p = 50
+alter rrf_n = 50
+alter rlo_p = 50
+alter rlo_n = 50
+
+* RF port, differential, without its source
 alter rrf_p = 1e12
 alter rrf_n = 1e12
 alter @irf_p[acmag] = 0.5
@@ -48,16 +104,12 @@ alter @irf_n[acmag] = -0.5
 ac dec 50 1g 300g
 let resistance = 2 * real(v(rf_p) - v(rf_n))
 meas ac rf_rin_min_ohm min resistance
-alter @irf_n[acmag] = 0.5
-ac dec 50 1g 300g
-let resistance = real(v(rf_p) + v(rf_n)) / 2
-meas ac rf_common_min_ohm min resistance
 alter @irf_p[acmag] = 0
 alter @irf_n[acmag] = 0
 alter rrf_p = 50
 alter rrf_n = 50
 
-* LO port without its source
+* LO port, differential, without its source
 alter rlo_p = 1e12
 alter rlo_n = 1e12
 alter @ilo_p[acmag] = 0.5
@@ -65,10 +117,6 @@ alter @ilo_n[acmag] = -0.5
 ac dec 50 1g 300g
 let resistance = 2 * real(v(lo_p) - v(lo_n))
 meas ac lo_rin_min_ohm min resistance
-alter @ilo_n[acmag] = 0.5
-ac dec 50 1g 300g
-let resistance = real(v(lo_p) + v(lo_n)) / 2
-meas ac lo_common_min_ohm min resistance
 alter @ilo_p[acmag] = 0
 alter @ilo_n[acmag] = 0
 alter rlo_p = 50
@@ -85,7 +133,6 @@ alter @iout_n[acmag] = 0.5
 ac dec 50 1g 300g
 let resistance = real(v(out_p) + v(out_n)) / 2
 meas ac out_common_min_ohm min resistance
-
 .endc
 
 .end

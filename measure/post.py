@@ -31,9 +31,18 @@ def check_table_corner(folder, log):
     return code
 
 
+def code_nodes(text):
+    """The code that an AC deck read off its code nodes, from its one 'code_nodes = N' line."""
+    found = re.findall(r"(?m)^code_nodes = (\d+)\s*$", text)
+    if len(found) != 1:
+        raise mixer.MeasureError(f"the run log holds {len(found)} code_nodes lines, not one")
+    return int(found[0])
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.post")
-    parser.add_argument("kind", choices=["convert", "isolation", "stages"])
+    parser.add_argument("kind", choices=["convert", "isolation", "stages", "held"],
+                        help="held checks an AC deck's code table row and code nodes, and reads no raw file")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."),
                         help="run folder holding the raw file and the netlists (default: $SIGNOFF_DIR)")
     parser.add_argument("--raw", default="bench.raw")
@@ -61,6 +70,15 @@ def main(arguments=None):
 
     try:
         table_code = check_table_corner(options.folder, options.log) if options.table_corner else None
+        if options.kind == "held":
+            if table_code is None:
+                raise mixer.MeasureError("held needs --table-corner")
+            with open(os.path.join(options.folder, options.log)) as handle:
+                held = code_nodes(handle.read())
+            if held != table_code:
+                raise mixer.MeasureError(f"the code nodes hold {held} at the operating point, not the table's {table_code}")
+            print(f"post: the code nodes hold {held}")
+            return 0
 
         path = os.path.join(options.folder, options.raw)
         print(f"post: reading {path}")

@@ -1,4 +1,4 @@
-"""Tests of the band_edge deck's code table and its corner check."""
+"""Tests of the calibrated-code table that the held-code benches share, and of its corner check."""
 
 import re
 import subprocess
@@ -13,8 +13,10 @@ from test_measure import sine_run, write_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-DECK = ROOT / "benches" / "band_edge.sp"
+TABLE = ROOT / "benches" / "lib" / "calibrated_code.spice"
 LIMITS = ROOT / "signoff" / "dowqcal.limits.toml"
+CROSSINGS = ROOT / "crossings" / "crossings.toml"
+HELD_CODE_BENCHES = [ROOT / "benches" / "band_edge.sp", ROOT / "benches" / "port_impedance.sp"]
 
 
 def limit_corners():
@@ -22,11 +24,24 @@ def limit_corners():
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
 
 
+def crossing_corners():
+    with open(CROSSINGS, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def all_corners():
+    """Every corner and crossing with its supply, temperature and crossing number."""
+    corners = {name: (entry["vdd"], entry["temp"], 0) for name, entry in limit_corners().items()}
+    for name, entry in crossing_corners().items():
+        corners[name] = (entry["vdd"], entry["temp"], entry["params"]["crossing"])
+    return corners
+
+
 def table_block():
-    """The deck's .csparam line and the control block that holds the code table."""
-    text = DECK.read_text()
-    found = re.findall(r"(?ms)^\.csparam table_vdd=.*?^\.endc$", text)
-    assert len(found) == 1, "the deck must hold one code table block"
+    """The table's parameter lines and the control block that holds the code table."""
+    text = TABLE.read_text()
+    found = re.findall(r"(?ms)^\.param crossing=0$.*?^\.endc$", text)
+    assert len(found) == 1, "the table file must hold one code table block"
     return found[0]
 
 
@@ -39,11 +54,11 @@ def table_codes():
     return dict(zip(names, (int(code) for code in codes)))
 
 
-def run_table(tmp_path, vdd, temperature):
-    """Run the table block in a small circuit at vdd and temperature; the held code is v(code)."""
+def run_table(tmp_path, vdd, temperature, crossing=0):
+    """Run the table block in a small circuit at vdd, temperature and crossing; the held code is v(code)."""
     deck = tmp_path / "table.sp"
     deck.write_text("\n".join([
-        "band edge code table",
+        "calibrated code table",
         ".param fixed_code=0",
         "vcode code 0 {fixed_code}",
         "rcode code 0 1k",
@@ -53,6 +68,7 @@ def run_table(tmp_path, vdd, temperature):
         "print v(code)",
         ".endc",
         f".param vdd={vdd}",
+        f".param crossing={crossing}",
         f".temp {temperature}",
         ".end",
     ]) + "\n")
@@ -66,18 +82,28 @@ def held_code(output):
     return None if match is None else float(match.group(1))
 
 
-def test_table_has_a_row_for_every_corner():
+def test_table_has_a_row_for_every_corner_and_crossing():
     codes = table_codes()
-    print(f"band_edge: table rows {codes}")
-    assert sorted(codes) == sorted(limit_corners())
+    print(f"code table: rows {codes}")
+    assert sorted(codes) == sorted(all_corners())
     assert all(0 <= code <= 31 for code in codes.values())
 
 
-@pytest.mark.parametrize("corner", sorted(limit_corners()))
+def test_held_code_benches_include_the_table_before_their_analysis():
+    for deck in HELD_CODE_BENCHES:
+        text = deck.read_text()
+        print(f"code table: {deck.name}")
+        assert text.count(".include benches/lib/calibrated_code.spice") == 1
+        table_at = text.index(".include benches/lib/calibrated_code.spice")
+        assert ".control" not in text[:table_at]
+        assert "held_code_convert.spice" not in text[:table_at]
+
+
+@pytest.mark.parametrize("corner", sorted(all_corners()))
 def test_each_corner_holds_its_own_code(tmp_path, corner):
-    entry = limit_corners()[corner]
-    status, output = run_table(tmp_path, entry["vdd"], entry["temp"])
-    print(f"band_edge: {corner} at {entry['vdd']} V and {entry['temp']} C")
+    vdd, temperature, crossing = all_corners()[corner]
+    status, output = run_table(tmp_path, vdd, temperature, crossing)
+    print(f"code table: {corner} at {vdd} V, {temperature} C, crossing {crossing}")
     assert status == 0, output
     assert f"code table: corner {corner}, code {table_codes()[corner]}" in output
     assert f"code = {table_codes()[corner]}" in output
@@ -85,12 +111,13 @@ def test_each_corner_holds_its_own_code(tmp_path, corner):
     assert post.table_row(output) == (corner, table_codes()[corner])
 
 
-@pytest.mark.parametrize("vdd, temperature", [(3.3, 50), (3.0, 27), (3.15, 27), (3.45, 85)])
-def test_unknown_corner_stops_the_run(tmp_path, vdd, temperature):
-    status, output = run_table(tmp_path, vdd, temperature)
-    print(f"band_edge: unknown corner {vdd} V, {temperature} C, exit status {status}")
+@pytest.mark.parametrize("vdd, temperature, crossing", [(3.3, 50, 0), (3.0, 27, 0), (3.15, 27, 0), (3.45, 85, 0),
+                                                        (3.3, 27, 1), (3.45, -20, 9)])
+def test_unknown_corner_stops_the_run(tmp_path, vdd, temperature, crossing):
+    status, output = run_table(tmp_path, vdd, temperature, crossing)
+    print(f"code table: unknown corner {vdd} V, {temperature} C, crossing {crossing}, exit status {status}")
     assert status != 0
-    assert re.search(r"(?m)^error: band_edge: 0 rows of the code table match", output)
+    assert re.search(r"(?m)^error: calibrated code: 0 rows of the code table match", output)
     assert "code =" not in output
     assert held_code(output) is None
 
@@ -169,3 +196,32 @@ def test_post_checks_the_row_before_reading_the_raw_file(tmp_path, monkeypatch, 
     captured = capsys.readouterr()
     assert "the code table's row is that of tt" in captured.out
     assert "cannot read raw file" in captured.err
+
+
+@pytest.mark.parametrize("held, table", [(11, 11), (11, 12), (14, 11)])
+def test_post_holds_an_ac_decks_code_nodes_to_the_table(tmp_path, monkeypatch, capsys, held, table):
+    (tmp_path / "run.log").write_text(f"code table: corner tt, code {table}\ncode = {table}\ncode_nodes = {held}\n")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    status = post.main(["held", "--folder", str(tmp_path), "--table-corner"])
+    captured = capsys.readouterr()
+    print(f"code table: AC deck with code nodes {held}, table {table}, exit status {status}")
+    if held == table:
+        assert status == 0
+        assert f"the code nodes hold {held}" in captured.out
+    else:
+        assert status == 1
+        assert f"the code nodes hold {held} at the operating point, not the table's {table}" in captured.err
+
+
+@pytest.mark.parametrize("lines", ["", "code_nodes = 11\ncode_nodes = 11\n", "code_nodes = eleven\n"])
+def test_post_needs_one_code_nodes_line(tmp_path, monkeypatch, capsys, lines):
+    (tmp_path / "run.log").write_text("code table: corner tt, code 11\n" + lines)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert post.main(["held", "--folder", str(tmp_path), "--table-corner"]) == 1
+    assert "code_nodes lines, not one" in capsys.readouterr().err
+
+
+def test_post_held_needs_the_table_check(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("code table: corner tt, code 11\ncode_nodes = 11\n")
+    assert post.main(["held", "--folder", str(tmp_path)]) == 1
+    assert "held needs --table-corner" in capsys.readouterr().err
