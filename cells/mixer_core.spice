@@ -90,19 +90,19 @@ xren3 en3 tail_n vss rsil w={unit_w} l={unit_l}
 xren4 en4 tail_n vss rsil w={unit_w} l={unit_l}
 
 * degeneration bypass
-* 45 fF MIM across each unit, top plate on the tail. At 42 GHz it takes the
-* emitter impedance down most where rsil is highest (85 C, wcs), so the RF
-* transconductance rises where the trimmed current and the IF pole fall; the
-* spread from tt to slow_hot falls by 0.4 dB. A larger bypass made the base's
-* negative resistance too large for the stoppers above.
-xcbypass_p1 tail_p ep1 cap_cmim w=3.6e-6 l=8.3e-6
-xcbypass_p2 tail_p ep2 cap_cmim w=3.6e-6 l=8.3e-6
-xcbypass_p3 tail_p ep3 cap_cmim w=3.6e-6 l=8.3e-6
-xcbypass_p4 tail_p ep4 cap_cmim w=3.6e-6 l=8.3e-6
-xcbypass_n1 tail_n en1 cap_cmim w=3.6e-6 l=8.3e-6
-xcbypass_n2 tail_n en2 cap_cmim w=3.6e-6 l=8.3e-6
-xcbypass_n3 tail_n en3 cap_cmim w=3.6e-6 l=8.3e-6
-xcbypass_n4 tail_n en4 cap_cmim w=3.6e-6 l=8.3e-6
+* 39 fF MIM between the emitters of each neighbouring p and n pair, top plate
+* first. Across the two sides it acts on the differential RF only, so the RF and
+* LO common modes see the plain rsil degeneration, which a bypass to the tails
+* made regenerative. 39 fF across a pair is 78 fF to the virtual ground per
+* emitter, which pays back at the band's far edge the gain that the inputs'
+* common-mode damping takes. Each 3 fF more adds about 0.08 dB there at
+* slow_hot and 0.025 dB to the spread from tt, which 39 fF keeps under 1.5 dB.
+* Each side carries two bottom plates, whose substrate capacitance is their own
+* net's.
+xcbypass1 en1 ep1 cap_cmim w=3.6e-6 l=7.05e-6
+xcbypass2 ep2 en2 cap_cmim w=3.6e-6 l=7.05e-6
+xcbypass3 en3 ep3 cap_cmim w=3.6e-6 l=7.05e-6
+xcbypass4 ep4 en4 cap_cmim w=3.6e-6 l=7.05e-6
 
 * tail bridge
 * 1 pF MIM, 3.8 ohm at 42 GHz against 39 ohm of emitter impedance, so the RF

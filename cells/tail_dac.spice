@@ -65,6 +65,17 @@ xswitch_rep_b4 rep_b4 code4 rep_common vss sg13_lv_nmos w=128u l=0.13u ng=32 as=
 * an eighth of the core's, so that the replica sees the same drop
 xenable_rep rep_common vdd_lv vss vss sg13_lv_nmos w=256u l=0.13u ng=64 as=49.84p ad=48.64p ps=288.9u pd=280.3u
 
+* common-mode tail damping
+* In common mode the core's transconductors are followers into this DAC's
+* drain capacitance, which makes the RF bases regenerative. 6.9 ohm of rsil to
+* vss behind 2 pF on each tail makes their emitter load resistive from a few
+* GHz up; the 1 pF bridge holds the two tails together for the differential
+* RF, so the dampers carry common-mode current only and no DC.
+xrdamp_p tail_p damp_p vss rsil w=4e-6 l=2.66e-6
+xcdamp_p damp_p vss cap_cmim w=36.5e-6 l=36.5e-6
+xrdamp_n tail_n damp_n vss rsil w=4e-6 l=2.66e-6
+xcdamp_n damp_n vss cap_cmim w=36.5e-6 l=36.5e-6
+
 * estimated wire loads
 cw_tail_p tail_p vss 30f
 cw_tail_n tail_n vss 30f
@@ -78,5 +89,7 @@ cw_code2 code2 vss 15f
 cw_code1 code1 vss 12f
 cw_code0 code0 vss 10f
 cw_en en vss 40f
+cw_damp_p damp_p vss 10f
+cw_damp_n damp_n vss 10f
 
 .ends tail_dac

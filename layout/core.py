@@ -27,7 +27,7 @@ LOAD_UNITS = 6              # units in each load string
 LOAD_STRINGS_PER_SIDE = 3
 REPLICA_LOAD_UNITS = 8
 BRIDGE_SIDE = 25.8          # cap_cmim w and l, um
-BYPASS = (3.6, 8.3)         # cap_cmim w and l across each degeneration unit, um (45 fF)
+BYPASS = (3.6, 7.05)        # cap_cmim w and l between the emitters of each p and n pair, um (39 fF)
 STOPPER = (24.0, 0.5)       # rppd w and l of each base stopper, um (8.3 ohm)
 EMITTER_LIMIT_OHM = 1.0
 
@@ -125,7 +125,7 @@ def check_schematics(folder):
             if not given or any(abs(float(number) * 1e6 - value) > 1e-6 for number in given):
                 fail(f"{path} gives the rsil unit {key} {sorted(set(given))} and this script draws {value} um")
     core = (folder / "mixer_core.spice").read_text()
-    drawn = {"cap_cmim": [(BRIDGE_SIDE, BRIDGE_SIDE)] + [BYPASS] * (2 * TRANSCONDUCTORS_PER_SIDE),
+    drawn = {"cap_cmim": [(BRIDGE_SIDE, BRIDGE_SIDE)] + [BYPASS] * TRANSCONDUCTORS_PER_SIDE,
              "rppd": [STOPPER] * 2}
     for model, sizes in drawn.items():
         given = re.findall(rf"{model}\s+w\s*=\s*([\d.e+-]+)\s+l\s*=\s*([\d.e+-]+)", core)
@@ -272,43 +272,45 @@ def row_pattern(count):
     return best[1]
 
 
-BYPASS_FINGER = 2.52        # TopMetal1 from a bypass top plate to its tail bar, as wide as the plate, so no notch
-TM1_SPACE = 1.64            # TopMetal1 space, TM1.b
+TM1_SPACE = 1.64            # TopMetal1 width and space, TM1.a and TM1.b
 BYPASS_PLATE = 0.6          # the PCell's Metal5 beyond the MIM
-BYPASS_TOP_PLATE = (0.54, 0.37, 3.06, 7.93)   # the PCell's TopMetal1, from the MIM's corner
+LEG_STACK = (-1.9, -1.0)    # Metal2 to Metal5 stack on an emitter leg, y
+NECK_STACK = (-7.05, -6.75) # Metal1 to Metal5 stack on a neck, y, 0.8 um south of the RF lines
+NECK_PAD = 1.3              # the stack's width at the neck's east edge, 0.5 um clear of a MIM plate (Mn.e)
 STOPPER_PAD = (0.02, STOPPER[0] - 0.02)         # the rppd PCell's Metal1 pads in x, from its body
 STOPPER_PADS = {"bottom": (-0.43, -0.13), "top": (0.63, 0.93)}
 
 
-def pieces(x1, x2, gaps, narrowest=TM1_SPACE):
-    """The parts of x1..x2 outside the gaps, leaving out any narrower than narrowest (TM1.a)."""
-    found, start = [], x1
-    for low, high in sorted(gaps) + [(x2, x2)]:
-        if low - start >= narrowest:
-            found.append((start, low))
-        start = max(start, high)
-    return found
+def bypass(drawing, kit, x, target, floor):
+    """The MIM between the emitters of the transconductors at x and target: bottom plate on
+    the leg of the one at x, top plate through TopMetal1 onto the neck of the one at target.
 
-
-def bypass(drawing, kit, x, bar_top, tail_top):
-    """The MIM across the degeneration of the transconductor at x: bottom plate on its emitter leg,
-    top plate on a TopMetal1 finger that ends on tail_top, the (bottom, top) of its tail's TopMetal1.
-
-    The MIM stands over the device's unit and the RF lines, between the tail bars and the
-    device, where no other Metal5 or TopMetal1 runs.
+    The MIM stands over the unit of the device at x, its top plate TM1_SPACE above floor,
+    the top of tail_n's TopMetal1, where no other Metal5 or TopMetal1 runs.
     """
     w, l = BYPASS
-    origin = (x - w / 2, bar_top + 0.6 + BYPASS_PLATE)
+    top = kit.bypass.dbbox_per_layer(drawing.layers["TM1"])
+    origin = (x - w / 2, floor + TM1_SPACE - top.bottom)
     drawing.place(kit.bypass, *origin)
     plate_top = origin[1] + l + BYPASS_PLATE
 
     # bottom plate up to the leg, stack onto its Metal2
-    drawing.box("M5", x - w / 2 - BYPASS_PLATE, plate_top - 0.5, x - LEG_IN, -1.0)
-    drawing.stack("M2", "M5", x - w / 2 - BYPASS_PLATE, -1.9, x - LEG_IN, -1.0)
+    drawing.box("M5", x - w / 2 - BYPASS_PLATE, plate_top - 0.5, x - LEG_IN, LEG_STACK[1])
+    drawing.stack("M2", "M5", x - w / 2 - BYPASS_PLATE, LEG_STACK[0], x - LEG_IN, LEG_STACK[1])
 
-    # top plate down to the tail
-    top_plate_bottom = origin[1] + BYPASS_TOP_PLATE[1]
-    drawing.box("TM1", x - BYPASS_FINGER / 2, tail_top[1] - 1.0, x + BYPASS_FINGER / 2, top_plate_bottom + 1.0)
+    # top plate across to the other neck
+    # The bar stays south of the RF lines and lands on the neck, since a TopMetal1 finger up
+    # to the leg added 0.14 fF to qe_n alone and cost 2.3 dB of feedthrough. Its one
+    # TopVia1 sits at the pad's east end, so that a bar from the east keeps TM1.b to the top
+    # plate of the next MIM.
+    neck = target - (LEG_OUT + LEG_IN) / 2 + NECK / 2
+    span = (neck - NECK_PAD, neck)
+    drawing.stack("M1", "M5", span[0], NECK_STACK[0], span[1], NECK_STACK[1])
+    via = (neck - 0.31, NECK_STACK[0] - 0.3)
+    drawing.box("M5", span[0], via[1] - 0.45, span[1], NECK_STACK[1])
+    drawing.vias("TV1", neck - 0.62, via[1] - 0.31, neck, via[1] + 0.31, upper_enclosure=0.1)
+    drawing.box("TM1", min(origin[0] + top.left, via[0] - TM1_SPACE / 2), via[1] - TM1_SPACE / 2,
+                max(origin[0] + top.right, via[0] + TM1_SPACE / 2), via[1] + TM1_SPACE / 2)
 
 
 def base_stopper(drawing, kit, net, x, line, upper):
@@ -497,18 +499,17 @@ def draw_core(layout, kit, sheets):
     tail_n_top = (bar_top - 3.2, bar_top)
     tail_p_top = (tail_p_band[0], bar_top - 5.0)
 
-    # degeneration bypass; each p-side finger passes a gap in tail_n's TopMetal1
-    gaps = []
-    for x, side in zip(columns, pattern):
-        bypass(drawing, kit, x, bar_top, tail_p_top if side == "p" else tail_n_top)
-        if side == "p":
-            gaps.append((x - BYPASS_FINGER / 2 - TM1_SPACE, x + BYPASS_FINGER / 2 + TM1_SPACE))
-    # the TopMetal1 reaches past the bars to the outermost fingers, the cuts stay over the Metal5
-    reach_east = max(east, columns[-1] + BYPASS_FINGER / 2 + 0.5)
-    for x1, x2 in pieces(west, reach_east, gaps):
-        drawing.box("TM1", x1, tail_n_top[0], x2, tail_n_top[1])
-        if min(x2, east) - max(x1, west) > 1.0:
-            drawing.vias("TV1", max(x1, west), tail_n_top[0], min(x2, east), tail_n_top[1])
+    # degeneration bypass
+    # Each pair's MIM stands over the device farther from the axis, so that the mirror about
+    # the axis swaps the sides of both plates and each side carries two bottom plates.
+    for k in range(0, 2 * count, 2):
+        pair = columns[k:k + 2]
+        if sorted(pattern[k:k + 2]) != ["n", "p"] or pair[0] < 0 < pair[1]:
+            fail(f"the transconductors {k + 1} and {k + 2} of {pattern} are not one p and one n on one side of the axis")
+        outer, inner = pair if pair[0] < 0 else pair[::-1]
+        bypass(drawing, kit, outer, inner, tail_n_top[1])
+    drawing.box("TM1", west, tail_n_top[0], east, tail_n_top[1])
+    drawing.vias("TV1", west, tail_n_top[0], east, tail_n_top[1])
     drawing.box("M3", west, tail_p_band[0], east, tail_p_band[1])
     drawing.box("M4", west, tail_p_band[0], east, tail_p_band[1])
     drawing.vias("V3", west, tail_p_band[0], east, tail_p_band[1])
@@ -539,17 +540,6 @@ def draw_core(layout, kit, sheets):
     # shared tail wiring, each segment counted once for every emitter whose current it carries
     bar_ohm_per_um = {"n": 1 / (5.0 * 3 / sheets["M3"] + 3.2 / sheets["TM1"]),
                       "p": 1 / (5.0 * 2 / sheets["M3"] + 5.4 / sheets["TM1"])}
-    gap_ohm_per_um = 1 / (5.0 * 3 / sheets["M3"])
-
-    def bar_ohm(side, inner, outer, sign):
-        """Resistance of one side's tail bar between inner and outer (distances from the axis)."""
-        ohm = bar_ohm_per_um[side] * (outer - inner)
-        if side == "n":
-            for x1, x2 in gaps:
-                low, high = sorted((sign * x1, sign * x2))
-                covered = max(0.0, min(high, outer) - max(low, inner))
-                ohm += (gap_ohm_per_um - bar_ohm_per_um["n"]) * covered
-        return ohm
     joins = {"n": ("tail_n Metal5 onto the bridge", ["M5"], tail_n_band[0] - cap_m5_top, 2 * half),
              "p": ("tail_p TopMetal1 onto the bridge", ["TM1"], tail_p_top[0] - top_plate, BRIDGE_SIDE - 0.6)}
     reach = {"n": half, "p": BRIDGE_SIDE / 2 - 0.3}
@@ -561,7 +551,7 @@ def draw_core(layout, kit, sheets):
             points = [point for point in points if point >= reach[side]]
             for inner, outer in zip(points, points[1:]):
                 carried = sum(1 for _, other in taps[side] if (other < 0) == (x < 0) and abs(other) >= outer)
-                weighted += carried * bar_ohm(side, inner, outer, -1 if x < 0 else 1)
+                weighted += carried * bar_ohm_per_um[side] * (outer - inner)
             paths[name].parts.append(("tail bar, weighted", weighted))
             what, layers, length, width = joins[side]
             paths[name].wire(what + ", weighted", layers, length, width, weight=count)

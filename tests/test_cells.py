@@ -79,9 +79,11 @@ def test_core_devices_are_separate_instances_on_split_tails():
     bridge = [tokens for tokens in capacitors if sorted(tokens[1:3]) == ["tail_n", "tail_p"]]
     assert len(bridge) == 1
 
-    # one bypass across each degeneration unit, on its own side's tail
-    bypasses = sorted(tuple(tokens[1:3]) for tokens in capacitors if tokens not in bridge)
-    assert bypasses == sorted([("tail_p", f"ep{k}") for k in range(1, 5)] + [("tail_n", f"en{k}") for k in range(1, 5)])
+    # one bypass between the emitters of each p and n pair, none to the tails,
+    # and two bottom plates (the second node) on each side
+    bypasses = [tuple(tokens[1:3]) for tokens in capacitors if tokens not in bridge]
+    assert sorted(tuple(sorted(nodes)) for nodes in bypasses) == [(f"en{k}", f"ep{k}") for k in range(1, 5)]
+    assert sorted(bottom[:2] for _, bottom in bypasses) == ["en", "en", "ep", "ep"]
 
 
 def test_core_bases_sit_behind_their_stoppers():

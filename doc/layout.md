@@ -35,7 +35,7 @@ North is up, the axis of symmetry is x = 0, and y = 0 is the centre line of the 
 | Base lines | -5.95 to -3.65 | base_n (north) and base_p (south) on Metal2, from the stoppers in the west |
 | Base stoppers | -7.0 to -2.6 | rppd 24 by 0.5 um a side at x -58.7 to -34.5, rf_p's below its line and rf_n's above |
 | Degeneration | -13.4 to -6.8 | one unit under each transconductor, west of its centre |
-| Bypass MIMs | -12.3 to -4.0 | cap_cmim 3.6 by 8.3 um over each transconductor's unit, on Metal5 and TopMetal1 |
+| Bypass MIMs | -12.0 to -5.5 | cap_cmim 3.6 by 6.5 um between the emitters of each p and n pair, over the unit of the pair's outer device at x -24.85, -10.65, 10.65 and 24.85, on Metal5 and TopMetal1 |
 | Tail bars | -23.9 to -13.5 | tail_n (north) and tail_p (south), Metal3, Metal4, Metal5 and TopMetal1 |
 | Bridge | -51.5 to -24.5 | cap_cmim 25.8 um square on the axis; tail_p is its TopMetal1 top plate, tail_n its Metal5 bottom plate |
 
@@ -49,7 +49,7 @@ Each transconductor's emitter leaves on a band of Metal1 and Metal2 to the west,
 
 The load strings reach their bars on Metal1 1.9 um wide, the links between units are 1.9 um wide, and each string lands on its bar through 4 by 3 cuts a level.
 
-Each transconductor's degeneration unit is bypassed by a 45 fF MIM that stands over the unit and the base lines, where no other Metal5 or TopMetal1 runs. Its Metal5 bottom plate reaches north to the device's emitter leg and lands on the leg's Metal2 through a stack of Via2 to Via4; its TopMetal1 top plate runs south as a 2.52 um finger, as wide as the plate so that no notch forms (TM1.b), onto its own tail's TopMetal1. The n-side fingers end on tail_n's TopMetal1. The p-side fingers pass through 5.8 um gaps in tail_n's TopMetal1 onto tail_p's, and tail_n's TopMetal1 is left out between two gaps narrower than TM1.a, so tail_n carries its current on Metal3 to Metal5 there; the emitter path count below includes the gaps. The MIMs carry no DC current.
+The degeneration is bypassed between the two sides only. Each pair of neighbouring transconductors, the first and second, third and fourth, fifth and sixth, and seventh and eighth west to east, is one p-side and one n-side device, and a 36 fF MIM joins their two emitters. No MIM goes to the tails, so the RF and LO common modes see the plain rsil degeneration. Each MIM stands over the unit of its pair's outer device, the one farther from the axis, where no other Metal5 or TopMetal1 runs. The bottom plates are therefore on ep1, en2, ep3 and en4, two on each side, and the mirror about the axis swaps the sides of both plates. The Metal5 bottom plate reaches north to the outer device's emitter leg and lands on the leg's Metal2 through a stack of Via2 to Via4. The TopMetal1 top plate runs to the other device of the pair as a bar 1.64 um tall, 0.58 um south of the RF lines, and lands through one TopVia1 on a Metal5 pad over that device's neck, which a stack of Via1 to Via4 joins to the neck's Metal1. A TopMetal1 finger that rose to the leg over the RF lines added 0.14 fF to qe_n and none to qe_p, and the feedthrough, which follows the balance of the two, fell by 2.3 dB at fast_cold, so the whole top-plate route stays south of the RF lines. The MIMs carry no DC current, and tail_n's TopMetal1 runs unbroken along its bar.
 
 The two base stoppers are rppd 24 um wide and 0.5 um long (8.3 ohm) at the west end of the base lines, one pad on its line over the stopper's whole width, the other under the port's Metal2, so the RF ports leave the core on the stoppers' outer pads. rf_n's stopper stands above the two lines and rf_p's below them.
 
@@ -86,12 +86,12 @@ From `signoff extract signoff/core.toml mixer_core`, all capacitors on each node
 |---|---|---|---|
 | if_p, if_n | 14.89, 14.44 | 10 | substrate 8.5 and 7.8, each other 2.77, qe nodes 3.1 each |
 | rf_p, rf_n | 6.94, 6.94 | 8 | substrate 3.8, across the stopper to its base node 2.5 |
-| base_p, base_n | 16.24, 15.80 | 8, as the RF nodes | substrate 6.3 and 5.4, each other 2.77, across the stopper 2.5, emitters 3.6 and 4.4; the stoppers' inner pads and the base lines' 8 um more to reach them |
+| base_p, base_n | 15.95, 15.48 | 8, as the RF nodes | substrate 6.3 and 5.4, each other 2.77, across the stopper 2.5, emitters 3.5 and 4.1; the stoppers' inner pads and the base lines' 8 um more to reach them |
 | lo_p, lo_n | 8.30, 7.69 | 8 | substrate 4.4 and 3.8, each other 1.40, qe nodes 2.2 and 2.1 |
-| qe_p, qe_n | 17.65, 17.88 | 16 | substrate 8.6 and 8.0, each other 2.31, IF nodes 3.1 each, LO nodes 2.3 and 1.9 |
+| qe_p, qe_n | 17.65, 17.83 | 16 | substrate 8.6 and 7.8, each other 2.31, IF nodes 3.1 each, LO nodes 2.3 and 1.9 |
 | qe_p to qe_n | 2.31 | 2 | mostly the two lower strap stretches, which overlap by 0.51 um on Metal2 and Metal4, and the turns |
-| ep1 to ep4, en1 to en4 | 5.4 to 6.4 | none | substrate 2.3 to 2.8 (mostly the bypass MIMs' bottom plates), tails 1.1 to 1.8 |
-| tail_p, tail_n | 92, 100 | none | the tail bars and the bridge plates, 65 of it between the two |
+| ep1 to ep4, en1 to en4 | 5.3 to 6.3 | none | substrate 2.5 to 3.1, the pair's other emitter 0.72 to 0.79 beside the MIM, tails 0.1 to 0.6 |
+| tail_p, tail_n | 83, 91 | none | the tail bars and the bridge plates, 60 of it between the two |
 
 Net LO-to-IF coupling is 0.016 fF on if_p and 0.028 fF on if_n (lo_n against lo_p), within the 0.5 fF of DR14. The RF nodes' budget of 8 fF is held by the row wiring_rf_lo on rf_p, rf_n, base_p and base_n together, since the stopper only splits each RF node in two; the base nodes are twice the budget, which costs level and not spread (doc/gain-margin.md). The IF, qe, qe coupling, base and lo_p figures are still over their budgets: wiring that carries the hot DC current at the kit's limits is three to seven times as wide as the 0.3 um wiring it replaced (see below and doc/failures/layout-qe-coupling.md).
 
@@ -145,14 +145,14 @@ The check covers the wiring the script draws. It leaves out the kit's own cells:
 
 | Row | Figure | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| core_feedthrough | LO-to-IF feedthrough at 30 GHz, no mismatch, extracted (dB) | at least 50 | 57.7 | 58.7 | 62.2 | 56.3 |
+| core_feedthrough | LO-to-IF feedthrough at 30 GHz, no mismatch, extracted (dB) | at least 50 | 55.4 | 57.0 | 59.0 | 54.3 |
 | wiring_if | larger of if_p and if_n (fF) | at most 10 | 14.89 (fails) |  |  |  |
-| wiring_rf_lo | largest of rf_p, rf_n, lo_p, lo_n (fF) | at most 8 | 8.30 (fails) |  |  |  |
-| wiring_qe | larger of qe_p and qe_n (fF) | at most 16 | 17.88 (fails) |  |  |  |
+| wiring_rf_lo | largest of rf_p, rf_n, base_p, base_n, lo_p, lo_n (fF) | at most 8 | 15.95 (fails) |  |  |  |
+| wiring_qe | larger of qe_p and qe_n (fF) | at most 16 | 17.83 (fails) |  |  |  |
 | wiring_qe_coupling | between qe_p and qe_n (fF) | at most 2 | 2.31 (fails) |  |  |  |
 | replica_drop rows | drop at 1 mA into tail_rep (mV) | 380 to 420, 357 to 395, 491 to 543, 284 to 315 | 394.7 | 375.8 | 516.8 | 299.4 |
 
-Every corner's feedthrough is from the same full run. The wiring rows for qe allow 16 and 2 fF, the wiring that carries the quad's DC current at the kit's limits. The IF row cannot be met in this floorplan with that wiring: two Metal5 lines of 1.0 um a node run the quad's 30 um height, and with the loads' taps and bars they leave each IF node near 15 fF.
+Every corner's feedthrough is from the same full run. The bypass to the tails gave 57.6, 59.0, 61.4 and 56.8 dB in the same bench. Of the 2.5 dB lost at fast_cold, 1.8 dB is the differential bypass itself, which the old layout's extracted netlist with the four MIMs in place of the eight showed, and the rest is the new MIMs' wiring. The wiring rows for qe allow 16 and 2 fF, the wiring that carries the quad's DC current at the kit's limits. The IF row cannot be met in this floorplan with that wiring: two Metal5 lines of 1.0 um a node run the quad's 30 um height, and with the loads' taps and bars they leave each IF node near 15 fF.
 
 The feedthrough bench (benches/core_feedthrough.sp) drives the LO at 30 GHz and -6 dBm available from 100 ohm differential through 2 pF DC blocks, with the RF ports on 50 ohm and 2 pF, the bases biased by the bias block's rppd and diode stack written out in the deck, and ideal tail halves trimmed to 400 mV of load drop. measure/feedthrough.py compares the 30 GHz tone of lo_p - lo_n with that of if_p - if_n over the last 30 periods. One femtofarad of unbalanced LO-to-IF coupling adds about 3 mV at the core's output, so 50 dB against the 410 mV at the LO ports allows 0.45 fF. The replica windows are 5 % about each corner's schematic figure, so that one unit shorted or added (12.5 %) fails at every corner; the extracted figures equal the schematic's, since only capacitance is extracted.
 
