@@ -23,6 +23,7 @@ include mk/crossings.mk
 include mk/layout.mk
 include mk/flow.mk
 include mk/model.mk
+include mk/ringdown.mk
 
 .PHONY: all test lint signoff clean $(BENCHES)
 
@@ -35,11 +36,11 @@ lint:
 	verilator --lint-only -Wall rtl/sar.sv
 
 # rough minutes of one run on one core, with the extracted core
-MINUTES_convert := 5
-MINUTES_convert_fixed := 3
-MINUTES_band_edge := 3
-MINUTES_isolation := 20 (20 samples of 1)
-MINUTES_calibrate := 3.5
+MINUTES_convert := 9
+MINUTES_convert_fixed := 4
+MINUTES_band_edge := 4
+MINUTES_isolation := 60 (20 samples of 3)
+MINUTES_calibrate := 6
 
 $(DRAWN_BENCHES): gds
 $(LOGIC_BENCHES): logic
