@@ -25,16 +25,17 @@ xrbln lo_bias lo_n vss rppd w=1e-6 l=7.5e-6
 * quad into the LO bases with a current gain near one, so the two inputs form
 * an active two-port, regenerative on a lossless common-mode path. A shunt on
 * each pin to a centre node held to vss by 0.5 pF makes the two-port passive
-* from 1 to 300 GHz: 90 ohm on each LO pin, where the quad is switched hard and
-* the 3 dB of LO swing that it takes costs little gain, and 1 k on each RF pin,
-* about 0.3 dB of RF. The centres float at DC, so no bias level moves. They
-* charge through the 2 k feeds as vdd ramps, which is why they are no larger:
-* with 2 pF each the LO bases lagged the ramp and put 1.53 V across the quad.
+* from 1 to 300 GHz: 110 ohm on each LO pin and 1 k on each RF pin. Lower LO
+* shunts widen the margin at fast_cold but take LO swing where the HBTs are slow
+* and cold, 0.4 dB at slow devices with fast passives for 90 ohm. The centres
+* float at DC, so no bias level moves. They charge through the 2 k feeds as vdd
+* ramps, which is why they are no larger: with 2 pF each the LO bases lagged
+* the ramp and put 1.53 V across the quad.
 xrdamp_rf_p rf_p rf_centre vss rppd w=2e-6 l=7.47e-6
 xrdamp_rf_n rf_n rf_centre vss rppd w=2e-6 l=7.47e-6
 xcdamp_rf rf_centre vss cap_cmim w=18.3e-6 l=18.3e-6
-xrdamp_lo_p lo_p lo_centre vss rppd w=4e-6 l=1.12e-6
-xrdamp_lo_n lo_n lo_centre vss rppd w=4e-6 l=1.12e-6
+xrdamp_lo_p lo_p lo_centre vss rppd w=4e-6 l=1.43e-6
+xrdamp_lo_n lo_n lo_centre vss rppd w=4e-6 l=1.43e-6
 xcdamp_lo lo_centre vss cap_cmim w=18.3e-6 l=18.3e-6
 
 * follower tail reference

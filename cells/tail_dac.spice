@@ -67,14 +67,15 @@ xenable_rep rep_common vdd_lv vss vss sg13_lv_nmos w=256u l=0.13u ng=64 as=49.84
 
 * common-mode tail damping
 * In common mode the core's transconductors are followers into this DAC's
-* drain capacitance, which makes the RF bases regenerative. 6.9 ohm of rsil to
-* vss behind 2 pF on each tail makes their emitter load resistive from a few
+* drain capacitance, which makes the RF bases regenerative. 4.5 ohm of rsil to
+* vss behind 4 pF on each tail makes their emitter load resistive from a few
 * GHz up; the 1 pF bridge holds the two tails together for the differential
-* RF, so the dampers carry common-mode current only and no DC.
-xrdamp_p tail_p damp_p vss rsil w=4e-6 l=2.66e-6
-xcdamp_p damp_p vss cap_cmim w=36.5e-6 l=36.5e-6
-xrdamp_n tail_n damp_n vss rsil w=4e-6 l=2.66e-6
-xcdamp_n damp_n vss cap_cmim w=36.5e-6 l=36.5e-6
+* RF, so the dampers carry common-mode current only and no DC. 15 ohm left the
+* two-port active at fast_cold.
+xrdamp_p tail_p damp_p vss rsil w=4e-6 l=1.28e-6
+xcdamp_p damp_p vss cap_cmim w=51.6e-6 l=51.6e-6
+xrdamp_n tail_n damp_n vss rsil w=4e-6 l=1.28e-6
+xcdamp_n damp_n vss cap_cmim w=51.6e-6 l=51.6e-6
 
 * estimated wire loads
 cw_tail_p tail_p vss 30f
