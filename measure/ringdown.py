@@ -15,7 +15,7 @@ from measure.mixer import MeasureError, waveform
 INPUTS = {"rf": ("rf_p", "rf_n"), "lo": ("lo_p", "lo_n")}
 CODE_BITS = ("code0", "code1", "code2", "code3", "code4")
 STEP = 0.25e-12
-EARLY = (0.5e-9, 2.5e-9)
+EARLY = (0.05e-9, 2.05e-9)
 LATE = 2e-9
 BEFORE = (0.5e-9, 10e-12)
 FRACTION = 0.1
@@ -113,6 +113,20 @@ def peak_to_peak(grid, values, span):
     return float(np.ptp(values[inside]))
 
 
+def swing(grid, values, span):
+    """Peak to peak of a window of the kick's response with its straight-line trend taken off.
+
+    The kick leaves its charge on the DC blocks, and it returns through the
+    bias feeds with a time constant of several nanoseconds. That slow slope is
+    no oscillation, so a line fitted over the window is taken off first.
+    """
+    inside = (grid >= span[0]) & (grid <= span[1])
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError(f"the window {span[0]:.4g} to {span[1]:.4g} s holds too few points")
+    time, samples = grid[inside] - span[0], values[inside]
+    return float(np.ptp(samples - np.polyval(np.polyfit(time, samples, 1), time)))
+
+
 def ring_frequency(grid, values, span, lowest=1e9):
     """Frequency of the strongest line above lowest in a window, from a Hann-windowed FFT."""
     inside = (grid >= span[0]) & (grid < span[1])
@@ -186,9 +200,9 @@ def measure(folder, log, kicked_name, reference_name, corner, fraction=FRACTION)
     for port, (positive, negative) in INPUTS.items():
         grid, response, tones = kick_response(data["kicked"], data.get("reference"), positive, negative,
                                               case["kick_at"], case["stop"])
-        figures[f"{port}_before_pp_v"] = peak_to_peak(grid, response, spans["before"])
-        figures[f"{port}_early_pp_v"] = peak_to_peak(grid, response, spans["early"])
-        figures[f"{port}_late_pp_v"] = peak_to_peak(grid, response, spans["late"])
+        figures[f"{port}_before_pp_v"] = swing(grid, response, spans["before"])
+        figures[f"{port}_early_pp_v"] = swing(grid, response, spans["early"])
+        figures[f"{port}_late_pp_v"] = swing(grid, response, spans["late"])
         figures[f"{port}_early_ghz"] = ring_frequency(grid, response, spans["early"]) / 1e9
         figures[f"{port}_late_ghz"] = ring_frequency(grid, response, spans["late"]) / 1e9
         if figures[f"{port}_early_pp_v"] <= 0:
@@ -299,8 +313,9 @@ def table(out, corners, inductances, modes, report):
                     floors += ["no tones"] * 5
                 method.append(f"{label} {' | '.join(floors)} |")
     text = "\n".join([
-        "Peak to peak of the kick's response in each input's common mode at the pins, "
-        f"early 0.5 to 2.5 ns after the kick and late over the run's last 2 ns", "", *lines, "",
+        "Peak to peak of the kick's response in each input's common mode at the pins, each window's "
+        "straight-line trend taken off, early 0.05 to 2.05 ns after the kick and late over the run's last 2 ns",
+        "", *lines, "",
         "Peak to peak before the kick (the method's floor), of the run without the kick over the last 2 ns "
         "(the tones' common mode), of that run less itself one common period earlier (outside the tones), "
         "and of its LO differential voltage at the pins over the last 2 ns",

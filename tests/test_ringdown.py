@@ -36,9 +36,18 @@ def tones(time):
 
 
 def expected_pp(function, start, end):
-    """Peak to peak of the formula itself on a grid of 10 fs."""
+    """Peak to peak of the formula itself on a grid of 10 fs, its straight-line trend taken off."""
     time = np.arange(start, end, 1e-14)
-    return float(np.ptp(function(time)))
+    values = function(time)
+    return float(np.ptp(values - np.polyval(np.polyfit(time - start, values, 1), time - start)))
+
+
+def relaxing(time):
+    """A 20 mV ring at 30 GHz that dies in 100 ps on a 4 mV step that returns with 11 ns."""
+    after = time >= KICK_AT
+    since = time - KICK_AT
+    return np.where(after, 0.02 * np.exp(-since / 1e-10) * np.sin(2 * np.pi * 30e9 * since)
+                    + 0.004 * np.exp(-since / 11e-9), 0.0)
 
 
 def write_run(path, common, step=0.5e-12, leave_out=(), points=None):
@@ -86,11 +95,11 @@ def run(folder, capsys, corner="tt"):
 
 
 def check_known_answer(figures):
-    early = (KICK_AT + 0.5e-9, KICK_AT + 2.5e-9)
+    early = (KICK_AT + 0.05e-9, KICK_AT + 2.05e-9)
     late = (STOP - 2e-9, STOP)
     print(f"ringdown test: rf early {figures['rf_early_pp_v']:.6g} V, late {figures['rf_late_pp_v']:.6g} V")
     assert figures["rf_early_pp_v"] == pytest.approx(expected_pp(sustained, *early), rel=2e-3)
-    assert figures["rf_late_pp_v"] == pytest.approx(0.4, rel=2e-3)
+    assert figures["rf_late_pp_v"] == pytest.approx(expected_pp(sustained, *late), rel=2e-3)
     assert figures["rf_rings_down"] == 0
     assert figures["rf_late_ghz"] == pytest.approx(12.4, abs=0.1)
     print(f"ringdown test: lo early {figures['lo_early_pp_v']:.6g} V, late {figures['lo_late_pp_v']:.6g} V")
@@ -107,6 +116,19 @@ def test_idle_case_of_known_answer(tmp_path, capsys):
     check_known_answer(figures)
     assert figures["rf_before_pp_v"] < 1e-9 and figures["lo_before_pp_v"] < 1e-9
     assert "lo_tones_late_pp_v" not in figures
+
+
+def test_slow_return_of_the_kick_is_no_oscillation(tmp_path, capsys):
+    shutil.copy(CASES / "ringdown_idle_run.log", tmp_path / "run.log")
+    write_run(tmp_path / "kicked.raw", {"rf": relaxing, "lo": sustained})
+    status, figures, captured = run(tmp_path, capsys)
+    print(f"ringdown test: relaxing rf early {figures['rf_early_pp_v']:.6g} V, late {figures['rf_late_pp_v']:.6g} V")
+    assert status == 0, captured.err
+    assert figures["rf_early_pp_v"] == pytest.approx(expected_pp(relaxing, KICK_AT + 0.05e-9, KICK_AT + 2.05e-9),
+                                                     rel=2e-3)
+    assert figures["rf_late_pp_v"] < 1e-5
+    assert figures["rf_rings_down"] == 1
+    assert figures["lo_rings_down"] == 0
 
 
 def test_converting_case_takes_the_tones_off(tmp_path, capsys):
@@ -156,7 +178,7 @@ def test_common_period_of_the_tones():
 
 def test_windows_must_lie_apart_in_the_run():
     spans = ringdown.windows(KICK_AT, STOP)
-    assert spans["early"] == pytest.approx((1.5e-9, 3.5e-9))
+    assert spans["early"] == pytest.approx((1.05e-9, 3.05e-9))
     assert spans["late"] == pytest.approx((11e-9, 13e-9))
     with pytest.raises(MeasureError, match="too short"):
         ringdown.windows(KICK_AT, 4e-9)
