@@ -11,13 +11,7 @@ common-mode kick of both inputs
 * same case again without the kick, so that measure.ringdown can take the
 * kick's response as the difference of the two runs.
 .include cells/dowqcal.spice
-.include benches/lib/calibrated_code.spice
-.include benches/lib/fixed_code.spice
-
-* code and enable held from the operating point on
-* These lines follow the fixture, since the last .param of a name wins and
-* fixed_code.spice sets held_from_start to 0.
-.param ramp=1n enable_at=1n held_from_start=1
+.include benches/lib/held_code_macro.spice
 .include benches/lib/if_load.spice
 
 * case
@@ -35,16 +29,6 @@ common-mode kick of both inputs
 
 * Gear integration, as in the converter fixture
 .option method=gear reltol=1e-4
-
-* DC supplies and reference, clock held low
-vsupply vdd 0 {vdd}
-vlow vdd_lv 0 {vdd_lv}
-vreference reference_source 0 1.2
-rreference reference_source vref 100
-vclock clock_in 0 0
-xclock_buffer clk clock_in vdd_lv 0 sg13g2_buf_4
-
-xdut vdd vdd_lv 0 rf_p rf_n lo_p lo_n out_p out_n vref clk code4 code3 code2 code1 code0 en comp dowqcal
 
 * input DC blocks
 crf_p rf_feed_p rf_p 2p

@@ -9,26 +9,12 @@ port impedance of the macro at its calibrated code
 * emitters, so they are read as one two-port from two runs with both sources
 * open, and the two-port must be passive: common_passivity_min_ohm is the least
 * eigenvalue of the Hermitian part of its impedance matrix, which is at least 0
-* exactly when Re Z11, Re Z22 and 4 Re Z11 Re Z22 - |Z12 + Z21*|^2 are.
+* exactly when Re Z11, Re Z22 and 4 Re Z11 Re Z22 less the squared magnitude of
+* Z12 + Z21* are.
 .include cells/dowqcal.spice
-.include benches/lib/calibrated_code.spice
-.include benches/lib/fixed_code.spice
+.include benches/lib/held_code_macro.spice
 .include benches/lib/ac_ports.spice
 .include benches/lib/if_load.spice
-
-* code and enable held from the operating point on
-* After the fixture, since the last .param of a name wins.
-.param ramp=1n enable_at=1n held_from_start=1
-
-* DC supplies and reference, clock held low
-vsupply vdd 0 {vdd}
-vlow vdd_lv 0 {vdd_lv}
-vreference reference_source 0 1.2
-rreference reference_source vref 100
-vclock clock_in 0 0
-xclock_buffer clk clock_in vdd_lv 0 sg13g2_buf_4
-
-xdut vdd vdd_lv 0 rf_p rf_n lo_p lo_n out_p out_n vref clk code4 code3 code2 code1 code0 en comp dowqcal
 
 * test currents
 irf_p 0 rf_p dc 0 ac 0

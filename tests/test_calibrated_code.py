@@ -16,7 +16,8 @@ CASES = ROOT / "tests" / "cases"
 TABLE = ROOT / "benches" / "lib" / "calibrated_code.spice"
 LIMITS = ROOT / "signoff" / "dowqcal.limits.toml"
 CROSSINGS = ROOT / "crossings" / "crossings.toml"
-HELD_CODE_BENCHES = [ROOT / "benches" / "band_edge.sp", ROOT / "benches" / "port_impedance.sp"]
+HELD_CODE_BENCHES = [ROOT / "benches" / "band_edge.sp", ROOT / "benches" / "lib" / "held_code_macro.spice"]
+HELD_CODE_MACRO_BENCHES = [ROOT / "benches" / "port_impedance.sp", ROOT / "benches" / "common_mode_kick.sp"]
 
 
 def limit_corners():
@@ -97,6 +98,11 @@ def test_held_code_benches_include_the_table_before_their_analysis():
         table_at = text.index(".include benches/lib/calibrated_code.spice")
         assert ".control" not in text[:table_at]
         assert "held_code_convert.spice" not in text[:table_at]
+    for deck in HELD_CODE_MACRO_BENCHES:
+        text = deck.read_text()
+        print(f"code table: {deck.name} through held_code_macro.spice")
+        assert text.count(".include benches/lib/held_code_macro.spice") == 1
+        assert ".control" not in text[:text.index(".include benches/lib/held_code_macro.spice")]
 
 
 @pytest.mark.parametrize("corner", sorted(all_corners()))
