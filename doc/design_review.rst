@@ -239,3 +239,60 @@ calculation with no simulation. Each finding below was then run where a run coul
      - low
      - The deck takes twice v_p - v_n for the differential impedance.
      - port_impedance.
+
+Fourth review
+-------------
+
+Runs on the drawn signal path found the inputs regenerative in common mode (DR21), and the
+fourth revision of the plan was reviewed by one reviewer who had no part in it, given the
+specification, the plan, the earlier findings and the as-built cells and logic, by reading and
+hand calculation with no simulation. DR21 replaces B4, whose printed rows and datasheet
+condition did not make the macro stable on an inductive common-mode path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR21
+     - On the whole macro at code 11 the RF port's common-mode real part was negative from about 7 to
+       45 GHz and the LO port's from about 17 to over 150 GHz; with each LO pin to ground through 0.5 to
+       2.2 nH behind its DC block a 20 fC kick started a sustained oscillation near 22 GHz, and the RF port
+       on 3.9 nH a pin oscillated at 12.4 GHz. The benches' 50 ohm a pin hid it.
+     - high
+     - Common-mode damping on chip: 110 ohm from each LO pin and 1 kohm from each RF pin to centre
+       nodes held to vss by 0.5 pF (bias), 4.5 ohm behind 4 pF from each tail to vss (tail_dac), and the
+       degeneration bypass between the two sides instead of to the tails (mixer_core), so that it acts on
+       the differential RF only (doc/failures/inputs-common-mode-regenerative.md).
+     - port_impedance at every corner (rf_port_common_resistance, lo_port_common_resistance, at least
+       0 ohm) and `make crossings`; `make cm-ringdown` at tt and slow_cold with 0.5 to 3.9 nH to ground
+       on every input pin, idle and converting, before and after the fix (doc/common-mode-stability.md);
+       the planted fault lo_damping_centre_open.
+   * - DR22
+     - The RF and LO common modes meet at the quad's emitters, so each port read with the other on
+       25 ohm cannot show an array whose RF centre tap is an inductance and whose LO common mode is
+       undefined; the quad passes the RF's common-mode base current into the LO bases with a current gain
+       near one, so the two inputs form an active two-port.
+     - high
+     - port_impedance runs the whole macro at the calibrated code held from the code table (the DAC's
+       own tails, the bias block and its wire loads) and reads the common-mode impedance matrix from two
+       AC runs with both sources open; the damping of DR21 is sized to make that two-port passive.
+     - port_impedance at every corner (common_mode_passivity, the least eigenvalue of the Hermitian part
+       of the matrix from 1 to 300 GHz, at least 0 ohm) and at the five crossings (`make crossings`, whose
+       corners carry their own rows of the code table); the planted fault lo_damping_centre_open, caught by
+       common_mode_passivity.
+   * - DR23
+     - A 300 ohm common-mode shunt holds the LO port only to about 200 GHz, and 190 ohm would cost about
+       1.1 dB of LO.
+     - medium
+     - The shunts were sized on the two-port instead: 55 ohm of common mode on the LO and 500 ohm on the
+       RF hold it passive to 300 GHz at every corner and crossing. A 10 to 40 ohm series stopper in each
+       LO pin was tried and added little once the shunts were in place, so none is drawn. The LO swing
+       that the shunts take, and the RF they take, are paid back by the differential bypass of DR21.
+     - convert, band_edge and isolation at every corner on the extracted core (conv_gain, band_edge_gain,
+       gain_spread_margin_db, lo_if_isolation, hbt_vce); the model bench (gain_low_lo); port_impedance
+       (rf_port_resistance, lo_port_resistance, at least 0 ohm).

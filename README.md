@@ -1,6 +1,6 @@
 # dowqcal
 
-dowqcal is a Q-band down-converter macro for IHP SG13G2. A double-balanced Gilbert mixer converts 35 to 50 GHz RF against a 27 to 34 GHz LO at -6 dBm to an 8 to 16 GHz IF, and emitter followers drive the IF into 100 ohm differential. At power-up a successive-approximation loop sets a 5-bit tail-current DAC until a replica half-cell drops 400 mV across its rsil load. Because the core's load and degeneration are rsil units matched to the replica's, the trimmed gain is left with the drift of v_T and r_e and with what happens at the RF and IF frequencies, and a MIM bypass across each degeneration unit, whose zero tracks rsil as the IF pole does, narrows that spread. The macro is meant for the warm stage of radio-astronomy receivers, one macro per polarization and sub-band across many antennas.
+dowqcal is a Q-band down-converter macro for IHP SG13G2. A double-balanced Gilbert mixer converts 35 to 50 GHz RF against a 27 to 34 GHz LO at -6 dBm to an 8 to 16 GHz IF, and emitter followers drive the IF into 100 ohm differential. At power-up a successive-approximation loop sets a 5-bit tail-current DAC until a replica half-cell drops 400 mV across its rsil load. Because the core's load and degeneration are rsil units matched to the replica's, the trimmed gain is left with the drift of v_T and r_e and with what happens at the RF and IF frequencies, and a MIM bypass across the degeneration, whose zero tracks rsil as the IF pole does, narrows that spread. Both inputs are damped in common mode on chip, so that no passive termination of the RF and LO ports, a balun's grounded centre tap or a bond wire among them, can make the macro oscillate. The macro is meant for the warm stage of radio-astronomy receivers, one macro per polarization and sub-band across many antennas.
 
 The circuit is hand-written SPICE on the kit's devices, the search logic is SystemVerilog run in ngspice through d_cosim and Verilator, a Verilog-A model carries the long sweeps, and the measurement code is Python. doc/datasheet.md is the datasheet for placing the macro.
 
@@ -24,13 +24,13 @@ The circuit is hand-written SPICE on the kit's devices, the search logic is Syst
 
 | Cell | File | Contents |
 |---|---|---|
-| mixer_core | cells/mixer_core.spice, drawn by layout/core.py | 4 + 4 separate Nx 1 transconductors with one 50 ohm rsil unit each, bypassed by a 45 fF MIM, on two tail ports bridged by a 1 pF MIM; an 8.3 ohm rppd stopper in each RF port; each quad device two Nx 1 instances; 100 ohm rsil loads, all from one 50 ohm rsil unit |
+| mixer_core | cells/mixer_core.spice, drawn by layout/core.py | 4 + 4 separate Nx 1 transconductors with one 50 ohm rsil unit each, the units of each neighbouring p and n pair bypassed by one 39 fF MIM between their emitters, on two tail ports bridged by a 1 pF MIM; an 8.3 ohm rppd stopper in each RF port; each quad device two Nx 1 instances; 100 ohm rsil loads, all from one 50 ohm rsil unit |
 | if_buffer | cells/if_buffer.spice, drawn by layout/if_buffer.py | Nx 8 followers at 7 mA a side, Nx 8 level-shift diodes bypassed by 5 pF MIM, sg13_hv tails of 42 fingers a side interleaved in two rows |
-| tail_dac | cells/tail_dac.spice | I_tail = 0.33 mA x (13 + code); every cell has a core part, split into two matched halves for tail_p and tail_n, and an eighth for the replica; en gates the core's code units |
+| tail_dac | cells/tail_dac.spice | I_tail = 0.33 mA x (13 + code); every cell has a core part, split into two matched halves for tail_p and tail_n, and an eighth for the replica; en gates the core's code units; a 4.5 ohm damper behind 4 pF on each tail |
 | replica | cells/replica.spice, drawn by layout/core.py | one transconductor unit, one switch held on, 400 ohm load, at I_tail/8 |
 | sense | cells/sense.spice | rhigh dividers vdd/3 and rep_c/3 with a MIM across each unit, a rhigh ladder of 43.5 units on vref |
 | comparator | cells/comparator.spice | four-stage static preamplifier with two degenerated input pairs, StrongARM latch, SR latch |
-| bias | cells/bias.spice | resistor-fed diode stack for the LO and RF bias, 2 k base feeds, hv gate references |
+| bias | cells/bias.spice | resistor-fed diode stack for the LO and RF bias, 2 k base feeds, common-mode shunts of 110 ohm on each LO pin and 1 k on each RF pin to centres held by 0.5 pF, hv gate references |
 | dowqcal | cells/dowqcal.spice | the macro, which instantiates the seven leaves |
 | sar | rtl/sar.sv | the search, with its d_cosim wrapper in rtl/sar_cosim.sv; flow/ takes it through the stock OpenROAD flow |
 | model | model/mixer.va | Verilog-A model of core and buffer, its parameters measured from block runs at each corner (doc/model.md) |
@@ -94,7 +94,7 @@ This run took 258.5 CPU-minutes on this machine, where the project aims at 150. 
 
 ## Running it
 
-You need the sign-off command `signoff`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, OpenVAF, KLayout with its Python module (`$PYTHON_EXE`), Magic and netgen (signoff calls them for DRC, LVS and extraction), Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, make, g++, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest. The datasheet's figures also need matplotlib. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its row and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing stands in signoff/pending.
+You need the sign-off command `signoff`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, OpenVAF, KLayout with its Python module (`$PYTHON_EXE`), Magic and netgen (signoff calls them for DRC, LVS and extraction), Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, make, g++, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytest and matplotlib, which the tests of the datasheet's figures import. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its row and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing stands in signoff/pending.
 
 Run the whole circuit at typical, with the logic in the loop, and print its gain:
 
@@ -102,7 +102,7 @@ Run the whole circuit at typical, with the logic in the loop, and print its gain
 make convert
 ```
 
-The command first draws the core, the replica and the IF buffer (`make gds`) and builds the logic for ngspice (`make logic`), because every bench that holds mixer_core, replica or if_buffer simulates their extracted netlists. `make gds` writes build/gds/mixer_core.gds, build/gds/replica.gds and build/gds/if_buffer.gds in seconds and prints each emitter path's wiring resistance, the buffer's ports and the worst DC current density on each layer. One convert run takes about 5 minutes on one core. Run the tests:
+The command first draws the core, the replica and the IF buffer (`make gds`) and builds the logic for ngspice (`make logic`), because every bench that holds mixer_core, replica or if_buffer simulates their extracted netlists. `make gds` writes build/gds/mixer_core.gds, build/gds/replica.gds and build/gds/if_buffer.gds in seconds and prints each emitter path's wiring resistance, the buffer's ports and the worst DC current density on each layer. One convert run takes about 9 minutes on one core of the machine that ran the CI of 61663a0. Run the tests:
 
 ```
 make test
@@ -117,8 +117,8 @@ Each bench of signoff/dowqcal.toml runs alone with `make BENCH`, at the corner t
 | vdd | supply | 3.15 to 3.45 V | core, replica, buffers, DAC, bias, dividers |
 | vdd_lv | supply | 1.08 to 1.32 V | comparator and DAC switches |
 | vss | ground | 0 V | ground and substrate |
-| rf_p, rf_n | input | biased on chip | RF bases, unterminated; 100 ohm differential source through off-chip DC blocks |
-| lo_p, lo_n | input | biased on chip | LO bases, unterminated; -6 dBm available |
+| rf_p, rf_n | input | biased on chip | RF bases behind 8.3 ohm stoppers, 1 k to a common-mode centre on each pin; 100 ohm differential source through off-chip DC blocks; any passive common-mode termination |
+| lo_p, lo_n | input | biased on chip | LO bases, 110 ohm to a common-mode centre on each pin; -6 dBm available from 100 ohm differential; any passive common-mode termination |
 | out_p, out_n | output | common mode 0.75 to 1.45 V | IF into 100 ohm differential through off-chip DC blocks |
 | vref | input | 1.2 V | reference for the trim, 4.3 uA |
 | clk | input | vdd_lv | comparator clock, 100 MHz |
@@ -145,11 +145,12 @@ After reset release the logic waits 2 cycles, then for each bit from the MSB set
 | convert | supplies ramped from 0 V, calibration with RF and LO idle, then 42 GHz at -40 dBm against 30 GHz at -6 dBm | gain_db, power_mw, vce_max_v |
 | convert_fixed | the same with no calibration, the code held at 11 (typical's) and en high | gain_db |
 | band_edge | the same at 50 GHz RF, 34 GHz LO and 16 GHz IF, the code held at the one that calibration picks at the corner, from a table in the deck | code, gain_db |
-| isolation | the code held at 11 and en high, then the LO alone; 20 fixed-seed mismatch samples | lo_if_db |
+| isolation | the code held at 11 and en high, then the LO alone from 150 ns; 20 fixed-seed mismatch samples | lo_if_db |
 | calibrate | the search with the logic, then the replica at each of the 32 codes | cycles, code, best_code, code_error_lsb |
 | core_gain | core, buffer and bias with ideal tails trimmed to 400 mV, RF and LO as in convert | gain_db and the input, core and buffer stage gains |
 | core_pole | the same, output node impedance | pole_ghz, node_ff |
 | buffer_rout | the same, output impedance at 12 GHz | rout_ohm, follower_ma |
+| port_impedance | the whole macro on DC supplies at the code that calibration picks at the corner, held from the code table, clock stopped; each differential port from 1 to 300 GHz without its own source or load, and the RF and LO common modes as one two-port from two AC runs with both sources open | rf_rin_min_ohm, lo_rin_min_ohm, out_rout_min_ohm, rf_common_min_ohm, lo_common_min_ohm, common_passivity_min_ohm, the frequency of each common-mode least, code_nodes |
 | bias_levels | the same, DC levels | bias levels, out_cm_v, tail_v, V_CE of each stage |
 | replica_match | the macro at every code with en high | drop_difference_mv |
 | dac_compliance, dac_settle | the DAC with its gate reference | compliance, range, steps, ratio, balance of the two core halves, settling |
@@ -163,9 +164,9 @@ After reset release the logic waits 2 cycles, then for each bit from the MSB set
 | core_feedthrough (signoff/core.toml) | the extracted mixer_core alone, LO at 30 GHz, no mismatch | feedthrough_db |
 | replica_drop (signoff/core.toml) | the extracted replica alone at 1 mA | drop_mv |
 | buffer_alone (signoff/core.toml) | the extracted if_buffer alone, inputs at vdd less 400 mV through 100 ohm, output impedance at 12 GHz | rout_ohm, follower_ma |
-| wiring (signoff/core.toml) | the extracted mixer_core's capacitors | capacitance of the IF, RF, LO and quad-emitter nodes, and between RF and IF |
+| wiring (signoff/core.toml) | the extracted mixer_core's capacitors | capacitance of the IF, RF, base, LO and quad-emitter nodes, and between the RF and base nodes and the IF nodes |
 
-Sources have 50 ohm a side and real edges, DC blocks are bench parts, and the IF load is 100 ohm differential. The spectrum is taken over the last 1 ns of a run, which holds whole periods of every tone, since all are whole GHz. The ramp and the search run with a 50 ps maximum step, and sources of breakpoints hold the step near 5 ps from the tones' start and near 0.5 ps over the last 3 ns. The isolation bench holds the code that calibration picks at typical instead of searching for it, so that each of its 20 samples simulates 157 ns instead of 710 ns; its LO starts at 150 ns, once the core's load drop has settled. The band_edge bench holds, at each corner, the code that `signoff sim signoff/dowqcal.toml calibrate --corner C` prints there. The codes stand in one table in benches/band_edge.sp, which finds a corner's row by vdd and temperature. A corner with no row stops the run, and the bench's post script fails where the row found is not that of the corner that signoff ran or the code nodes do not hold its code. Rerun calibrate at every corner and change the table whenever the signal path, the DAC or the trim changes.
+Sources have 50 ohm a side and real edges, DC blocks are bench parts, and the IF load is 100 ohm differential. The spectrum is taken over the last 1 ns of a run, which holds whole periods of every tone, since all are whole GHz. The ramp and the search run with a 50 ps maximum step, and sources of breakpoints hold the step near 5 ps from the tones' start and near 0.5 ps over the last 3 ns. The isolation bench holds the code that calibration picks at typical instead of searching for it, so that each of its 20 samples simulates 157 ns instead of 710 ns; its LO starts at 150 ns, once the core's load drop has settled. The band_edge bench holds, at each corner, the code that `signoff sim signoff/dowqcal.toml calibrate --corner C` prints there. port_impedance holds the same codes. The codes stand in one table in benches/lib/calibrated_code.spice, which finds a corner's row by vdd, temperature and the parameter crossing that only the corners of crossings/crossings.toml set, so the crossings have rows of their own. A corner with no row stops the run, and the bench's post script fails where the row found is not that of the corner that signoff ran or the code nodes do not hold its code. Rerun calibrate at every corner and crossing and change the table whenever the signal path, the DAC or the trim changes.
 
 ## Documents
 

@@ -33,8 +33,8 @@ The sar logic is a separate digital block. It connects to the macro's clk, comp,
 | vdd | supply | 3.15 to 3.45 V | core, replica, buffers, DAC, bias, dividers |
 | vdd_lv | supply | 1.08 to 1.32 V | comparator and DAC switches |
 | vss | ground | 0 V | ground and substrate |
-| rf_p, rf_n | input | biased on chip | RF bases behind 8.3 Ω stoppers, unterminated; drive from a 100 Ω differential source through off-chip DC blocks, resistive to ground in common mode |
-| lo_p, lo_n | input | biased on chip | LO bases, unterminated; −6 dBm available from 100 Ω differential, resistive to ground in common mode |
+| rf_p, rf_n | input | biased on chip | RF bases behind 8.3 Ω stoppers, 1 kΩ to a common-mode centre on each pin; drive from a 100 Ω differential source through off-chip DC blocks; any passive common-mode termination |
+| lo_p, lo_n | input | biased on chip | LO bases, 110 Ω to a common-mode centre on each pin; −6 dBm available from 100 Ω differential; any passive common-mode termination |
 | out_p, out_n | output | common mode 0.93 to 1.25 V | IF into 100 Ω differential through off-chip DC blocks |
 | vref | input | 1.2 V | reference for the trim, 4.3 µA |
 | clk | input | vdd_lv | comparator clock, 100 MHz |
@@ -88,7 +88,11 @@ Every row of the specification is met. The project's own rows that stand in sign
 
 ## Driving the ports
 
-Each transconductor's degeneration is bypassed by a MIM, which makes the RF bases regenerative between about 25 and 100 GHz; the 8.3 Ω stoppers in the RF ports keep the differential real part of every port positive from 1 to 300 GHz at every corner and crossing, so no passive differential source or load can make the macro oscillate. In common mode the RF and LO ports read −9 to −15 Ω between about 50 and 100 GHz: the quad is a follower into its emitter nodes' capacitance, and the RF figure is taken on ideal tails. Terminate both inputs resistively to ground in common mode, as a 50 Ω resistor from each pin to ground does on the benches (25 Ω in common mode), and avoid a low-loss centre-tapped balun with series inductance on either input.
+Drive the RF and LO inputs from 100 Ω differential sources through off-chip DC blocks; the macro biases both on chip. Each input takes any passive termination, in the differential mode and in common mode: a balun with a grounded centre tap, a pin's bond wire, a distribution network whose common mode reaches ground through an inductance, or a common mode left open. The port bench holds this at every corner and at the five crossings of doc/crossings.md. Both differential real parts are positive from 1 to 300 GHz (rf_port_resistance, lo_port_resistance), and the two inputs' common modes, taken together as one two-port with both sources open, are passive from 1 to 300 GHz (common_mode_passivity), which covers every pair of passive common-mode terminations of the two inputs at once. The time-domain run of doc/common-mode-stability.md shows each input's common mode ringing down on 0.5 to 3.9 nH a pin, idle and converting.
+
+The common modes are damped on chip by a 110 Ω shunt on each LO pin and a 1 kΩ shunt on each RF pin, each pair to a centre held to vss by 0.5 pF, and by a 4.5 Ω damper behind 4 pF on each tail of the core. The LO shunts load the LO port with 220 Ω differential, which takes 3 to 4 dB of LO swing at the bases and is counted in every gain figure above, and the RF shunts take about 0.3 dB of RF. The conversion gain and the figures above hold for the 100 Ω differential source; a source of another impedance changes the gain but not the stability.
+
+Drive the IF output into 100 Ω differential through off-chip DC blocks. The output's differential and common-mode real parts are positive from 1 to 300 GHz without its load (out_port_resistance, and the printed out_port_common_resistance), so the output is stable on any passive load.
 
 ## Calibration
 

@@ -2,7 +2,7 @@
 
 The trim holds the load drop at 400 mV, so at low frequency the gain follows R_L/(R_E + r_e + v_T/I) with R_L/R_E fixed by matched rsil. What it cannot hold is everything that happens at 42, 30 and 12 GHz: the IF pole follows R_L and the node capacitance, the HBTs' speed follows their process corner, current density and temperature, and the followers' current follows the rppd reference and vdd. The specification allows 2 dB of spread from typical (gain_spread_db); the project aims at 1.5 dB (gain_spread_margin_db in signoff/dowqcal.toml), both on the extracted signal path after calibration.
 
-The design now bypasses each transconductor's degeneration with a 45 fF MIM and puts an 8.3 ohm rppd stopper in series with each RF port. The bypass lowers the emitter impedance at 42 GHz most where rsil is highest (85 C, res wcs), so the RF transconductance rises where the trimmed current and the IF pole fall. Its zero, R_E C, tracks rsil as the IF pole R_L C_node does. The bypass also makes the bases regenerative between about 25 and 100 GHz, and the stoppers keep the RF port's real part positive at every corner and crossing (the rows rf_port_resistance, lo_port_resistance and out_port_resistance).
+The design now bypasses the transconductors' degeneration with four 39 fF MIMs, each between the p and n emitters of two neighbouring transconductors, and puts an 8.3 ohm rppd stopper in series with each RF port. The bypass lowers the emitter impedance at 42 GHz most where rsil is highest (85 C, res wcs), so the RF transconductance rises where the trimmed current and the IF pole fall. Its zero, R_E C, tracks rsil as the IF pole R_L C_node does. The bypass also makes the bases regenerative in the differential mode between about 25 and 100 GHz, and the stoppers keep the RF port's real part positive at every corner and crossing (the rows rf_port_resistance, lo_port_resistance and out_port_resistance). Until the inputs' common mode was damped the bypass ran from each emitter to its tail, eight 45 fF MIMs, which acted in common mode too; the section [The bypass between the sides](#the-bypass-between-the-sides) gives the change and doc/common-mode-stability.md the damping.
 
 ## Where the spread comes from
 
@@ -59,6 +59,18 @@ layout/core.py draws a 45 fF MIM over each transconductor's unit and the two rpp
 The drawn stoppers cost about 0.5 dB of level at every corner against the same core with ideal stoppers: their 24 um inner pads and the longer base lines put 16 fF on each base node (doc/attempts/core-wiring.md). A wider, lower-valued rppd raised the spread's margin by 0.05 dB and cost 0.06 dB of level, because its pads grew with it. The drawn buffer and its place north-west of the core took 0.37 dB at tt and 0.42 dB at slow_hot back, mostly from the 8 fF IF run estimate that the schematic carried.
 
 The RF port's least differential real part on the drawn core is 13.0 ohm at tt, 15.9 at slow_cold, 17.0 at slow_hot and 10.3 at fast_cold (port_impedance), and 8.5 ohm at the crossing of fast devices with slow passives (doc/crossings.md). Its common-mode real part reads about -11 ohm, on the bench's ideal tails, and the LO port's about -14 ohm, as it did before the bypass (-39 and -14 ohm), so both ports need a resistive common-mode termination (doc/design_review.rst, B4).
+
+## The bypass between the sides
+
+The inputs' common-mode damping (doc/common-mode-stability.md) takes 3 to 4 dB of LO swing and some RF, and the band edge at slow_hot fell toward 5 dB with it. A bypass between the two sides acts on the differential RF only, so the common modes see the plain rsil degeneration, and a capacitance C across a pair is 2C to the virtual ground for each emitter. Each line holds each corner's calibrated code, with the damping in place and the tones of convert and of band_edge, on the extracted netlist of a 42 fF drawing whose four MIMs were resized in a scratch copy; layout/core.py now draws 39 fF.
+
+| Bypass | tt, 42/30/12 GHz (dB) | slow_hot, 42/30/12 GHz (dB) | tt − slow_hot (dB) | slow_hot, 50/34/16 GHz (dB) |
+|---|---|---|---|---|
+| 30 fF across each pair | 8.04 | 6.63 | 1.41 | |
+| 39 fF across each pair | 8.50 | 7.03 | 1.46 | 5.20 |
+| 42 fF across each pair | 8.62 | 7.13 | 1.49 | 5.28 |
+
+The bypass sets the band edge against the spread: each 3 fF adds about 0.08 dB at the band's far edge at slow_hot and 0.025 dB to the spread, and 39 fF leaves both rows some margin.
 
 ## Crossings
 

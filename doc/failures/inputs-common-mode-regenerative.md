@@ -16,4 +16,4 @@ Three changes, sized on the port bench and checked at the four corners and the f
 | 4.5 Ω of rsil behind 4 pF from each tail to vss | tail_dac | makes the transconductors' common-mode emitter load resistive from a few GHz up, which holds the RF port's own real part positive |
 | the degeneration bypass as four 39 fF MIMs between the p and n emitters of neighbouring transconductors instead of eight 45 fF to the tails | mixer_core | the bypass then acts on the differential RF only, and its 78 fF to the virtual ground per emitter pays back the gain that the shunts take |
 
-The LO shunts take about 3 dB of LO swing and the RF shunts about 0.3 dB of RF, which the differential bypass recovers. The centres first had 2 pF each and lagged the supply ramp through the 2 k feeds, which put 1.53 V across a quad device at fast_cold, so they have 0.5 pF. A series stopper in each LO pin was tried as well and added little once the shunts were in place, so it was left out. doc/common-mode-stability.md gives the sizing runs.
+The LO shunts take 3 to 4 dB of LO swing and the RF shunts about 0.3 dB of RF, which the differential bypass recovers. The centres first had 2 pF each and lagged the supply ramp through the 2 k feeds, which put 1.53 V across a quad device at fast_cold, so they have 0.5 pF. A series stopper in each LO pin was tried as well and added little once the shunts were in place, so it was left out. doc/common-mode-stability.md gives the sizing runs.
