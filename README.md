@@ -37,38 +37,39 @@ The circuit is hand-written SPICE on the kit's devices, the search logic is Syst
 
 ## Results
 
-The figures come from the CI run of commit 61663a0 on a clean clone (`signoff run signoff/dowqcal.toml` and `signoff run signoff/core.toml`), which took 2186 s on 8 cores and 258.5 minutes of CPU time. mixer_core, replica and if_buffer are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads; the column Netlist says which. The model rows come from the Verilog-A model with its parameters measured at each corner on the same netlists (doc/model.md). The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The rows down to logic_hold are the specification's, the rest the project's own.
+The figures come from the CI run of commit 7bffc0a on a clean clone with an empty HOME (`signoff run signoff/dowqcal.toml` and `signoff run signoff/core.toml`), which took 898 s on 8 cores and 107.4 minutes of CPU time. mixer_core, replica and if_buffer are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads; the column Netlist says which. The model rows come from the Verilog-A model with its parameters measured at each corner on the same netlists (doc/model.md). The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The rows down to logic_hold are the specification's, the rest the project's own.
 
 | Row | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
-| conv_gain | Conversion gain after calibration, 42 GHz RF, 30 GHz LO, 12 GHz IF | at least 5 dB | 8.30 | 7.17 | 6.87 | 9.24 | extracted | convert |
-| conv_gain_uncalibrated | The same with no calibration, code 11 held | printed | 8.30 | 6.79 | 7.13 | 9.05 | extracted | convert_fixed |
-| gain_spread_db | Largest distance of a corner's calibrated gain from typical's | at most 2 dB | 1.42 | | | | extracted | convert (goal) |
-| gain_spread_margin_db | The same, the project's aim | at most 1.5 dB | 1.42 | | | | extracted | convert (goal) |
-| lo_if_isolation | LO-to-IF isolation at 30 GHz, worst of 20 fixed-seed mismatch samples | at least 30 dB | 33.7 | | | | extracted | isolation |
-| hbt_vce | Highest V_CE of any HBT, whole run | at most 1.5 V | 1.40 | 1.43 | 1.36 | 1.44 | extracted | convert |
+| conv_gain | Conversion gain after calibration, 42 GHz RF, 30 GHz LO, 12 GHz IF | at least 5 dB | 8.63 | 7.36 | 7.18 | 9.40 | extracted | convert |
+| conv_gain_uncalibrated | The same with no calibration, code 11 held | printed | 8.63 | 7.13 | 7.38 | 9.26 | extracted | convert_fixed |
+| gain_spread_db | Largest distance of a corner's calibrated gain from typical's | at most 2 dB | 1.46 | | | | extracted | convert (goal) |
+| gain_spread_margin_db | The same, the project's aim | at most 1.5 dB | 1.46 | | | | extracted | convert (goal) |
+| lo_if_isolation | LO-to-IF isolation at 30 GHz, worst of 20 fixed-seed mismatch samples | at least 30 dB | 31.0 | | | | extracted | isolation |
+| hbt_vce | Highest V_CE of any HBT, whole run | at most 1.5 V | 1.43 | 1.46 | 1.39 | 1.46 | extracted | convert |
 | power | Total power while converting | at most 100 mW at tt | 84.5 | | | | extracted | convert |
 | cal_cycles | Cycles from reset release to done | at most 40 | 38 | 38 | 38 | 38 | extracted | calibrate |
 | cal_code_error | Code against the replica's closest in an exhaustive sweep | at most 1 LSB | 0 | 0 | 1 | 1 | extracted | calibrate |
-| p1db_input | Input 1 dB compression, 50 GHz RF, 34 GHz LO | at least -20 dBm | -13.0 | -12.2 | -12.7 | -13.2 | model | model |
-| model_gain_typical | The model's conversion gain, 42/30/12 GHz | printed | 8.47 | | | | model | model |
-| model_agreement_db | Model against transistors at tt | at most 1 dB | 0.17 | | | | model, extracted | model, convert (goal) |
-| gain_flatness | Gain flatness, 8 to 16 GHz IF | at most 3 dB (stretch) | 1.47 | 1.59 | 2.35 | 0.97 | model | model |
-| gain_low_lo | Conversion gain at -12 dBm LO | at least 0 dB (stretch) | 8.25 | 7.32 | 6.51 | 9.30 | model | model |
+| p1db_input | Input 1 dB compression, 50 GHz RF, 34 GHz LO | at least -20 dBm | -13.8 | -12.9 | -13.2 | -13.9 | model | model |
+| model_gain_typical | The model's conversion gain, 42/30/12 GHz | printed | 9.16 | | | | model | model |
+| model_agreement_db | Model against transistors at tt | at most 1 dB | 0.53 | | | | model, extracted | model, convert (goal) |
+| gain_flatness | Gain flatness, 8 to 16 GHz IF | at most 3 dB (stretch) | 1.47 | 1.61 | 2.47 | 0.85 | model | model |
+| gain_low_lo | Conversion gain at -12 dBm LO | at least 0 dB (stretch) | 8.72 | 7.84 | 6.83 | 9.67 | model | model |
 | logic_bench | Failed checks of the logic's self-checking bench, 498 cases | 0 | 0 | | | | RTL | logic |
 | logic_reset | Outputs unknown at any edge after reset, Icarus | 0 | 0 | | | | RTL | logic_reset |
 | logic_route | Routing and DRC violations of the stock flow | 0 | 0 | | | | routed logic | logic_flow |
 | logic_setup, logic_hold | Worst slack at the slow and fast Liberty, 5 % derate | at least 0 ns | 4.28, 0.118 | | | | routed logic | logic_flow |
-| band_edge_gain | Conversion gain at 50 GHz RF, 34 GHz LO, 16 GHz IF, the corner's calibrated code held | at least 5 dB | 7.22 | 5.98 | 5.17 | 8.52 | extracted | band_edge |
-| signal_path_gain | Core and buffer at an ideal trimmed tail | at least 5 dB | 8.22 | 7.11 | 6.68 | 9.22 | extracted | core_gain |
+| band_edge_gain | Conversion gain at 50 GHz RF, 34 GHz LO, 16 GHz IF, the corner's calibrated code held | at least 5 dB | 7.53 | 6.11 | 5.35 | 8.76 | extracted | band_edge |
+| signal_path_gain | Core and buffer at an ideal trimmed tail | at least 5 dB | 8.64 | 7.37 | 7.07 | 9.56 | extracted | core_gain |
 | core_output_pole | Core output node pole | at least 16 GHz | 26.8 | 26.6 | 18.7 | 38.4 | extracted | core_pole |
-| rf_port_resistance, lo_port_resistance | Least real part of the RF and LO ports' differential impedance, 1 to 300 GHz | at least 0 ohm | 13.0, 17.5 | 15.9, 18.5 | 17.0, 20.5 | 10.3, 14.5 | extracted | port_impedance |
+| rf_port_resistance, lo_port_resistance | Least real part of the RF and LO ports' differential impedance, 1 to 300 GHz, the whole macro at its calibrated code | at least 0 ohm | 19.6, 19.2 | 21.6, 20.0 | 21.2, 21.9 | 15.2, 16.5 | extracted | port_impedance |
 | out_port_resistance | The same for the IF output without its load | at least 0 ohm | 1.61 | 1.56 | 1.42 | 1.88 | extracted | port_impedance |
-| rf_port_common_resistance, lo_port_common_resistance | Least real part of the RF and LO ports' common-mode impedance | printed | -11.2, -14.4 | -11.1, -14.5 | -13.2, -15.0 | -9.2, -13.8 | extracted | port_impedance |
+| rf_port_common_resistance, lo_port_common_resistance | Least real part of the RF and LO ports' common-mode impedance, both sources open | at least 0 ohm | 5.29, 3.76 | 5.52, 4.10 | 5.35, 5.10 | 5.12, 2.77 | extracted | port_impedance |
+| common_mode_passivity | Least eigenvalue of the Hermitian part of the RF and LO common-mode two-port, 1 to 300 GHz | at least 0 ohm | 2.87 | 2.79 | 4.31 | 0.73 | extracted | port_impedance |
 | buffer_output_resistance | Buffer output impedance at 12 GHz | at most 20 ohm | 10.5 | 11.6 | 14.9 | 7.87 | extracted | buffer_rout |
 | dac_headroom | Voltage across the DAC | at least 0.55 V | 0.789 | 0.636 | 0.728 | 0.850 | extracted | bias_levels |
 | output_common_mode | Output common mode | 0.75 to 1.45 V | 1.16 | 0.934 | 1.10 | 1.25 | extracted | bias_levels |
-| replica_core_match | Core drop against the replica's | at most 8 mV | 4.19 | 2.57 | 3.41 | 4.68 | extracted | replica_match |
+| replica_core_match | Core drop against the replica's | at most 8 mV | 4.21 | 2.59 | 3.44 | 4.69 | extracted | replica_match |
 | dac_compliance | DAC current, 0.55 V against 0.9 V | at most 1 % | 0.714 | 0.723 | 0.724 | 0.706 | schematic | dac_compliance |
 | dac_half_balance | tail_p half against tail_n half | at most 0.5 % | 0 | 0 | 0 | 0 | schematic | dac_compliance |
 | dac_settle | Replica settling after a 16 LSB step | at most 40 ns | 30.5 | 32.8 | 37.1 | 26.5 | schematic | dac_settle |
@@ -77,20 +78,22 @@ The figures come from the CI run of commit 61663a0 on a clean clone (`signoff ru
 | comparator_kickback | Kickback at the next decision | at most 1.4 mV | 0.0207 | 0.0485 | 0.039 | 0.0125 | schematic | comparator_kickback |
 | trim_trip_point | Trip point against its design value, 20 fixed-seed samples | -1 to 1 LSB | -0.66 to 0.87 | | | | schematic | trim_offset |
 | divider_settle | Divider tap after a 0.4 V step | at most 10 ns | 5.16 | 5.54 | 5.53 | 5.77 | schematic | trim_offset |
-| core_feedthrough | LO-to-IF feedthrough of mixer_core alone, no mismatch | at least 50 dB | 57.6 | 59.0 | 61.4 | 56.8 | extracted core | core_feedthrough |
+| core_feedthrough | LO-to-IF feedthrough of mixer_core alone, no mismatch | at least 50 dB | 55.2 | 56.8 | 58.8 | 54.1 | extracted core | core_feedthrough |
 | buffer_alone_output_resistance | Output impedance of if_buffer alone at 12 GHz | at most 20 ohm | 9.97 | 11.1 | 13.3 | 7.75 | extracted buffer | buffer_alone |
-| wiring_if, wiring_rf_lo, wiring_qe, wiring_qe_coupling | Extracted capacitance of the IF nodes, the RF, base and LO nodes, the quad-emitter nodes and between those | 10, 8, 16, 2 fF | 14.9, 16.2, 17.8, 2.31 (not met) | | | | extracted core | wiring |
+| wiring_if, wiring_rf_lo, wiring_qe, wiring_qe_coupling | Extracted capacitance of the IF nodes, the RF, base and LO nodes, the quad-emitter nodes and between those | 10, 8, 16, 2 fF | 14.9, 16.0, 17.8, 2.31 (not met) | | | | extracted core | wiring |
 | wiring_rf_if_coupling | Extracted capacitance between any RF or base node and any IF node; RF and IF lines never cross | at most 0.2 fF | 0 | | | | extracted core | wiring |
 
-The gain's spread from tt is 1.42 dB after calibration and 1.51 dB with the code held at 11; before the degeneration bypass and the drawn buffer (CI run of commit 8cfb7c1) they were 1.94 and 1.74 dB, and slow_hot stood 0.92 dB above 5 dB where it now stands 1.87 dB above. doc/gain-margin.md gives the levers that were sized and the runs behind each. At the crossing of slow devices with fast passives, which CI does not run, the calibrated gain is 5.83 dB, 2.47 dB below tt's, and the band edge 4.76 dB, under the project's 5 dB (crossings/findings.md).
+Both inputs are now damped in common mode on chip: 110 ohm on each LO pin and 1 k on each RF pin to centres held by 0.5 pF, and 4.5 ohm behind 4 pF on each tail. Before the damping (CI run of commit 61663a0, and the same port bench on commit 49adb1a) the RF port's common-mode real part read -38.7 ohm at 4.8 GHz at tt and the two-port's least eigenvalue -248 ohm, and each input oscillated with its pins on 0.5 to 3.9 nH to ground; now every input rings down there, idle and converting, at tt and slow_cold (doc/common-mode-stability.md, `make cm-ringdown`, outside CI). The LO shunts take 3 to 4 dB of LO swing, and the degeneration bypass now runs between the two sides, four 39 fF MIMs, which acts on the differential RF only and pays that back (doc/gain-margin.md). The two-port has its least margin at fast_cold, 0.73 ohm; the five crossings hold 2.5 ohm or more (doc/crossings.md).
+
+The gain's spread from tt is 1.46 dB after calibration and 1.50 dB with the code held at 11. Before the damping and the bypass between the sides (CI run of commit 61663a0) they were 1.42 and 1.51 dB, and slow_hot stood 1.87 dB above 5 dB where it now stands 2.18 dB above; the band edge at slow_hot rose from 5.17 to 5.35 dB. At the crossing of slow devices with fast passives, which CI does not run, the LO shunts cost most: the calibrated gain is 5.05 dB, 3.58 dB below tt's, against 5.83 dB before the damping, and the band edge 3.97 dB, under the project's 5 dB (crossings/findings.md).
 
 The comparator's decision time is 0.61 ns at slow_cold (at most 2 ns), its offset sigma 1.99 mV over 30 samples at tt (at most 2 mV), its power at most 0.78 mW, and the logic reaches done in 38 cycles with the right code through d_cosim (logic_cosim). The replica alone drops 394.7 mV at 1 mA at tt, and all three drawn cells pass DRC and LVS. The DAC spans 4.4 to 14.7 mA at tt.
 
-The model reads -0.03 to 0.30 dB from the transistors at every corner and 0.15 to 0.30 dB over the IF band, and its compression point has no transistor run beside it (doc/model.md). The logic's flow routes the search logic (67 cells after synthesis) with no violation, and its worst paths are the reset's 5 ns bound at the slow Liberty and a hold path at the fast one (doc/flow.md).
+The model reads 0.29 to 0.76 dB above the transistors at the four corners, where it read -0.03 to 0.30 dB before the damping: its LO tanh is saturated at either LO swing, while the transistors' quad switches more slowly on the 3 to 4 dB less LO that the shunts leave (doc/model.md). Its compression point has no transistor run beside it. The logic's flow routes the search logic (67 cells after synthesis) with no violation, and its worst paths are the reset's 5 ns bound at the slow Liberty and a hold path at the fast one (doc/flow.md).
 
-The trim centres the core's drop, not the replica's: the replica carries the sense divider's current as well, so the ladder trips half an LSB above 400 mV of core drop, and calibrate reports 1 LSB at the corners where the replica's own closest code is the one below (doc/gain-margin.md). LO-to-IF isolation clears its row by the split tail and the two-instance quad devices (doc/failures/isolation-offset.md); its bench now measures once the core's tail has settled, and the worst sample reads 33.7 dB where the earlier timing read 37.9 dB on the core before the bypass (doc/failures/isolation-bench-settling.md). The RF and LO ports' common-mode real parts are negative, so drive both from terminations that are resistive to ground in common mode (doc/datasheet.md). The drawn core's wiring misses its own capacitance budgets, which stand in signoff/pending with their attempts (doc/attempts/core-wiring.md); the gain and isolation rows hold on it. The comparator misses its trip error at the crossing of fast devices, 85 C and the lowest vdd_lv (doc/crossings.md), which stands in signoff/pending.
+The trim centres the core's drop, not the replica's: the replica carries the sense divider's current as well, so the ladder trips half an LSB above 400 mV of core drop, and calibrate reports 1 LSB at the corners where the replica's own closest code is the one below (doc/gain-margin.md). LO-to-IF isolation clears its row by the split tail and the two-instance quad devices (doc/failures/isolation-offset.md). Its worst sample reads 31.0 dB, where it read 33.7 dB before the damping and the bypass between the sides, and the core alone without mismatch reads 54.1 dB of feedthrough at fast_cold against 56.8 dB; no run has split the 2.7 dB between the bypass's drawing and the LO shunts. The drawn core's wiring misses its own capacitance budgets, which stand in signoff/pending with their attempts (doc/attempts/core-wiring.md); the gain and isolation rows hold on it. The comparator misses its trip error at the crossing of fast devices, 85 C and the lowest vdd_lv (doc/crossings.md), which stands in signoff/pending.
 
-This run took 258.5 CPU-minutes on this machine, where the project aims at 150. The machine is slower than the one that ran the CI of commit 8cfb7c1 in 91 CPU-minutes: one convert run of commit cc72341, whose cells are those of 8cfb7c1, takes 9.3 minutes here against the 5 minutes recorded for it. The band_edge bench added about 20 CPU-minutes.
+This run took 107.4 CPU-minutes, under the project's 150. The port bench, whose runs are AC, adds well under a minute a corner, and its planted fault reruns it at every corner.
 
 ## Running it
 
@@ -108,7 +111,7 @@ The command first draws the core, the replica and the IF buffer (`make gds`) and
 make test
 ```
 
-Each bench of signoff/dowqcal.toml runs alone with `make BENCH`, at the corner that `CORNER` names (tt, slow_cold, slow_hot, fast_cold), for example `make calibrate CORNER=slow_hot`. A bench that holds a drawn cell draws it first, and one that holds the logic builds it first. `SAMPLES=0` leaves out the mismatch samples of a row, so `make isolation SAMPLES=0` runs the nominal circuit once. The drawn blocks' own benches run the same way (`make core_feedthrough`, `make replica_drop`, `make buffer_alone`, `make wiring`). To see the schematic figures beside the extracted ones, run signoff directly, for example `signoff sim signoff/dowqcal.toml convert --schematic --corner slow_hot`. The model bench runs with `make model-bench CORNER=...`, the logic's own benches with `make logic-bench`, `make logic-reset` and `make logic-flow`. `make signoff` runs every check of signoff/dowqcal.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md). Runs land in build/signoff/.
+Each bench of signoff/dowqcal.toml runs alone with `make BENCH`, at the corner that `CORNER` names (tt, slow_cold, slow_hot, fast_cold), for example `make calibrate CORNER=slow_hot`. A bench that holds a drawn cell draws it first, and one that holds the logic builds it first. `SAMPLES=0` leaves out the mismatch samples of a row, so `make isolation SAMPLES=0` runs the nominal circuit once. The drawn blocks' own benches run the same way (`make core_feedthrough`, `make replica_drop`, `make buffer_alone`, `make wiring`). To see the schematic figures beside the extracted ones, run signoff directly, for example `signoff sim signoff/dowqcal.toml convert --schematic --corner slow_hot`. The model bench runs with `make model-bench CORNER=...`, the logic's own benches with `make logic-bench`, `make logic-reset` and `make logic-flow`. `make signoff` runs every check of signoff/dowqcal.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md). `make cm-ringdown`, also outside CI, kicks both inputs with each pin to ground through 0.5 to 3.9 nH at tt and slow_cold, idle and converting, in about 20 minutes on 4 cores (doc/common-mode-stability.md). Runs land in build/signoff/.
 
 ## Ports
 
@@ -157,6 +160,7 @@ After reset release the logic waits 2 cycles, then for each bit from the MSB set
 | comparator_trip, comparator_kickback, comparator_decision, comparator_offset | the comparator, with the real dividers for kickback | trip error, kickback, decision time, offset |
 | trim_offset | sense and comparator, rep_c through 400 ohm; 20 fixed-seed samples | trip point in LSB of load drop and its shares, divider settling |
 | logic_cosim | the logic through d_cosim and kit buffers against a stand-in comparator | cycles, code_error |
+| common_mode_kick (ringdown/ringdown.toml, outside CI) | the whole macro at its calibrated code, each input pin through its DC block and an inductance to ground with 100 ohm across, a common-mode kick, idle and converting | each input's early and late common-mode swing, rings_down |
 | model | the trimmed code from the replica and DAC, then core, buffer and port runs at that code, then the Verilog-A model (doc/model.md) | the eleven parameters, gain_db, p1db_in_dbm, flatness_db, gain_lo12_db |
 | logic | rtl/sar.sv in Verilator against a behavioural replica and comparator, 498 cases | failures |
 | logic_reset | rtl/sar.sv in Icarus from reset | unknown_outputs |
@@ -178,6 +182,7 @@ Sources have 50 ohm a side and real edges, DC blocks are bench parts, and the IF
 - doc/layout.md: the drawn core, replica and IF buffer, their floorplan, wiring resistance, current density and extracted capacitance, and the buffer's placement against the core.
 - doc/trim-accuracy.md: the trim's trip point over mismatch.
 - doc/crossings.md: each block's shortest bench at the crossings of the specification's ranges, written by `make crossings`.
+- doc/common-mode-stability.md: the inputs' common-mode damping, how it was sized, and the ring-down of both inputs on inductive common-mode paths before and after it, from `make cm-ringdown`.
 - doc/failures/: each design failure met so far, with its cause and fix; doc/attempts/: rows missed after three attempts.
 - signoff/pending: every row not met yet, with its best figure and cause.
 

@@ -2,7 +2,7 @@
 
 dowqcal is a Q-band down-converter macro for IHP SG13G2. A double-balanced Gilbert mixer converts 35 to 50 GHz RF against a 27 to 34 GHz LO at −6 dBm to an 8 to 16 GHz IF, and emitter followers drive the IF into 100 Ω differential. At power-up a 5-bit successive-approximation loop sets the mixer's tail current until a replica half-cell drops 400 mV across its rsil load, so that the conversion gain stays at 5 dB or more at every corner. You place one macro per polarization and sub-band in the warm stage of a radio-astronomy receiver, and the search logic (rtl/sar.sv) beside it in the digital area.
 
-Every figure below names its source and the run that made it. "Extracted" means the whole macro in ngspice with mixer_core, replica and if_buffer from their extracted layouts (capacitance only) and every other block from its schematic with estimated wire loads, among them the IF run between the core and the buffer. "Model" means the Verilog-A model of doc/model.md with parameters measured from block runs on those netlists at the same corner. Unless a row says otherwise, the run is the CI run of commit 61663a0 (`signoff run signoff/dowqcal.toml`), at the four corners of signoff/dowqcal.limits.toml: tt (27 °C, 3.3 V, vdd_lv 1.2 V), slow_cold, slow_hot (3.15 V, vdd_lv 1.08 V) and fast_cold (3.45 V, vdd_lv 1.32 V).
+Every figure below names its source and the run that made it. "Extracted" means the whole macro in ngspice with mixer_core, replica and if_buffer from their extracted layouts (capacitance only) and every other block from its schematic with estimated wire loads, among them the IF run between the core and the buffer. "Model" means the Verilog-A model of doc/model.md with parameters measured from block runs on those netlists at the same corner. Unless a row says otherwise, the run is the CI run of commit 7bffc0a (`signoff run signoff/dowqcal.toml`), at the four corners of signoff/dowqcal.limits.toml: tt (27 °C, 3.3 V, vdd_lv 1.2 V), slow_cold, slow_hot (3.15 V, vdd_lv 1.08 V) and fast_cold (3.45 V, vdd_lv 1.32 V).
 
 ## Block diagram
 
@@ -61,30 +61,31 @@ RF at −40 dBm and LO at −6 dBm, both available from 100 Ω differential, IF 
 | Supply, vdd | | 3.15 | 3.3 | 3.45 | V | specification |
 | Supply, vdd_lv | | 1.08 | 1.2 | 1.32 | V | specification |
 | Power while converting | tt | | 84.5 | | mW | extracted, convert |
-| Conversion gain | 42 GHz RF, 30 GHz LO, 12 GHz IF | 6.87 | 8.30 | 9.24 | dB | extracted, convert |
-| Gain spread | largest distance of a corner from tt | | | 1.42 | dB | extracted, convert |
-| Conversion gain, 8 GHz IF | 38 GHz RF, code 11 held, tt | | 8.85 | | dB | extracted, convert_fixed by `make model-band` on commit e1fe506, whose cells are those of 61663a0 |
-| Conversion gain, 16 GHz IF | 46 GHz RF, code 11 held, tt | | 7.53 | | dB | extracted, convert_fixed by `make model-band` on commit e1fe506, whose cells are those of 61663a0 |
-| Gain without calibration | code 11 held, 42/30/12 GHz | 6.79 | 8.30 | 9.05 | dB | extracted, convert_fixed |
-| Conversion gain, band edge | 50 GHz RF, 34 GHz LO, 16 GHz IF, the corner's calibrated code held | 5.17 | 7.22 | 8.52 | dB | extracted, band_edge |
-| Gain flatness | 8 to 16 GHz IF, LO 30 GHz | 0.97 | 1.47 | 2.35 | dB | model |
-| Conversion gain at −12 dBm LO | 42/30/12 GHz | 6.51 | 8.25 | 9.30 | dB | model |
-| Input 1 dB compression | 50 GHz RF, 34 GHz LO | −13.2 | −13.0 | −12.2 | dBm | model |
-| LO-to-IF isolation | 30 GHz LO alone, tt, 20 fixed-seed mismatch samples | 33.7 | 42.4 (median) | 64.0 | dB | extracted, isolation |
-| RF port, least real part | differential, 1 to 300 GHz, without the source | 10.3 | 13.0 | 17.0 | Ω | extracted, port_impedance |
-| RF port, least real part | common mode, 1 to 300 GHz, on ideal tails | −13.2 | −11.2 | −9.2 | Ω | extracted, port_impedance |
-| LO port, least real part | differential, 1 to 300 GHz, without the source | 14.5 | 17.5 | 20.5 | Ω | extracted, port_impedance |
-| LO port, least real part | common mode, 1 to 300 GHz | −15.0 | −14.4 | −13.8 | Ω | extracted, port_impedance |
+| Conversion gain | 42 GHz RF, 30 GHz LO, 12 GHz IF | 7.18 | 8.63 | 9.40 | dB | extracted, convert |
+| Gain spread | largest distance of a corner from tt | | | 1.46 | dB | extracted, convert |
+| Conversion gain, 8 GHz IF | 38 GHz RF, code 11 held, tt | | 9.16 | | dB | extracted, convert_fixed by `make model-band` on commit 7bffc0a |
+| Conversion gain, 16 GHz IF | 46 GHz RF, code 11 held, tt | | 7.87 | | dB | extracted, convert_fixed by `make model-band` on commit 7bffc0a |
+| Gain without calibration | code 11 held, 42/30/12 GHz | 7.13 | 8.63 | 9.26 | dB | extracted, convert_fixed |
+| Conversion gain, band edge | 50 GHz RF, 34 GHz LO, 16 GHz IF, the corner's calibrated code held | 5.35 | 7.53 | 8.76 | dB | extracted, band_edge |
+| Gain flatness | 8 to 16 GHz IF, LO 30 GHz | 0.85 | 1.47 | 2.47 | dB | model |
+| Conversion gain at −12 dBm LO | 42/30/12 GHz | 6.83 | 8.72 | 9.67 | dB | model |
+| Input 1 dB compression | 50 GHz RF, 34 GHz LO | −13.9 | −13.8 | −12.9 | dBm | model |
+| LO-to-IF isolation | 30 GHz LO alone, tt, 20 fixed-seed mismatch samples | 31.0 | 42.5 (median) | 54.1 | dB | extracted, isolation |
+| RF port, least real part | differential, 1 to 300 GHz, without the source | 15.2 | 19.6 | 21.6 | Ω | extracted, port_impedance |
+| RF port, least real part | common mode, 1 to 300 GHz, both sources open | 5.12 | 5.29 | 5.52 | Ω | extracted, port_impedance |
+| LO port, least real part | differential, 1 to 300 GHz, without the source | 16.5 | 19.2 | 21.9 | Ω | extracted, port_impedance |
+| LO port, least real part | common mode, 1 to 300 GHz, both sources open | 2.77 | 3.76 | 5.10 | Ω | extracted, port_impedance |
+| RF and LO common modes, least eigenvalue of the two-port's Hermitian part | 1 to 300 GHz, both sources open | 0.73 | 2.87 | 4.31 | Ω | extracted, port_impedance |
 | Output common mode | | 0.93 | 1.16 | 1.25 | V | extracted, bias_levels |
 | Output impedance, each side | 12 GHz | 7.9 | 10.5 | 14.9 | Ω | extracted, buffer_rout |
-| Highest HBT V_CE | whole run from power-up | | 1.40 | 1.44 | V | extracted, convert |
+| Highest HBT V_CE | whole run from power-up | | 1.43 | 1.46 | V | extracted, convert |
 | Calibration time | from reset release to done | 38 | 38 | 38 | cycles | extracted, calibrate |
 | Calibrated code against the best | exhaustive sweep of the replica | 0 | 0 | 1 | LSB | extracted, calibrate |
-| Model against transistors | conversion gain, tt | | 0.17 | | dB | model and extracted |
+| Model against transistors | conversion gain, tt | | 0.53 | | dB | model and extracted |
 
-The model reads −0.03 to 0.30 dB from the transistors at every corner and 0.15 to 0.30 dB across the IF band (doc/model.md), so take its flatness, low-LO gain and compression figures with that offset in mind. No transistor run has measured the compression point.
+The model reads 0.29 to 0.76 dB above the transistors at the four corners (doc/model.md), so take its flatness, low-LO gain and compression figures with that offset in mind. Its LO tanh is saturated at either LO swing, while the transistors' quad switches more slowly on the LO that the inputs' common-mode shunts leave. No transistor run has measured the compression point.
 
-Every row of the specification is met. The project's own rows that stand in signoff/pending are the core's wiring budgets and the comparator's trip error at a hot crossing. The drawn core's wiring adds 14.9 fF to each IF node against 10 fF, 16.2 fF to each RF base node behind its stopper against 8 fF, and more than its budget to the quad's emitter nodes (doc/attempts/core-wiring.md); the gain and isolation rows above hold with it. The comparator misses its trip error with fast devices at 85 °C and vdd_lv 1.08 V, a crossing outside the four corners (doc/failures/comparator-hot-fast-crossing.md). At slow devices with fast passives, another crossing, the calibrated gain is 5.83 dB, 2.47 dB below typical, and the band edge 4.76 dB (crossings/findings.md). Where the specification has RF cross IF at right angles, the drawn core keeps its IF lines away from the RF lines altogether, and the extracted capacitance between them is zero (wiring_rf_if_coupling in signoff/core.toml).
+Every row of the specification is met. The project's own rows that stand in signoff/pending are the core's wiring budgets and the comparator's trip error at a hot crossing. The drawn core's wiring adds 14.9 fF to each IF node against 10 fF, 16.0 fF to each RF base node behind its stopper against 8 fF, and more than its budget to the quad's emitter nodes (doc/attempts/core-wiring.md); the gain and isolation rows above hold with it. The comparator misses its trip error with fast devices at 85 °C and vdd_lv 1.08 V, a crossing outside the four corners (doc/failures/comparator-hot-fast-crossing.md). At slow devices with fast passives, another crossing, where the LO's common-mode shunts cost most, the calibrated gain is 5.05 dB, 3.58 dB below typical, and the band edge 3.97 dB (crossings/findings.md). Where the specification has RF cross IF at right angles, the drawn core keeps its IF lines away from the RF lines altogether, and the extracted capacitance between them is zero (wiring_rf_if_coupling in signoff/core.toml).
 
 ## Driving the ports
 
@@ -113,26 +114,26 @@ The benches release reset 100 ns after the end of a 100 ns supply ramp. The sear
 
 ![Conversion gain over IF](figures/gain_over_if.png)
 
-Conversion gain over the IF band at tt, LO at 30 GHz: the model (line) with the parameters of the CI run of 61663a0, and the transistors with the extracted core and buffer at 8, 12 and 16 GHz (squares, code 11 held, convert_fixed by `make model-band` on commit e1fe506 at 8 and 16 GHz and the CI run at 12 GHz).
+Conversion gain over the IF band at tt, LO at 30 GHz: the model (line) with the parameters of the CI run of 7bffc0a, and the transistors with the extracted core and buffer at 8, 12 and 16 GHz (squares, code 11 held, convert_fixed by `make model-band` on commit 7bffc0a at 8 and 16 GHz and the CI run at 12 GHz).
 
 ![Conversion gain over the band](figures/gain_over_band.png)
 
-Conversion gain over the band at tt and slow_hot, LO at −6 dBm. The lines are the model with each corner's parameters at that corner's temperature, one line for each IF of 8, 10, 12, 14 and 16 GHz over the RF that keeps the LO within 27 to 34 GHz. The squares are the transistors with the extracted core and buffer at 42 GHz RF and 12 GHz IF (convert, calibrated), and the diamonds at 50 GHz RF and 16 GHz IF (band_edge, the corner's calibrated code held), all from the CI run of 61663a0. The gain falls as RF and IF rise, so the band's far corner, 50 GHz RF against a 34 GHz LO, is its lowest point: 7.22 dB at tt and 5.17 dB at slow_hot on the transistors, where the model reads 7.44 and 5.30 dB.
+Conversion gain over the band at tt and slow_hot, LO at −6 dBm. The lines are the model with each corner's parameters at that corner's temperature, one line for each IF of 8, 10, 12, 14 and 16 GHz over the RF that keeps the LO within 27 to 34 GHz. The squares are the transistors with the extracted core and buffer at 42 GHz RF and 12 GHz IF (convert, calibrated), and the diamonds at 50 GHz RF and 16 GHz IF (band_edge, the corner's calibrated code held), all from the CI run of 7bffc0a. The gain falls as RF and IF rise, so the band's far corner, 50 GHz RF against a 34 GHz LO, is its lowest point: 7.53 dB at tt and 5.35 dB at slow_hot on the transistors, where the model reads 8.14 and 5.82 dB.
 
 ![Conversion gain over LO power](figures/gain_over_lo_power.png)
 
-Conversion gain over LO power at tt, 42 GHz RF and 12 GHz IF: the model with the parameters of the CI run of 61663a0. The gain falls by 0.2 dB from −6 to −12 dBm.
+Conversion gain over LO power at tt, 42 GHz RF and 12 GHz IF: the model with the parameters of the CI run of 7bffc0a. The gain falls by 0.4 dB from −6 to −12 dBm.
 
 ![IF output over RF input](figures/output_over_input.png)
 
-IF output power over RF input power at tt, 50 GHz RF and 34 GHz LO, with the 1 dB compression point: the model with the parameters of the CI run of 61663a0.
+IF output power over RF input power at tt, 50 GHz RF and 34 GHz LO, with the 1 dB compression point: the model with the parameters of the CI run of 7bffc0a.
 
 ![LO-to-IF isolation of the mismatch samples](figures/isolation_samples.png)
 
-LO-to-IF isolation of the 20 fixed-seed mismatch samples at tt, transistors with the extracted core and buffer, CI run of 61663a0.
+LO-to-IF isolation of the 20 fixed-seed mismatch samples at tt, transistors with the extracted core and buffer, CI run of 7bffc0a.
 
 ![The drawn mixer core](figures/core_layout.png)
 
-The drawn mixer_core, from the GDS of `make gds` (layout/plot.py): loads at the top, the quad's common-centroid cross, the transconductor row with a bypass MIM over each degeneration unit, the base stoppers where RF enters from the west, the tail bars and the bridge MIM at the bottom. doc/layout.md describes it and the drawn IF buffer (doc/figures/buffer_layout.png).
+The drawn mixer_core, from the GDS of `make gds` (layout/plot.py): loads at the top, the quad's common-centroid cross, the transconductor row with a bypass MIM between the emitters of each neighbouring p and n pair, the base stoppers where RF enters from the west, the tail bars and the bridge MIM at the bottom. doc/layout.md describes it and the drawn IF buffer (doc/figures/buffer_layout.png).
 
-The plots are made by `make datasheet-figures RUN='CI run of 61663a0' POINTS='8:8.85 12:8.30 16:7.53' SIGNOFF_RUN=...` from the CI run's build/signoff/dowqcal/spec, which calls measure/figures.py and takes each corner's temperature from signoff/dowqcal.limits.toml; the layout pictures by `make layout-figure`.
+The plots are made by `make datasheet-figures RUN='CI run of 7bffc0a' POINTS='8:9.16 12:8.63 16:7.87' SIGNOFF_RUN=...` from the CI run's build/signoff/dowqcal/spec, which calls measure/figures.py and takes each corner's temperature from signoff/dowqcal.limits.toml; the layout pictures by `make layout-figure`.

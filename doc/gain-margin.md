@@ -74,7 +74,7 @@ The bypass sets the band edge against the spread: each 3 fF adds about 0.08 dB a
 
 ## Crossings
 
-The four corners pair slow HBTs with slow passives and fast with fast. The bypass's zero follows the passives, so at the crossings of devices against passives it widens the range that it narrows at the corners. At an ideal trimmed tail, slow devices with fast passives give 5.80 dB and fast devices with slow passives 9.67 dB, 2.42 dB below and 1.45 dB above tt's 8.22 dB (`make crossings` on commit 6651ecb), where the first crossing lay 1.94 dB below tt before the bypass. After calibration the first crossing gives 5.83 dB, 2.47 dB below tt, and its band edge 4.76 dB, under the project's 5 dB (crossings/findings.md). A smaller bypass does not cure it. On scratch copies of the drawn core with the schematic buffer, the crossing's distance below tt and the corners' spread were:
+The four corners pair slow HBTs with slow passives and fast with fast. The bypass's zero follows the passives, so at the crossings of devices against passives it widens the range that it narrows at the corners. At an ideal trimmed tail, slow devices with fast passives give 5.80 dB and fast devices with slow passives 9.67 dB, 2.42 dB below and 1.45 dB above tt's 8.22 dB (`make crossings` on commit 6651ecb), where the first crossing lay 1.94 dB below tt before the bypass. After calibration the first crossing gave 5.83 dB, 2.47 dB below tt, and its band edge 4.76 dB, under the project's 5 dB. The inputs' common-mode damping costs most there, since its LO shunts take LO swing where the HBTs are slow and cold: on the design with the damping the crossing gives 5.23 dB at the ideal tail, 5.05 dB after calibration and 3.97 dB at the band edge (crossings/findings.md). A smaller bypass does not cure it. On scratch copies of the drawn core with the schematic buffer, the crossing's distance below tt and the corners' spread were:
 
 | Bypass a unit | tt − slow_hot (dB) | tt − crossing (dB) |
 |---|---|---|
@@ -90,7 +90,7 @@ The calibrated gain sits above the ideal-tail gain by 0.08 dB at tt and 0.19 dB 
 
 ## Result
 
-The figures of this section come from the CI run of commit 61663a0, whose cells are those of e1fe506. On the extracted signal path (mixer_core, replica and if_buffer drawn) the calibrated gain is 8.30 dB at tt, 7.17 at slow_cold, 6.87 at slow_hot and 9.24 at fast_cold: 1.42 dB of spread against the project's 1.5 dB and the specification's 2 dB, and slow_hot 1.87 dB above the 5 dB row, where it was 0.92 dB. With the code held at 11 the spread is 1.51 dB.
+The figures of this section come from the CI run of commit 7bffc0a, the design with the inputs' common-mode damping and the bypass between the sides. On the extracted signal path (mixer_core, replica and if_buffer drawn) the calibrated gain is 8.63 dB at tt, 7.36 at slow_cold, 7.18 at slow_hot and 9.40 at fast_cold: 1.46 dB of spread against the project's 1.5 dB and the specification's 2 dB, and slow_hot 2.18 dB above the 5 dB row. With the code held at 11 the spread is 1.50 dB. The band edge reads 5.35 dB at slow_hot. Before the damping (CI run of 61663a0) the calibrated gain was 8.30, 7.17, 6.87 and 9.24 dB, 1.42 dB of spread, and the band edge 5.17 dB at slow_hot.
 
 ## Earlier designs
 

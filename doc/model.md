@@ -93,31 +93,31 @@ The bench writes parameters.json into its run folder and prints each parameter a
 
 ## Agreement with the transistors
 
-The model's gain at 42 GHz RF, 30 GHz LO at −6 dBm and 12 GHz IF against the transistors' conv_gain, both from the CI run of 61663a0 (`signoff run signoff/dowqcal.toml`). The transistors' figure is the whole macro with the extracted core and buffer, calibrated by the logic. The model bench's own trim run settles on code 13 at fast_cold, where the search of calibrate ends on 14, so the model's fast_cold parameters sit one code below the transistors'. The goal model_agreement_db holds the typical corner to 1 dB. The other corners are printed by the same run and judged by nothing.
+The model's gain at 42 GHz RF, 30 GHz LO at −6 dBm and 12 GHz IF against the transistors' conv_gain, both from the CI run of 7bffc0a (`signoff run signoff/dowqcal.toml`). The transistors' figure is the whole macro with the extracted core and buffer, calibrated by the logic. The model bench's own trim run settles on code 13 at fast_cold, where the search of calibrate ends on 14, so the model's fast_cold parameters sit one code below the transistors'. The goal model_agreement_db holds the typical corner to 1 dB. The other corners are printed by the same run and judged by nothing.
 
 | Corner | Code | Model gain (dB) | Transistor gain (dB) | Model − transistors (dB) |
 |---|---|---|---|---|
-| tt | 11 | 8.47 | 8.30 | 0.17 |
-| slow_cold | 17 | 7.47 | 7.17 | 0.30 |
-| slow_hot | 9 | 6.84 | 6.87 | −0.03 |
-| fast_cold | 13 (14 for the transistors) | 9.45 | 9.24 | 0.21 |
+| tt | 11 | 9.16 | 8.63 | 0.53 |
+| slow_cold | 17 | 8.12 | 7.36 | 0.76 |
+| slow_hot | 9 | 7.47 | 7.18 | 0.29 |
+| fast_cold | 13 (14 for the transistors) | 9.98 | 9.40 | 0.58 |
 
-Over the IF band at tt, with LO at 30 GHz and the RF tone moved, the transistors' figures come from convert_fixed (code 11 held, no calibration) by `make model-band` on commit e1fe506, whose cells are those of 61663a0, and from the CI run at 12 GHz, and the model's from the curve of measure/figures.py with the parameters of the CI run of 61663a0 at tt.
+Over the IF band at tt, with LO at 30 GHz and the RF tone moved, the transistors' figures come from convert_fixed (code 11 held, no calibration) by `make model-band` on commit 7bffc0a and from the CI run at 12 GHz, and the model's from measure.model with the parameters of the CI run of 7bffc0a at tt.
 
 | IF (GHz) | Model gain (dB) | Transistor gain (dB) | Model − transistors (dB) |
 |---|---|---|---|
-| 8 | 9.15 | 8.85 | 0.30 |
-| 12 | 8.47 | 8.30 | 0.17 |
-| 16 | 7.68 | 7.53 | 0.15 |
+| 8 | 9.83 | 9.16 | 0.67 |
+| 12 | 9.16 | 8.63 | 0.53 |
+| 16 | 8.36 | 7.87 | 0.49 |
 
-At the band's far edge, 50 GHz RF against a 34 GHz LO at −6 dBm and 16 GHz IF, the transistors' figures come from band_edge (the corner's calibrated code held, no calibration) and the model's from the band map of measure/figures.py, both with the CI run of 61663a0.
+At the band's far edge, 50 GHz RF against a 34 GHz LO at −6 dBm and 16 GHz IF, the transistors' figures come from band_edge (the corner's calibrated code held, no calibration) and the model's from the band map of measure/figures.py, both with the CI run of 7bffc0a.
 
 | Corner | Code | Model gain (dB) | Transistor gain (dB) | Model − transistors (dB) |
 |---|---|---|---|---|
-| tt | 11 | 7.44 | 7.22 | 0.22 |
-| slow_hot | 9 | 5.30 | 5.17 | 0.13 |
+| tt | 11 | 8.14 | 7.53 | 0.61 |
+| slow_hot | 9 | 5.82 | 5.35 | 0.47 |
 
-The model reads −0.03 to 0.30 dB from the transistors at every corner and 0.15 to 0.30 dB across the band. No run has split the difference into its causes. A likely share is the LO's tanh, a switch that commutes in no time, while the quad at 30 GHz spends part of each period with both devices of a pair conducting, and its emitter node's capacitance takes some of the RF current while it does. The model's p1db_in_dbm comes from the tanh's compression with the measured degeneration. No transistor run has measured the compression point. A degenerated pair compresses later than a tanh with the same small-signal slope, so the model's −12.2 to −13.2 dBm is expected to lie below the transistors' figure, not above it. The bypass lowers the transistors' degeneration at 50 GHz below the DC value that the tanh takes, which moves their compression the other way; no run has measured by how much.
+The model reads 0.29 to 0.76 dB above the transistors at the four corners and 0.47 to 0.67 dB across the band. Before the inputs' common-mode damping (CI run of 61663a0) it read −0.03 to 0.30 dB. The damping's LO shunts leave 3 to 4 dB less LO swing at the bases, which the model's lo_gain parameter carries, but its LO tanh is saturated at either swing, while the transistors' quad spends a longer part of each period with both devices of a pair conducting, and its emitter node's capacitance takes some of the RF current while it does. No run has split the difference further. The model's p1db_in_dbm comes from the tanh's compression with the measured degeneration. No transistor run has measured the compression point. A degenerated pair compresses later than a tanh with the same small-signal slope, so the model's −12.9 to −13.9 dBm is expected to lie below the transistors' figure, not above it. The bypass lowers the transistors' degeneration at 50 GHz below the DC value that the tanh takes, which moves their compression the other way; no run has measured by how much.
 
 ## What the model leaves out
 
