@@ -35,7 +35,7 @@ North is up, the axis of symmetry is x = 0, and y = 0 is the centre line of the 
 | Base lines | -5.95 to -3.65 | base_n (north) and base_p (south) on Metal2, from the stoppers in the west |
 | Base stoppers | -7.0 to -2.6 | rppd 24 by 0.5 um a side at x -58.7 to -34.5, rf_p's below its line and rf_n's above |
 | Degeneration | -13.4 to -6.8 | one unit under each transconductor, west of its centre |
-| Bypass MIMs | -12.0 to -5.5 | cap_cmim 3.6 by 6.5 um between the emitters of each p and n pair, over the unit of the pair's outer device at x -24.85, -10.65, 10.65 and 24.85, on Metal5 and TopMetal1 |
+| Bypass MIMs | -12.2 to -5.2 | cap_cmim 3.6 by 7.05 um between the emitters of each p and n pair, over the unit of the pair's outer device at x -24.85, -10.65, 10.65 and 24.85, on Metal5 and TopMetal1 |
 | Tail bars | -23.9 to -13.5 | tail_n (north) and tail_p (south), Metal3, Metal4, Metal5 and TopMetal1 |
 | Bridge | -51.5 to -24.5 | cap_cmim 25.8 um square on the axis; tail_p is its TopMetal1 top plate, tail_n its Metal5 bottom plate |
 
@@ -49,7 +49,7 @@ Each transconductor's emitter leaves on a band of Metal1 and Metal2 to the west,
 
 The load strings reach their bars on Metal1 1.9 um wide, the links between units are 1.9 um wide, and each string lands on its bar through 4 by 3 cuts a level.
 
-The degeneration is bypassed between the two sides only. Each pair of neighbouring transconductors, the first and second, third and fourth, fifth and sixth, and seventh and eighth west to east, is one p-side and one n-side device, and a 36 fF MIM joins their two emitters. No MIM goes to the tails, so the RF and LO common modes see the plain rsil degeneration. Each MIM stands over the unit of its pair's outer device, the one farther from the axis, where no other Metal5 or TopMetal1 runs. The bottom plates are therefore on ep1, en2, ep3 and en4, two on each side, and the mirror about the axis swaps the sides of both plates. The Metal5 bottom plate reaches north to the outer device's emitter leg and lands on the leg's Metal2 through a stack of Via2 to Via4. The TopMetal1 top plate runs to the other device of the pair as a bar 1.64 um tall, 0.58 um south of the RF lines, and lands through one TopVia1 on a Metal5 pad over that device's neck, which a stack of Via1 to Via4 joins to the neck's Metal1. A TopMetal1 finger that rose to the leg over the RF lines added 0.14 fF to qe_n and none to qe_p, and the feedthrough, which follows the balance of the two, fell by 2.3 dB at fast_cold, so the whole top-plate route stays south of the RF lines. The MIMs carry no DC current, and tail_n's TopMetal1 runs unbroken along its bar.
+The degeneration is bypassed between the two sides only. Each pair of neighbouring transconductors, the first and second, third and fourth, fifth and sixth, and seventh and eighth west to east, is one p-side and one n-side device, and a 39 fF MIM joins their two emitters. No MIM goes to the tails, so the RF and LO common modes see the plain rsil degeneration. Each MIM stands over the unit of its pair's outer device, the one farther from the axis, where no other Metal5 or TopMetal1 runs. The bottom plates are therefore on ep1, en2, ep3 and en4, two on each side, and the mirror about the axis swaps the sides of both plates. The Metal5 bottom plate reaches north to the outer device's emitter leg and lands on the leg's Metal2 through a stack of Via2 to Via4. The TopMetal1 top plate runs to the other device of the pair as a bar 1.64 um tall, 0.58 um south of the RF lines, and lands through one TopVia1 on a Metal5 pad over that device's neck, which a stack of Via1 to Via4 joins to the neck's Metal1. A TopMetal1 finger that rose to the leg over the RF lines added 0.14 fF to qe_n and none to qe_p, and the feedthrough, which follows the balance of the two, fell by 2.3 dB at fast_cold, so the whole top-plate route stays south of the RF lines. The MIMs carry no DC current, and tail_n's TopMetal1 runs unbroken along its bar.
 
 The two base stoppers are rppd 24 um wide and 0.5 um long (8.3 ohm) at the west end of the base lines, one pad on its line over the stopper's whole width, the other under the port's Metal2, so the RF ports leave the core on the stoppers' outer pads. rf_n's stopper stands above the two lines and rf_p's below them.
 
@@ -141,18 +141,18 @@ The check covers the wiring the script draws. It leaves out the kit's own cells:
 
 ## Results
 
-`signoff run signoff/core.toml -j 2` gives DRC clean, LVS matched, all three cells extracted, and the core_feedthrough, replica and buffer rows met, but four wiring rows over their budgets. The IF ports' run to the buffer west of the loads is not in this cell; the macro's wiring adds it to the IF nodes (see [IF buffer](#if-buffer)).
+The figures below come from the CI run of commit 7bffc0a (`signoff run signoff/core.toml`), with DRC clean, LVS matched, all three cells extracted, and the core_feedthrough, replica and buffer rows met, but four wiring rows over their budgets. The IF ports' run to the buffer west of the loads is not in this cell; the macro's wiring adds it to the IF nodes (see [IF buffer](#if-buffer)).
 
 | Row | Figure | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| core_feedthrough | LO-to-IF feedthrough at 30 GHz, no mismatch, extracted (dB) | at least 50 | 55.4 | 57.0 | 59.0 | 54.3 |
+| core_feedthrough | LO-to-IF feedthrough at 30 GHz, no mismatch, extracted (dB) | at least 50 | 55.2 | 56.8 | 58.8 | 54.1 |
 | wiring_if | larger of if_p and if_n (fF) | at most 10 | 14.89 (fails) |  |  |  |
-| wiring_rf_lo | largest of rf_p, rf_n, base_p, base_n, lo_p, lo_n (fF) | at most 8 | 15.95 (fails) |  |  |  |
-| wiring_qe | larger of qe_p and qe_n (fF) | at most 16 | 17.83 (fails) |  |  |  |
+| wiring_rf_lo | largest of rf_p, rf_n, base_p, base_n, lo_p, lo_n (fF) | at most 8 | 15.99 (fails) |  |  |  |
+| wiring_qe | larger of qe_p and qe_n (fF) | at most 16 | 17.84 (fails) |  |  |  |
 | wiring_qe_coupling | between qe_p and qe_n (fF) | at most 2 | 2.31 (fails) |  |  |  |
 | replica_drop rows | drop at 1 mA into tail_rep (mV) | 380 to 420, 357 to 395, 491 to 543, 284 to 315 | 394.7 | 375.8 | 516.8 | 299.4 |
 
-Every corner's feedthrough is from the same full run. The bypass to the tails gave 57.6, 59.0, 61.4 and 56.8 dB in the same bench. Of the 2.5 dB lost at fast_cold, 1.8 dB is the differential bypass itself, which the old layout's extracted netlist with the four MIMs in place of the eight showed, and the rest is the new MIMs' wiring. The wiring rows for qe allow 16 and 2 fF, the wiring that carries the quad's DC current at the kit's limits. The IF row cannot be met in this floorplan with that wiring: two Metal5 lines of 1.0 um a node run the quad's 30 um height, and with the loads' taps and bars they leave each IF node near 15 fF.
+Every corner's feedthrough is from the same full run. The bypass to the tails gave 57.6, 59.0, 61.4 and 56.8 dB in the same bench. Of the 2.7 dB lost at fast_cold, about 1.8 dB is the differential bypass itself, which the old layout's extracted netlist with four 36 fF MIMs in place of the eight showed while the bypass was being drawn, and the rest is the new MIMs' wiring and their growth to 39 fF. The wiring rows for qe allow 16 and 2 fF, the wiring that carries the quad's DC current at the kit's limits. The IF row cannot be met in this floorplan with that wiring: two Metal5 lines of 1.0 um a node run the quad's 30 um height, and with the loads' taps and bars they leave each IF node near 15 fF.
 
 The feedthrough bench (benches/core_feedthrough.sp) drives the LO at 30 GHz and -6 dBm available from 100 ohm differential through 2 pF DC blocks, with the RF ports on 50 ohm and 2 pF, the bases biased by the bias block's rppd and diode stack written out in the deck, and ideal tail halves trimmed to 400 mV of load drop. measure/feedthrough.py compares the 30 GHz tone of lo_p - lo_n with that of if_p - if_n over the last 30 periods. One femtofarad of unbalanced LO-to-IF coupling adds about 3 mV at the core's output, so 50 dB against the 410 mV at the LO ports allows 0.45 fF. The replica windows are 5 % about each corner's schematic figure, so that one unit shorted or added (12.5 %) fails at every corner; the extracted figures equal the schematic's, since only capacitance is extracted.
 
