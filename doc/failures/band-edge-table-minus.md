@@ -8,4 +8,4 @@ The table's temperatures stood on one `compose ... values 27 -20 85 -20` line. n
 
 ## Fix
 
-The deck writes each negative value in parentheses, `(-20)`, and says why beside the table. tests/test_band_edge.py runs the table at the vdd and temperature of every corner of signoff/dowqcal.limits.toml and checks that each finds its own row and code.
+The deck writes each negative value in parentheses, `(-20)`, and says why beside the table. The table now lives in benches/lib/calibrated_code.spice, which band_edge and the port and kick benches share, and tests/test_calibrated_code.py runs it at the vdd, temperature and crossing number of every corner of signoff/dowqcal.limits.toml and every crossing of crossings/crossings.toml and checks that each finds its own row and code.
