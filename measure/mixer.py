@@ -115,10 +115,15 @@ def hbt_list(texts, macro):
     return found
 
 
+def code_at(data, index, bits=5):
+    """The code on code0 to code4 at one point of the run, each bit read against half of vdd_lv there."""
+    half = waveform(data, "vdd_lv")[index] / 2
+    return sum(int(waveform(data, f"code{bit}")[index] > half) << bit for bit in range(bits))
+
+
 def code_at_end(data, bits=5):
-    """The code on code0 to code4 at the end of the run, each bit read against half of vdd_lv."""
-    half = waveform(data, "vdd_lv")[-1] / 2
-    return sum(int(waveform(data, f"code{bit}")[-1] > half) << bit for bit in range(bits))
+    """The code on code0 to code4 at the end of the run."""
+    return code_at(data, -1, bits)
 
 
 def node_voltage(data, net):

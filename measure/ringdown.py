@@ -10,10 +10,9 @@ import sys
 import numpy as np
 
 from measure import post, rawfile, spectrum
-from measure.mixer import MeasureError, waveform
+from measure.mixer import MeasureError, code_at, waveform
 
 INPUTS = {"rf": ("rf_p", "rf_n"), "lo": ("lo_p", "lo_n")}
-CODE_BITS = ("code0", "code1", "code2", "code3", "code4")
 STEP = 0.25e-12
 EARLY = (0.05e-9, 2.05e-9)
 LATE = 2e-9
@@ -154,12 +153,11 @@ def rings_down(early, late, fraction=FRACTION, aperiodic=0.0):
 
 def check_code(data, code, name):
     """Fail unless en is high and the code nodes hold code at the first and the last point."""
-    half = waveform(data, "vdd_lv")[-1] / 2
     for index, moment in ((0, "start"), (-1, "end")):
-        held = sum(int(waveform(data, bit)[index] > half) << place for place, bit in enumerate(CODE_BITS))
+        held = code_at(data, index)
         if held != code:
             raise MeasureError(f"the code nodes of {name} hold {held} at the {moment}, not the table's {code}")
-        if waveform(data, "en")[index] <= half:
+        if waveform(data, "en")[index] <= waveform(data, "vdd_lv")[index] / 2:
             raise MeasureError(f"en is low at the {moment} of {name}")
 
 

@@ -165,7 +165,7 @@ Each block's shortest bench was run once at the crossings of the specification's
 
 ## Findings
 
-The runs above were made by `make crossings` on the design with the inputs' common-mode damping (doc/common-mode-stability.md), the drawn core with its bypass between the sides, base stoppers, and the drawn IF buffer. core_gain, core_pole, buffer_rout, port_impedance, bias_levels and replica_match were rerun with `python3 crossings/run.py --only core_gain,core_pole,buffer_rout,port_impedance,bias_levels,replica_match` once the LO shunts were set to 110 ohm and the tail dampers to 4.5 ohm behind 4 pF, and convert with `--only convert`; the other benches do not hold those blocks. fast_hot_high is the crossing of fast devices and passives at 85 C and 3.45 V, where the followers carry their most current. port_impedance holds the code that calibration picks at each crossing, from the crossing's own row of benches/lib/calibrated_code.spice, each found by `signoff sim crossings/crossings.toml calibrate --corner C --samples 0`: 13 at slow_cold_high, 9 at fast_hot_low, 19 at slow_devices_fast_passives, 5 at fast_devices_slow_passives and 6 at fast_hot_high.
+The runs above were made by `make crossings` on the design with the inputs' common-mode damping (doc/common-mode-stability.md), whose cells as finally rerun are those of commit a36883b and of every later commit up to 2231981, the drawn core with its bypass between the sides, base stoppers, and the drawn IF buffer. core_gain, core_pole, buffer_rout, port_impedance, bias_levels and replica_match were rerun with `python3 crossings/run.py --only core_gain,core_pole,buffer_rout,port_impedance,bias_levels,replica_match` once the LO shunts were set to 110 ohm and the tail dampers to 4.5 ohm behind 4 pF, and convert with `--only convert`; the other benches do not hold those blocks. fast_hot_high is the crossing of fast devices and passives at 85 C and 3.45 V, where the followers carry their most current. port_impedance holds the code that calibration picks at each crossing, from the crossing's own row of benches/lib/calibrated_code.spice, each found by `signoff sim crossings/crossings.toml calibrate --corner C --samples 0`: 13 at slow_cold_high, 9 at fast_hot_low, 19 at slow_devices_fast_passives, 5 at fast_devices_slow_passives and 6 at fast_hot_high.
 
 The comparator misses its trip error at fast devices, 85 C and vdd_lv 1.08 V, where the sense common mode is highest (1.09 V, which needs vdd at 3.45 V): 5.84 mV at fast_hot_low and fast_hot_high and 8.0 mV at fast_devices_slow_passives, the edge of the bench's search. At 0.98 V of common mode the same crossing reads -0.13 mV. The sense input pair leaves saturation there. The case is kept as the row comparator_trip_hot_fast of signoff/dowqcal.toml and stands in signoff/pending; doc/failures/comparator-hot-fast-crossing.md gives the cause and the attempts.
 
