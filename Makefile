@@ -8,9 +8,9 @@ PYTHON ?= python3
 # `make BENCH CORNER=slow_hot`. SAMPLES=0 skips the mismatch samples of a row.
 # Benches that hold mixer_core, replica or if_buffer simulate their extracted layouts, so
 # they draw them first; those that hold the search logic build it first.
-DRAWN_BENCHES := convert convert_fixed band_edge isolation calibrate port_impedance \
+DRAWN_BENCHES := convert startup convert_fixed band_edge isolation calibrate port_impedance \
 	core_gain core_pole buffer_rout bias_levels replica_match
-LOGIC_BENCHES := convert calibrate logic_cosim
+LOGIC_BENCHES := convert startup calibrate logic_cosim
 BENCHES := $(DRAWN_BENCHES) \
 	dac_compliance dac_settle \
 	comparator_trip comparator_kickback comparator_decision comparator_offset \
@@ -37,6 +37,7 @@ lint:
 
 # rough minutes of one run on one core, with the extracted core
 MINUTES_convert := 9
+MINUTES_startup := 3
 MINUTES_convert_fixed := 4
 MINUTES_band_edge := 4
 MINUTES_isolation := 60 (20 samples of 3)

@@ -30,7 +30,7 @@ xrbln lo_bias lo_n vss rppd w=1e-6 l=7.5e-6
 * and cold, 0.4 dB at slow devices with fast passives for 90 ohm. The centres
 * float at DC, so no bias level moves. They charge through the 2 k feeds as vdd
 * ramps, which is why they are no larger: with 2 pF each the LO bases lagged
-* the ramp and put 1.53 V across the quad.
+* a 100 ns ramp and put 1.53 V across the quad at fast_cold.
 xrdamp_rf_p rf_p rf_centre vss rppd w=2e-6 l=7.47e-6
 xrdamp_rf_n rf_n rf_centre vss rppd w=2e-6 l=7.47e-6
 xcdamp_rf rf_centre vss cap_cmim w=18.3e-6 l=18.3e-6

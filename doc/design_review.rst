@@ -177,6 +177,11 @@ plan as stated and is covered as shown.
      - No crossing is drawn; the coupling that a crossing would add is held instead.
      - signoff/core.toml wiring (wiring_rf_if_coupling, at most 0.2 fF between any RF and IF node of the
        extracted core; it reads 0).
+   * - D5
+     - A 100 ns ramp with 2 pF DC blocks put 1.546 V across the quad at slow devices, -20 C and 3.45 V.
+     - high
+     - The documents name a ramp of at least 1 us, with at most 10 pF blocks.
+     - startup (startup_vce; doc/failures/startup-ramp-vce.md).
 
 Review of the bypassed degeneration
 -----------------------------------

@@ -41,8 +41,9 @@ def code_nodes(text):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.post")
-    parser.add_argument("kind", choices=["convert", "isolation", "stages", "held"],
-                        help="held checks an AC deck's code table row and code nodes, and reads no raw file")
+    parser.add_argument("kind", choices=["convert", "isolation", "stages", "held", "stress"],
+                        help="held checks an AC deck's code table row and code nodes, and reads no raw file; "
+                             "stress prints the HBT stress of a run that must end in reset")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."),
                         help="run folder holding the raw file and the netlists (default: $SIGNOFF_DIR)")
     parser.add_argument("--raw", default="bench.raw")
@@ -93,7 +94,16 @@ def main(arguments=None):
         if len(source) != 2 or len(load) != 2:
             raise mixer.MeasureError("--source and --load each take two nodes")
 
-        if options.kind in ("convert", "stages"):
+        if options.kind == "stress":
+            if options.no_vce:
+                raise mixer.MeasureError("stress prints the HBT stress figure alone, so --no-vce leaves it nothing")
+            held = mixer.code_at_end(data)
+            enabled = mixer.waveform(data, "en")[-1] > mixer.waveform(data, "vdd_lv")[-1] / 2
+            if held != 0 or enabled:
+                raise mixer.MeasureError(f"the run ends at code {held} with en {'high' if enabled else 'low'}, "
+                                         "not in reset")
+            print("post: the run ends in reset, code 0 and en low")
+        elif options.kind in ("convert", "stages"):
             gain = mixer.conversion_gain_db(data, source, load, options.rf, options.intermediate,
                                             options.source_ohms, options.load_ohms)
             print(f"gain_db = {gain:.4f}")

@@ -261,6 +261,52 @@ def test_post_prints_gain_from_a_raw_file(tmp_path, capsys):
     assert "gain_db = 12.04" in capsys.readouterr().out
 
 
+STRESS_NETLIST = """\
+.subckt pair c e vss
+xq c b e vss npn13G2 Nx=1
+.ends pair
+xdut vdd mid 0 pair
+xlow mid 0 0 pair
+"""
+STRESS_NAMES = ["time", "v(vdd)", "v(mid)", "v(vdd_lv)", "v(en)",
+                "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+
+
+def stress_run(tmp_path, vdd, mid, en=0.0, code0=0.0):
+    """A start-up run of one HBT from vdd to mid, ending with en and code0 as given."""
+    count = len(vdd)
+    rows = [(index * 1e-9, vdd[index], mid[index], 1.2, en if index == count - 1 else 0.0,
+             0.0, 0.0, 0.0, 0.0, code0 if index == count - 1 else 0.0) for index in range(count)]
+    write_raw(tmp_path / "bench.raw", STRESS_NAMES, rows)
+    (tmp_path / "run.sp").write_text(STRESS_NETLIST)
+    return ["stress", "--folder", str(tmp_path), "--netlist", "run.sp"]
+
+
+def test_stress_prints_the_peak_across_the_macro_alone(tmp_path, capsys):
+    # The peak of 1.6 V is in the middle of the run, and the HBT outside the
+    # macro sees 2.3 V, which must not count.
+    arguments = stress_run(tmp_path, vdd=[0.0, 3.0, 3.3, 3.3], mid=[0.0, 1.4, 2.3, 2.0])
+    assert post.main(arguments) == 0
+    output = capsys.readouterr().out
+    assert "vce_max_v = 1.6000" in output
+    assert "xdut.xq" in output
+
+
+@pytest.mark.parametrize("ending", [{"en": 1.2}, {"code0": 1.2}])
+def test_stress_fails_unless_the_run_ends_in_reset(tmp_path, capsys, ending):
+    arguments = stress_run(tmp_path, vdd=[0.0, 3.3], mid=[0.0, 2.0], **ending)
+    assert post.main(arguments) == 1
+    assert "not in reset" in capsys.readouterr().err
+
+
+def test_stress_fails_without_its_netlist_or_with_no_vce(tmp_path, capsys):
+    arguments = stress_run(tmp_path, vdd=[0.0, 3.3], mid=[0.0, 2.0])
+    assert post.main(arguments[:3]) == 1
+    assert "needs --netlist" in capsys.readouterr().err
+    assert post.main(arguments + ["--no-vce"]) == 1
+    assert "leaves it nothing" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_best_code_in_either_order(order):
     drops = [0.203 + 0.016 * code for code in range(32)][::order]

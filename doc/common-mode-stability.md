@@ -178,6 +178,6 @@ Each line below is one change to the drawn design with a 42 fF bypass and 2 pF c
 
 The LO shunts take the most where the HBTs are slow and cold. At slow devices with fast passives, a crossing that CI does not run, core_gain at the ideal trimmed tail read 4.84 dB with 90 Ω a pin against 5.80 dB before the damping, 5.23 dB with 110 Ω and 5.46 dB with 130 Ω (`signoff sim crossings/crossings.toml core_gain --corner slow_devices_fast_passives --samples 0`). With the centres at 0.5 pF and the 39 fF bypass drawn, 110 Ω a pin left 0.31 Ω at fast_cold and 120 Ω −0.23 Ω, and a tail damper of 4.5 Ω behind 4 pF instead of 6.9 Ω behind 2 pF took 110 Ω to 0.73 Ω. A 10 Ω resistor between each tail and its DAC half took 120 Ω to 1.28 Ω, but it takes 50 mV of the DAC's headroom, which has 86 mV to spare at slow_cold, so it is not drawn. The design has 110 Ω a pin, 1 kΩ and the 4.5 Ω damper.
 
-The centres first had 2 pF each. They charge through the bias block's 2 kΩ feeds as vdd ramps, and the LO bases then lagged lo_bias enough to put 1.51 V across a quad device at the end of the ramp at tt and 1.53 V at fast_cold, over the 1.5 V of hbt_vce. With 0.5 pF the ramp reads 1.43 and 1.46 V, against 1.40 and 1.44 V before the damping, and the passivity figure at fast_cold falls only from 1.57 to 1.39 Ω. A series stopper of 10 to 40 Ω in each LO pin was also tried and added little once the shunts were in place, so none is drawn.
+The centres first had 2 pF each. They charge through the bias block's 2 kΩ feeds as vdd ramps, and the LO bases then lagged lo_bias enough to put 1.51 V across a quad device at the end of the converter benches' 100 ns ramp at tt and 1.53 V at fast_cold, over the 1.5 V of hbt_vce. With 0.5 pF that ramp reads 1.43 and 1.46 V, against 1.40 and 1.44 V before the damping, and the passivity figure at fast_cold falls only from 1.57 to 1.39 Ω. A series stopper of 10 to 40 Ω in each LO pin was also tried and added little once the shunts were in place, so none is drawn.
 
 The differential bypass sets the gain spread against the band edge. At each corner's calibrated code with the tones of convert (42, 30 and 12 GHz), tt against slow_hot read 8.04 and 6.63 dB with 30 fF, 8.50 and 7.03 dB with 39 fF, and 8.62 and 7.13 dB with 42 fF, 1.41, 1.46 and 1.49 dB apart against the project's 1.5 dB, while the band edge at slow_hot read 5.20 dB with 39 fF and 5.28 dB with 42 fF. The drawn bypass is 39 fF.
