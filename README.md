@@ -37,7 +37,7 @@ The circuit is hand-written SPICE on the kit's devices, the search logic is Syst
 
 ## Results
 
-The figures come from the CI run of commit 7bffc0a on a clean clone with an empty HOME (`signoff run signoff/dowqcal.toml` and `signoff run signoff/core.toml`), which took 898 s on 8 cores and 107.4 minutes of CPU time. mixer_core, replica and if_buffer are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads; the column Netlist says which. The model rows come from the Verilog-A model with its parameters measured at each corner on the same netlists (doc/model.md). The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The rows down to logic_hold are the specification's, the rest the project's own.
+The figures come from the CI run of commit 7bffc0a on a clean clone with an empty HOME (`signoff run signoff/dowqcal.toml` and `signoff run signoff/core.toml`), which took 898 s on 8 cores and 107.4 minutes of CPU time. mixer_core, replica and if_buffer are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads; the column Netlist says which. The model rows come from the Verilog-A model with its parameters measured at each corner on the same netlists (doc/model.md). The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The rows down to logic_hold are the specification's, the rest the project's own. startup_vce and startup_vce_fast_ramp come from `make startup` at each corner on commit b1f03fb, which added them; the same runs give 1.47, 1.48 and 1.46 V through the fast ramp at tt, slow_hot and fast_cold.
 
 | Row | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The figures come from the CI run of commit 7bffc0a on a clean clone with an empt
 | gain_spread_db | Largest distance of a corner's calibrated gain from typical's | at most 2 dB | 1.46 | | | | extracted | convert (goal) |
 | gain_spread_margin_db | The same, the project's aim | at most 1.5 dB | 1.46 | | | | extracted | convert (goal) |
 | lo_if_isolation | LO-to-IF isolation at 30 GHz, worst of 20 fixed-seed mismatch samples | at least 30 dB | 31.0 | | | | extracted | isolation |
-| hbt_vce | Highest V_CE of any HBT, whole run | at most 1.5 V | 1.43 | 1.46 | 1.39 | 1.46 | extracted | convert |
+| hbt_vce | Highest V_CE of any HBT over the converter bench's whole run, each corner at its own vdd, from the bench's 100 ns ramp with 2 pF DC blocks | at most 1.5 V | 1.43 | 1.46 | 1.39 | 1.46 | extracted | convert |
 | power | Total power while converting | at most 100 mW at tt | 84.5 | | | | extracted | convert |
 | cal_cycles | Cycles from reset release to done | at most 40 | 38 | 38 | 38 | 38 | extracted | calibrate |
 | cal_code_error | Code against the replica's closest in an exhaustive sweep | at most 1 LSB | 0 | 0 | 1 | 1 | extracted | calibrate |
@@ -60,6 +60,8 @@ The figures come from the CI run of commit 7bffc0a on a clean clone with an empt
 | logic_route | Routing and DRC violations of the stock flow | 0 | 0 | | | | routed logic | logic_flow |
 | logic_setup, logic_hold | Worst slack at the slow and fast Liberty, 5 % derate | at least 0 ns | 4.28, 0.118 | | | | routed logic | logic_flow |
 | band_edge_gain | Conversion gain at 50 GHz RF, 34 GHz LO, 16 GHz IF, the corner's calibrated code held | at least 5 dB | 7.53 | 6.11 | 5.35 | 8.76 | extracted | band_edge |
+| startup_vce | Highest V_CE of any HBT from power-up at vdd 3.45 V, a 1 us ramp and 10 pF DC blocks, logic in reset | at most 1.5 V | 1.28 | 1.35 | 1.26 | 1.31 | extracted | startup |
+| startup_vce_fast_ramp | The same through a 100 ns ramp with 2 pF DC blocks | printed | | 1.55 (not met) | | | extracted | startup |
 | signal_path_gain | Core and buffer at an ideal trimmed tail | at least 5 dB | 8.64 | 7.37 | 7.07 | 9.56 | extracted | core_gain |
 | core_output_pole | Core output node pole | at least 16 GHz | 26.8 | 26.6 | 18.7 | 38.4 | extracted | core_pole |
 | rf_port_resistance, lo_port_resistance | Least real part of the RF and LO ports' differential impedance, 1 to 300 GHz, the whole macro at its calibrated code | at least 0 ohm | 19.6, 19.2 | 21.6, 20.0 | 21.2, 21.9 | 15.2, 16.5 | extracted | port_impedance |
@@ -120,8 +122,8 @@ Each bench of signoff/dowqcal.toml runs alone with `make BENCH`, at the corner t
 | vdd | supply | 3.15 to 3.45 V | core, replica, buffers, DAC, bias, dividers |
 | vdd_lv | supply | 1.08 to 1.32 V | comparator and DAC switches |
 | vss | ground | 0 V | ground and substrate |
-| rf_p, rf_n | input | biased on chip | RF bases behind 8.3 ohm stoppers, 1 k to a common-mode centre on each pin; 100 ohm differential source through off-chip DC blocks; any passive common-mode termination |
-| lo_p, lo_n | input | biased on chip | LO bases, 110 ohm to a common-mode centre on each pin; -6 dBm available from 100 ohm differential; any passive common-mode termination |
+| rf_p, rf_n | input | biased on chip | RF bases behind 8.3 ohm stoppers, 1 k to a common-mode centre on each pin; 100 ohm differential source through off-chip DC blocks of at most 10 pF a pin at a 1 us vdd ramp, larger only with a ramp of 100 ns per pF; any passive common-mode termination |
+| lo_p, lo_n | input | biased on chip | LO bases, 110 ohm to a common-mode centre on each pin; -6 dBm available from 100 ohm differential through off-chip DC blocks of at most 10 pF a pin at a 1 us vdd ramp, larger only with a ramp of 100 ns per pF; any passive common-mode termination |
 | out_p, out_n | output | common mode 0.75 to 1.45 V | IF into 100 ohm differential through off-chip DC blocks |
 | vref | input | 1.2 V | reference for the trim, 4.3 uA |
 | clk | input | vdd_lv | comparator clock, 100 MHz |
@@ -139,7 +141,7 @@ The logic has these ports:
 | code[4:0] | output | to code4 to code0 |
 | done | output | to en; rises 38 cycles after reset release |
 
-After reset release the logic waits 2 cycles, then for each bit from the MSB sets it, waits 5 cycles and keeps or clears it on the decision that the comparator latched in the cycle before. The macro must see the supplies, vref and the DC blocks of the RF and LO inputs settled before reset is released; the benches release it 100 ns after the end of a 100 ns supply ramp. Until en rises, the core carries only the DAC's fixed 13 units.
+After reset release the logic waits 2 cycles, then for each bit from the MSB sets it, waits 5 cycles and keeps or clears it on the decision that the comparator latched in the cycle before. Ramp vdd from 0 V over at least 1 us, with DC blocks of at most 10 pF on each RF and LO pin, and for a larger block over at least 100 ns for each pF. Each base charges its DC block through a 2 k feed while the collectors follow vdd, so a faster ramp or a larger block can take the quad above 1.5 V (1.55 V at slow devices, -20 C and 3.45 V through 100 ns with 2 pF blocks, 2.42 V through 1 us with 100 pF). The macro must see the supplies, vref and the DC blocks settled before reset is released. The converter benches ramp in 100 ns with 2 pF blocks and release reset 100 ns later, only to keep their runs short; that start-up is not one that the macro allows. Until en rises, the core carries only the DAC's fixed 13 units.
 
 ## Benches
 
@@ -150,6 +152,7 @@ After reset release the logic waits 2 cycles, then for each bit from the MSB set
 | band_edge | the same at 50 GHz RF, 34 GHz LO and 16 GHz IF, the code held at the one that calibration picks at the corner, from a table in the deck | code, gain_db |
 | isolation | the code held at 11 and en high, then the LO alone from 150 ns; 20 fixed-seed mismatch samples | lo_if_db |
 | calibrate | the search with the logic, then the replica at each of the 32 codes | cycles, code, best_code, code_error_lsb |
+| startup | vdd, vdd_lv and vref ramped from 0 V in 1 us, logic in reset, RF and LO idle through 10 pF DC blocks, every corner at vdd 3.45 V; at slow_cold also a 100 ns ramp with 2 pF blocks | vce_max_v |
 | core_gain | core, buffer and bias with ideal tails trimmed to 400 mV, RF and LO as in convert | gain_db and the input, core and buffer stage gains |
 | core_pole | the same, output node impedance | pole_ghz, node_ff |
 | buffer_rout | the same, output impedance at 12 GHz | rout_ohm, follower_ma |

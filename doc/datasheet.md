@@ -33,8 +33,8 @@ The sar logic is a separate digital block. It connects to the macro's clk, comp,
 | vdd | supply | 3.15 to 3.45 V | core, replica, buffers, DAC, bias, dividers |
 | vdd_lv | supply | 1.08 to 1.32 V | comparator and DAC switches |
 | vss | ground | 0 V | ground and substrate |
-| rf_p, rf_n | input | biased on chip | RF bases behind 8.3 Ω stoppers, 1 kΩ to a common-mode centre on each pin; drive from a 100 Ω differential source through off-chip DC blocks; any passive common-mode termination |
-| lo_p, lo_n | input | biased on chip | LO bases, 110 Ω to a common-mode centre on each pin; −6 dBm available from 100 Ω differential; any passive common-mode termination |
+| rf_p, rf_n | input | biased on chip | RF bases behind 8.3 Ω stoppers, 1 kΩ to a common-mode centre on each pin; drive from a 100 Ω differential source through off-chip DC blocks of at most 10 pF at a 1 µs vdd ramp (Calibration step 1); any passive common-mode termination |
+| lo_p, lo_n | input | biased on chip | LO bases, 110 Ω to a common-mode centre on each pin; −6 dBm available from 100 Ω differential through off-chip DC blocks of at most 10 pF at a 1 µs vdd ramp (Calibration step 1); any passive common-mode termination |
 | out_p, out_n | output | common mode 0.93 to 1.25 V | IF into 100 Ω differential through off-chip DC blocks |
 | vref | input | 1.2 V | reference for the trim, 4.3 µA |
 | clk | input | vdd_lv | comparator clock, 100 MHz |
@@ -78,7 +78,8 @@ RF at −40 dBm and LO at −6 dBm, both available from 100 Ω differential, IF 
 | RF and LO common modes, least eigenvalue of the two-port's Hermitian part | 1 to 300 GHz, both sources open | 0.73 | 2.87 | 4.31 | Ω | extracted, port_impedance |
 | Output common mode | | 0.93 | 1.16 | 1.25 | V | extracted, bias_levels |
 | Output impedance, each side | 12 GHz | 7.9 | 10.5 | 14.9 | Ω | extracted, buffer_rout |
-| Highest HBT V_CE | whole run from power-up | | 1.43 | 1.46 | V | extracted, convert |
+| Highest HBT V_CE, start-up | every corner at vdd 3.45 V, the start-up of Calibration step 1 with a 1 µs ramp and 10 pF DC blocks, logic in reset, RF and LO idle | 1.26 | 1.28 | 1.35 | V | extracted, startup by `make startup` on commit b1f03fb |
+| Highest HBT V_CE, converter bench | each corner at its own vdd, from the bench's own 100 ns ramp with 2 pF DC blocks through calibration and conversion | 1.39 | 1.43 | 1.46 | V | extracted, convert |
 | Calibration time | from reset release to done | 38 | 38 | 38 | cycles | extracted, calibrate |
 | Calibrated code against the best | exhaustive sweep of the replica | 0 | 0 | 1 | LSB | extracted, calibrate |
 | Model against transistors | conversion gain, tt | | 0.53 | | dB | model and extracted |
@@ -97,7 +98,7 @@ Drive the IF output into 100 Ω differential through off-chip DC blocks. The out
 
 ## Calibration
 
-1. Ramp vdd, vdd_lv and vref, and let the DC blocks of the RF and LO inputs settle, with rst_n low. The core then carries only the DAC's fixed 13 units.
+1. Ramp vdd, vdd_lv and vref from 0 V with rst_n low, vdd over at least 1 µs, and let the DC blocks of the RF and LO inputs settle. Each RF and LO pin may have a DC block of up to 10 pF. For a larger block, ramp vdd over at least 100 ns for each pF of block. The core carries only the DAC's fixed 13 units until en rises.
 2. Release rst_n with clk running at 100 MHz. The benches calibrate with RF and LO idle; no run has calibrated with the LO present.
 3. The logic waits 2 cycles. Then, for each bit from the MSB, it sets the bit, waits 5 cycles for the replica, the dividers and the comparator's preamplifier to settle, and keeps the bit where comp was high at the decision latched in the cycle before.
 4. After 38 cycles (380 ns) done rises, en turns on the code units of the core's tail, and the code holds until the next reset.
@@ -108,7 +109,9 @@ Drive the IF output into 100 Ω differential through off-chip DC blocks. The out
 | each of the five bits | 7 | 70 ns |
 | reset release to done | 38 | 380 ns |
 
-The benches release reset 100 ns after the end of a 100 ns supply ramp. The search keeps the highest code whose replica drop lies below the trip point, which the ladder sets half an LSB above 400 mV of core drop, so the core's drop ends within half an LSB of 400 mV. To recalibrate, for a change of temperature for example, pull rst_n low for one cycle and release it; the IF is lost for the 380 ns of the search and the tail's settling after en rises.
+While vdd ramps, the collectors follow it through the rsil loads, but each base charges its DC block through a 2 kΩ feed from the bias, so the quad's emitters lag. A faster ramp or a larger block can take the quad above the 1.5 V limit. At slow devices, −20 °C and vdd 3.45 V the startup bench reads 1.35 V through 1 µs with 10 pF blocks and 1.34 V through 10 µs with 100 pF, but 2.42 V through 1 µs with 100 pF, 2.34 V through 100 ns with 10 pF and 1.55 V through 100 ns with 2 pF (doc/failures/startup-ramp-vce.md; each point by `signoff sim signoff/dowqcal.toml startup --corner slow_cold --at vdd=3.45 --at ramp=R --at block=C`).
+
+The converter benches ramp the supplies in 100 ns with 2 pF DC blocks and release reset 100 ns after the ramp, to keep their runs short. That start-up is theirs alone and is not one that the macro allows, and the calibration rows come from it; no run has calibrated after a 1 µs ramp. The search keeps the highest code whose replica drop lies below the trip point, which the ladder sets half an LSB above 400 mV of core drop, so the core's drop ends within half an LSB of 400 mV. To recalibrate, for a change of temperature for example, pull rst_n low for one cycle and release it; the IF is lost for the 380 ns of the search and the tail's settling after en rises.
 
 ## Figures
 
