@@ -54,7 +54,7 @@ The figures come from the CI run of commit 7bffc0a on a clean clone with an empt
 | model_gain_typical | The model's conversion gain, 42/30/12 GHz | printed | 9.16 | | | | model | model |
 | model_agreement_db | Model against transistors at tt | at most 1 dB | 0.53 | | | | model, extracted | model, convert (goal) |
 | gain_flatness | Gain flatness, 8 to 16 GHz IF | at most 3 dB (stretch) | 1.47 | 1.61 | 2.47 | 0.85 | model | model |
-| gain_low_lo | Conversion gain at -12 dBm LO | at least 0 dB (stretch) | 8.72 | 7.84 | 6.83 | 9.67 | model | model |
+| gain_low_lo | Conversion gain at -12 dBm LO; the model does not show the several dB that the transistors lose there | at least 0 dB (stretch) | 8.72 | 7.84 | 6.83 | 9.67 | model | model |
 | logic_bench | Failed checks of the logic's self-checking bench, 498 cases | 0 | 0 | | | | RTL | logic |
 | logic_reset | Outputs unknown at any edge after reset, Icarus | 0 | 0 | | | | RTL | logic_reset |
 | logic_route | Routing and DRC violations of the stock flow | 0 | 0 | | | | routed logic | logic_flow |

@@ -68,7 +68,7 @@ RF at −40 dBm and LO at −6 dBm, both available from 100 Ω differential, IF 
 | Gain without calibration | code 11 held, 42/30/12 GHz | 7.13 | 8.63 | 9.26 | dB | extracted, convert_fixed |
 | Conversion gain, band edge | 50 GHz RF, 34 GHz LO, 16 GHz IF, the corner's calibrated code held | 5.35 | 7.53 | 8.76 | dB | extracted, band_edge |
 | Gain flatness | 8 to 16 GHz IF, LO 30 GHz | 0.85 | 1.47 | 2.47 | dB | model |
-| Conversion gain at −12 dBm LO | 42/30/12 GHz | 6.83 | 8.72 | 9.67 | dB | model |
+| Conversion gain at −12 dBm LO | 42/30/12 GHz; the model does not show the gain that the transistors lose below −6 dBm of LO, which at −12 dBm is several dB | 6.83 | 8.72 | 9.67 | dB | model |
 | Input 1 dB compression | 50 GHz RF, 34 GHz LO | −13.9 | −13.8 | −12.9 | dBm | model |
 | LO-to-IF isolation | 30 GHz LO alone, tt, 20 fixed-seed mismatch samples | 31.0 | 42.5 (median) | 54.1 | dB | extracted, isolation |
 | RF port, least real part | differential, 1 to 300 GHz, without the source | 15.2 | 19.6 | 21.6 | Ω | extracted, port_impedance |
@@ -84,7 +84,7 @@ RF at −40 dBm and LO at −6 dBm, both available from 100 Ω differential, IF 
 | Calibrated code against the best | exhaustive sweep of the replica | 0 | 0 | 1 | LSB | extracted, calibrate |
 | Model against transistors | conversion gain, tt | | 0.53 | | dB | model and extracted |
 
-The model reads 0.29 to 0.76 dB above the transistors at the four corners (doc/model.md), so take its flatness, low-LO gain and compression figures with that offset in mind. Its LO tanh is saturated at either LO swing, while the transistors' quad switches more slowly on the LO that the inputs' common-mode shunts leave. No transistor run has measured the compression point.
+The model reads 0.29 to 0.76 dB above the transistors at the four corners (doc/model.md), so take its flatness and compression figures with that offset in mind. Its low-LO gain is further off: the model does not show the gain that the transistors lose below −6 dBm of LO, which at −12 dBm is several dB. Its LO tanh is saturated at either LO swing, while the transistors' quad switches more slowly on the LO that the inputs' common-mode shunts leave. No transistor run has measured the compression point.
 
 Every row of the specification is met. The project's own rows that stand in signoff/pending are the core's wiring budgets and the comparator's trip error at a hot crossing. The drawn core's wiring adds 14.9 fF to each IF node against 10 fF, 16.0 fF to each RF base node behind its stopper against 8 fF, and more than its budget to the quad's emitter nodes (doc/attempts/core-wiring.md); the gain and isolation rows above hold with it. The comparator misses its trip error with fast devices at 85 °C and vdd_lv 1.08 V, a crossing outside the four corners (doc/failures/comparator-hot-fast-crossing.md). At slow devices with fast passives, another crossing, where the LO's common-mode shunts cost most, the calibrated gain is 5.05 dB, 3.58 dB below typical, and the band edge 3.97 dB (crossings/findings.md). Where the specification has RF cross IF at right angles, the drawn core keeps its IF lines away from the RF lines altogether, and the extracted capacitance between them is zero (wiring_rf_if_coupling in signoff/core.toml).
 
@@ -111,7 +111,7 @@ Drive the IF output into 100 Ω differential through off-chip DC blocks. The out
 
 While vdd ramps, the collectors follow it through the rsil loads, but each base charges its DC block through a 2 kΩ feed from the bias, so the quad's emitters lag. A faster ramp or a larger block can take the quad above the 1.5 V limit. At slow devices, −20 °C and vdd 3.45 V the startup bench reads 1.35 V through 1 µs with 10 pF blocks and 1.34 V through 10 µs with 100 pF, but 2.42 V through 1 µs with 100 pF, 2.34 V through 100 ns with 10 pF and 1.55 V through 100 ns with 2 pF (doc/failures/startup-ramp-vce.md; each point by `signoff sim signoff/dowqcal.toml startup --corner slow_cold --at vdd=3.45 --at ramp=R --at block=C`).
 
-The converter benches ramp the supplies in 100 ns with 2 pF DC blocks and release reset 100 ns after the ramp, to keep their runs short. That start-up is theirs alone and is not one that the macro allows, and the calibration rows come from it; no run has calibrated after a 1 µs ramp. The search keeps the highest code whose replica drop lies below the trip point, which the ladder sets half an LSB above 400 mV of core drop, so the core's drop ends within half an LSB of 400 mV. To recalibrate, for a change of temperature for example, pull rst_n low for one cycle and release it; the IF is lost for the 380 ns of the search and the tail's settling after en rises.
+The converter benches ramp the supplies in 100 ns with 2 pF DC blocks and release reset 100 ns after the ramp, to keep their runs short. That start-up is theirs alone and is not one that the macro allows, and the calibration rows come from it; no run has calibrated after a 1 µs ramp. The search keeps the highest code whose replica drop lies below the trip point, which the ladder sets half an LSB above 400 mV of core drop, so the core's drop ends about half an LSB from 400 mV, further by the comparator's trip error and the replica's match to the core. To recalibrate, for a change of temperature for example, pull rst_n low for one cycle and release it; the IF is lost for the 380 ns of the search and the tail's settling after en rises.
 
 ## Figures
 
@@ -125,7 +125,7 @@ Conversion gain over the band at tt and slow_hot, LO at −6 dBm. The lines are 
 
 ![Conversion gain over LO power](figures/gain_over_lo_power.png)
 
-Conversion gain over LO power at tt, 42 GHz RF and 12 GHz IF: the model with the parameters of the CI run of 7bffc0a. The gain falls by 0.4 dB from −6 to −12 dBm.
+Conversion gain over LO power at tt, 42 GHz RF and 12 GHz IF: the model with the parameters of the CI run of 7bffc0a. The model does not show the gain that the transistors lose below −6 dBm of LO, which at −12 dBm is several dB, so the curve does not describe the macro at low LO drive.
 
 ![IF output over RF input](figures/output_over_input.png)
 
