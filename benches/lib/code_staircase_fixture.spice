@@ -4,11 +4,7 @@
 * slot from first_slot on. Decks set en.
 .param ramp=100n first_slot=200n slot=40n
 
-* supplies and reference
-vsupply vdd 0 pwl(0 0 {ramp} {vdd})
-vlow vdd_lv 0 pwl(0 0 {ramp} {vdd_lv})
-vreference reference_source 0 pwl(0 0 {ramp} 1.2)
-rreference reference_source vref 100
+.include benches/lib/ramped_supplies.spice
 
 * code bits through kit buffers, each a square wave of twice its weight
 vcode0 code0_source 0 pulse(0 {vdd_lv} {first_slot+slot} 100p 100p {slot-100p} {2*slot})

@@ -14,11 +14,7 @@
 .param rf_emf={rf_on*sqrt(8*100*1e-3*10**(rf_dbm/10))/2}
 .param lo_emf={lo_on*sqrt(8*100*1e-3*10**(lo_dbm/10))/2}
 
-* supplies, ramped from 0 V
-vsupply vdd 0 pwl(0 0 {ramp} {vdd})
-vlow vdd_lv 0 pwl(0 0 {ramp} {vdd_lv})
-vreference reference_source 0 pwl(0 0 {ramp} 1.2)
-rreference reference_source vref 100
+.include benches/lib/ramped_supplies.spice
 
 * clock
 vclock clock_source 0 pulse(0 {vdd_lv} {period/2} 50p 50p {period/2-50p} {period})
