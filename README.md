@@ -37,7 +37,7 @@ The circuit is hand-written SPICE on the kit's devices, the search logic is Syst
 
 ## Results
 
-The figures come from the CI run of commit 7bffc0a on a clean clone with an empty HOME (`signoff run signoff/dowqcal.toml` and `signoff run signoff/core.toml`), which took 898 s on 8 cores and 107.4 minutes of CPU time. mixer_core, replica and if_buffer are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads; the column Netlist says which. The model rows come from the Verilog-A model with its parameters measured at each corner on the same netlists (doc/model.md). The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The rows down to logic_hold are the specification's, the rest the project's own. startup_vce and startup_vce_fast_ramp come from `make startup` at each corner on commit b1f03fb, which added them; the same runs give 1.47, 1.48 and 1.46 V through the fast ramp at tt, slow_hot and fast_cold.
+The figures come from the CI run of commit 7bffc0a on a clean clone with an empty HOME (`signoff run signoff/dowqcal.toml` and `signoff run signoff/core.toml`), which took 898 s on 8 cores and 107.4 minutes of CPU time. mixer_core, replica and if_buffer are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads; the column Netlist says which. The model rows come from the Verilog-A model with its parameters measured at each corner on the same netlists (doc/model.md). The corners are those of signoff/dowqcal.limits.toml. Slow_cold and slow_hot run at 3.15 V with vdd_lv at 1.08 V, and fast_cold at 3.45 V with vdd_lv at 1.32 V. The rows down to logic_hold are the specification's, the rest the project's own. startup_vce and startup_vce_fast_ramp come from the CI run of commit 66a8911 on a clean clone, and `make startup` on commit b1f03fb gave the same figures and 1.47, 1.48 and 1.46 V through the fast ramp at tt, slow_hot and fast_cold.
 
 | Row | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ The model reads 0.29 to 0.76 dB above the transistors at the four corners, where
 
 The trim centres the core's drop, not the replica's: the replica carries the sense divider's current as well, so the ladder trips half an LSB above 400 mV of core drop, and calibrate reports 1 LSB at the corners where the replica's own closest code is the one below (doc/gain-margin.md). LO-to-IF isolation clears its row by the split tail and the two-instance quad devices (doc/failures/isolation-offset.md). Its worst sample reads 31.0 dB, where it read 33.7 dB before the damping and the bypass between the sides, and the core alone without mismatch reads 54.1 dB of feedthrough at fast_cold against 56.8 dB; no run has split the 2.7 dB between the bypass's drawing and the LO shunts. The drawn core's wiring misses its own capacitance budgets, which stand in signoff/pending with their attempts (doc/attempts/core-wiring.md); the gain and isolation rows hold on it. The comparator misses its trip error at the crossing of fast devices, 85 C and the lowest vdd_lv (doc/crossings.md), which stands in signoff/pending.
 
-This run took 107.4 CPU-minutes, under the project's 150. The port bench, whose runs are AC, adds well under a minute a corner, and its planted fault reruns it at every corner.
+This run took 107.4 CPU-minutes, under the project's 150. The startup bench adds about 9 CPU-minutes over its five runs; the CI run of 66a8911, which holds it, took 853 s and 102.8 CPU-minutes. The port bench, whose runs are AC, adds well under a minute a corner, and its planted fault reruns it at every corner.
 
 ## Running it
 

@@ -78,7 +78,7 @@ RF at −40 dBm and LO at −6 dBm, both available from 100 Ω differential, IF 
 | RF and LO common modes, least eigenvalue of the two-port's Hermitian part | 1 to 300 GHz, both sources open | 0.73 | 2.87 | 4.31 | Ω | extracted, port_impedance |
 | Output common mode | | 0.93 | 1.16 | 1.25 | V | extracted, bias_levels |
 | Output impedance, each side | 12 GHz | 7.9 | 10.5 | 14.9 | Ω | extracted, buffer_rout |
-| Highest HBT V_CE, start-up | every corner at vdd 3.45 V, the start-up of Calibration step 1 with a 1 µs ramp and 10 pF DC blocks, logic in reset, RF and LO idle | 1.26 | 1.28 | 1.35 | V | extracted, startup by `make startup` on commit b1f03fb |
+| Highest HBT V_CE, start-up | every corner at vdd 3.45 V, the start-up of Calibration step 1 with a 1 µs ramp and 10 pF DC blocks, logic in reset, RF and LO idle | 1.26 | 1.28 | 1.35 | V | extracted, startup in the CI run of 66a8911 |
 | Highest HBT V_CE, converter bench | each corner at its own vdd, from the bench's own 100 ns ramp with 2 pF DC blocks through calibration and conversion | 1.39 | 1.43 | 1.46 | V | extracted, convert |
 | Calibration time | from reset release to done | 38 | 38 | 38 | cycles | extracted, calibrate |
 | Calibrated code against the best | exhaustive sweep of the replica | 0 | 0 | 1 | LSB | extracted, calibrate |
@@ -109,7 +109,7 @@ Drive the IF output into 100 Ω differential through off-chip DC blocks. The out
 | each of the five bits | 7 | 70 ns |
 | reset release to done | 38 | 380 ns |
 
-While vdd ramps, the collectors follow it through the rsil loads, but each base charges its DC block through a 2 kΩ feed from the bias, so the quad's emitters lag. A faster ramp or a larger block can take the quad above the 1.5 V limit. At slow devices, −20 °C and vdd 3.45 V the startup bench reads 1.35 V through 1 µs with 10 pF blocks and 1.34 V through 10 µs with 100 pF, but 2.42 V through 1 µs with 100 pF, 2.34 V through 100 ns with 10 pF and 1.55 V through 100 ns with 2 pF (doc/failures/startup-ramp-vce.md; each point by `signoff sim signoff/dowqcal.toml startup --corner slow_cold --at vdd=3.45 --at ramp=R --at block=C`).
+While vdd ramps, the collectors follow it through the rsil loads, but each base charges its DC block through a 2 kΩ feed from the bias, so the quad's emitters lag. A faster ramp or a larger block can take the quad above the 1.5 V limit. At slow devices, −20 °C and vdd 3.45 V the startup bench on commit 3b10275, with the extracted core, replica and buffer, reads 1.35 V through 1 µs with 10 pF blocks and 1.34 V through 10 µs with 100 pF, but 2.42 V through 1 µs with 100 pF, 2.34 V through 100 ns with 10 pF and 1.55 V through 100 ns with 2 pF (doc/failures/startup-ramp-vce.md; each point by `signoff sim signoff/dowqcal.toml startup --corner slow_cold --at vdd=3.45 --at ramp=R --at block=C`).
 
 The converter benches ramp the supplies in 100 ns with 2 pF DC blocks and release reset 100 ns after the ramp, to keep their runs short. That start-up is theirs alone and is not one that the macro allows, and the calibration rows come from it; no run has calibrated after a 1 µs ramp. The search keeps the highest code whose replica drop lies below the trip point, which the ladder sets half an LSB above 400 mV of core drop, so the core's drop ends about half an LSB from 400 mV, further by the comparator's trip error and the replica's match to the core. To recalibrate, for a change of temperature for example, pull rst_n low for one cycle and release it; the IF is lost for the 380 ns of the search and the tail's settling after en rises.
 

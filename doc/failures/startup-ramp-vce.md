@@ -10,7 +10,7 @@ While vdd ramps, the collectors of the quad and of the transconductors follow vd
 
 The circuit is unchanged. The datasheet and the README now name a start-up: a vdd ramp of at least 1 µs with DC blocks of at most 10 pF on each RF and LO pin, and for a larger block a ramp of at least 100 ns for each pF. The startup bench holds that start-up to 1.5 V at every corner with vdd at 3.45 V (startup_vce), and prints the benches' 100 ns ramp with 2 pF blocks at slow_cold and 3.45 V as a stretch row (startup_vce_fast_ramp), which misses 1.5 V.
 
-Highest HBT V_CE from the startup bench, logic in reset, RF and LO idle from 50 Ω a side, at slow devices, -20 °C, vdd 3.45 V and vdd_lv 1.08 V, on the extracted core, replica and buffer:
+Highest HBT V_CE from the startup bench on commit 3b10275, logic in reset, RF and LO idle from 50 Ω a side, at slow devices, -20 °C, vdd 3.45 V and vdd_lv 1.08 V, on the extracted core, replica and buffer, each row by `signoff sim signoff/dowqcal.toml startup --corner slow_cold --at vdd=3.45 --at ramp=R --at block=C`:
 
 | Ramp | Block on each pin | V_CE |
 |---|---|---|
@@ -24,4 +24,4 @@ Highest HBT V_CE from the startup bench, logic in reset, RF and LO idle from 50 
 | 1 µs | 100 pF | 2.419 V |
 | 10 µs | 100 pF | 1.342 V |
 
-Through 1 µs and 10 pF at vdd 3.45 V the four corners read 1.283 V (tt), 1.346 V (slow_cold), 1.259 V (slow_hot) and 1.308 V (fast_cold), and through 100 ns and 2 pF 1.468, 1.546, 1.477 and 1.460 V. Every peak is in the same quad device at the end of the ramp; once the bases settle it reads 1.14 to 1.25 V.
+In the CI run of 66a8911, through 1 µs and 10 pF at vdd 3.45 V, the four corners read 1.283 V (tt), 1.346 V (slow_cold), 1.259 V (slow_hot) and 1.308 V (fast_cold), and `make startup` on b1f03fb and 3b10275 gives 1.468, 1.546, 1.477 and 1.460 V through 100 ns and 2 pF. Every peak is in the same quad device at the end of the ramp; once the bases settle it reads 1.14 to 1.25 V.
