@@ -15,7 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import (LINE_LIMITS, METALS, NPN_BASE, NPN_BOX, NPN_COLLECTOR,  # noqa: E402
                  NPN_EMITTER_M1, NPN_EMITTER_M2, CurrentCheck, Drawing, Kit, current_report, fail,
-                 open_kit, snap, substrate_tie, width_for)
+                 open_kit, snap, substrate_tie, wide_space_faults, wide_space_report, width_for)
 
 # sizes that runs may change
 DEGENERATION_UNITS = 1      # rsil units in each transconductor emitter
@@ -431,7 +431,7 @@ LOWER_STRAP = {"qe_p": (["M2"], 2.0), "qe_n": (["M4"], 1.49)}
 TURN_GAP = 1.0              # between the two straps' turns, where they cross
 BAND_HEIGHT = 1.4           # quad emitter bands, Metal2, above one quad instance's 1.97 mA
 JOINT_PAD = 1.25            # 3 by 3 cuts a level in each joint, 1.97 mA at 0.4 mA a cut and 1 ohm a level
-JOINT_GAP = 0.21            # Metal2 band end to Metal2 strap, under a Metal3 bridge
+JOINT_GAP = 0.24            # Metal2 band end to Metal2 strap, under a Metal3 bridge; Mn.e, both wide
 JOINT_STACK_X = 1.27        # inner edge of a Metal4 strap's joint stack, outside the other lower strap
 # qe bars over the transconductor row, on two metals with 1.2 um between them
 QE_BARS = {"qe_p": ("M3", (3.1, 4.5)), "qe_n": ("M5", (0.5, 1.9))}
@@ -936,6 +936,7 @@ def main():
 
     worst = 0.0
     density = 0.0
+    spacing = 0
     for name, draw in (("mixer_core", draw_core), ("replica", draw_replica)):
         layout = db.Layout()
         layout.dbu = 0.001
@@ -947,6 +948,7 @@ def main():
         drawing, emitter_paths = draw(layout, kit, sheets)
         worst = max(worst, report(name, emitter_paths))
         density = max(density, current_report(name, drawing.currents, "currents at 85 C and res bcs"))
+        spacing += wide_space_report(name, wide_space_faults(drawing, paths["rules"]))
         target = out / f"{name}.gds"
         drawing.cell.write(str(target))
         print(f"layout: wrote {target}")
@@ -954,6 +956,8 @@ def main():
         fail(f"an emitter path has {worst:.3f} ohm of wiring, more than {EMITTER_LIMIT_OHM} ohm")
     if density > 1 + 1e-6:
         fail(f"a DC wire or via carries {density * 100:.0f} % of the kit's current limit")
+    if spacing:
+        fail(f"{spacing} places break the kit's space beside a wide line")
 
 
 if __name__ == "__main__":

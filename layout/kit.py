@@ -71,6 +71,7 @@ def kit_paths():
         "fixed": kit / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds",
         "pycells": kit / "libs.tech/klayout/python",
         "itf": kit / "libs.tech/parasitics/itf/sg13g2_typ.itf",
+        "rules": kit / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
     }
     for path in paths.values():
         if not path.exists():
@@ -308,6 +309,51 @@ def contacts(drawing, x1, y1, x2, y2):
             drawing.box("Cont", left + i * (size + space), bottom + j * (size + space),
                         left + i * (size + space) + size, bottom + j * (size + space) + size)
     return columns * rows
+
+
+# kit rules on the space beside a wide line: layer, rule name, key in the kit's rule values
+WIDE_SPACE_RULES = [("M1", "M1.e", "M1_e"), ("M1", "M1.f", "M1_f")] + [
+    (metal, f"{metal}.{letter}", f"Mn_{letter}") for metal in ("M2", "M3", "M4", "M5") for letter in "ef"]
+
+
+def wide_space_faults(drawing, rules_path):
+    """Places in the drawing's top cell that break the kit's rules on the space beside a wide line.
+
+    Each rule asks a larger space where at least one of two lines is wider than its width and
+    they run side by side for more than its length. The kit's deck checks each layer against
+    a copy of it cut down to its wide parts, and passes two lines that are both wide, since the
+    near line stands in that copy too. This reads the rules as the kit's manual words them.
+    Returns (rule, x, y) for each place, in um.
+    """
+    import json
+    import klayout.db as db
+    try:
+        values = json.loads(rules_path.read_text())["drc_rules"]
+    except (OSError, ValueError, KeyError) as error:
+        fail(f"the kit's rule values in {rules_path} can't be read: {error}")
+    dbu = drawing.layout.dbu
+    faults = []
+    for layer, rule, key in WIDE_SPACE_RULES:
+        if not all(name in values for name in (key, f"{key}_w", f"{key}_cr")):
+            fail(f"{rules_path} gives no {key}, {key}_w and {key}_cr for {rule}")
+        space, width, run = (round(float(values[name]) / dbu) for name in (key, f"{key}_w", f"{key}_cr"))
+        metal = db.Region(drawing.cell.begin_shapes_rec(drawing.layers[layer])).merged()
+        wide = metal.sized(-(width // 2)).sized(width // 2).edges()
+        pairs = metal.space_check(space, False, db.Metrics.Euclidian, None, run + 1, None)
+        for pair in pairs.each():
+            # an edge of a wide line lies on the wide parts' outline, not just touches it
+            if any((db.Edges([edge]) & wide).length() > 0 for edge in (pair.first, pair.second)):
+                centre = pair.bbox().center()
+                faults.append((rule, centre.x * dbu, centre.y * dbu))
+    return sorted(faults)
+
+
+def wide_space_report(title, faults):
+    """Prints the places that wide_space_faults found; returns their count."""
+    print(f"{title}: space beside wide lines (the kit's M1.e, M1.f, Mn.e and Mn.f): {len(faults)} places")
+    for rule, x, y in faults:
+        print(f"  {rule} at ({x:.3f}, {y:.3f})")
+    return len(faults)
 
 
 def current_report(title, check, conditions):

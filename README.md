@@ -89,7 +89,7 @@ Both inputs are now damped in common mode on chip: 110 ohm on each LO pin and 1 
 
 The gain's spread from tt is 1.46 dB after calibration and 1.50 dB with the code held at 11. Before the damping and the bypass between the sides (CI run of commit 61663a0) they were 1.42 and 1.51 dB, and slow_hot stood 1.87 dB above 5 dB where it now stands 2.18 dB above; the band edge at slow_hot rose from 5.17 to 5.35 dB. At the crossing of slow devices with fast passives, which CI does not run, the LO shunts cost most: the calibrated gain is 5.05 dB, 3.58 dB below tt's, against 5.83 dB before the damping, and the band edge 3.97 dB, under the project's 5 dB (crossings/findings.md).
 
-The comparator's decision time is 0.61 ns at slow_cold (at most 2 ns), its offset sigma 1.99 mV over 30 samples at tt (at most 2 mV), its power at most 0.78 mW, and the logic reaches done in 38 cycles with the right code through d_cosim (logic_cosim). The replica alone drops 394.7 mV at 1 mA at tt, and all three drawn cells pass DRC and LVS. The DAC spans 4.4 to 14.7 mA at tt.
+The comparator's decision time is 0.61 ns at slow_cold (at most 2 ns), its offset sigma 1.99 mV over 30 samples at tt (at most 2 mV), its power at most 0.78 mW, and the logic reaches done in 38 cycles with the right code through d_cosim (logic_cosim). The replica alone drops 394.7 mV at 1 mA at tt, and all three drawn cells pass the kit's DRC deck, the check of the space beside wide lines in `make gds`, and LVS. The DAC spans 4.4 to 14.7 mA at tt.
 
 The model reads 0.29 to 0.76 dB above the transistors at the four corners, where it read -0.03 to 0.30 dB before the damping: its LO tanh is saturated at either LO swing, while the transistors' quad switches more slowly on the 3 to 4 dB less LO that the shunts leave (doc/model.md). Its compression point has no transistor run beside it. The logic's flow routes the search logic (67 cells after synthesis) with no violation, and its worst paths are the reset's 5 ns bound at the slow Liberty and a hold path at the fast one (doc/flow.md).
 
@@ -107,7 +107,7 @@ Run the whole circuit at typical, with the logic in the loop, and print its gain
 make convert
 ```
 
-The command first draws the core, the replica and the IF buffer (`make gds`) and builds the logic for ngspice (`make logic`), because every bench that holds mixer_core, replica or if_buffer simulates their extracted netlists. `make gds` writes build/gds/mixer_core.gds, build/gds/replica.gds and build/gds/if_buffer.gds in seconds and prints each emitter path's wiring resistance, the buffer's ports and the worst DC current density on each layer. One convert run takes about 9 minutes on one core of the machine that ran the CI of 61663a0. Run the tests:
+The command first draws the core, the replica and the IF buffer (`make gds`) and builds the logic for ngspice (`make logic`), because every bench that holds mixer_core, replica or if_buffer simulates their extracted netlists. `make gds` writes build/gds/mixer_core.gds, build/gds/replica.gds and build/gds/if_buffer.gds in seconds and prints each emitter path's wiring resistance, the buffer's ports, the worst DC current density on each layer and every place that breaks the kit's space beside a wide line (M1.e, M1.f, Mn.e, Mn.f), and fails on any such place. It checks those rules itself because the kit's deck, which `signoff` runs, passes two lines that are both wide. One convert run takes about 9 minutes on one core of the machine that ran the CI of 61663a0. Run the tests:
 
 ```
 make test
