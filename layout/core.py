@@ -15,7 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import (LINE_LIMITS, METALS, NPN_BASE, NPN_BOX, NPN_COLLECTOR,  # noqa: E402
                  NPN_EMITTER_M1, NPN_EMITTER_M2, CurrentCheck, Drawing, Kit, current_report, fail,
-                 open_kit, snap, substrate_tie, wide_space_faults, wide_space_report, width_for)
+                 fail_on_wide_space, open_kit, snap, substrate_tie, wide_space_report, width_for)
 
 # sizes that runs may change
 DEGENERATION_UNITS = 1      # rsil units in each transconductor emitter
@@ -948,7 +948,7 @@ def main():
         drawing, emitter_paths = draw(layout, kit, sheets)
         worst = max(worst, report(name, emitter_paths))
         density = max(density, current_report(name, drawing.currents, "currents at 85 C and res bcs"))
-        spacing += wide_space_report(name, wide_space_faults(drawing, paths["rules"]))
+        spacing += wide_space_report(name, drawing, paths["rules"])
         target = out / f"{name}.gds"
         drawing.cell.write(str(target))
         print(f"layout: wrote {target}")
@@ -956,8 +956,7 @@ def main():
         fail(f"an emitter path has {worst:.3f} ohm of wiring, more than {EMITTER_LIMIT_OHM} ohm")
     if density > 1 + 1e-6:
         fail(f"a DC wire or via carries {density * 100:.0f} % of the kit's current limit")
-    if spacing:
-        fail(f"{spacing} places break the kit's space beside a wide line")
+    fail_on_wide_space(spacing)
 
 
 if __name__ == "__main__":

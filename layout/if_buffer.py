@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import (CurrentCheck, Drawing, Kit, contacts, current_report, cut_array, fail,  # noqa: E402
-                 npn_pins, open_kit, schematic_instances, substrate_tie, um, wide_space_faults,
+                 fail_on_wide_space, npn_pins, open_kit, schematic_instances, substrate_tie, um,
                  wide_space_report)
 
 # sizes that runs may change
@@ -368,14 +368,13 @@ def main():
     drawing, currents = draw_buffer(layout, kit, sheets)
     report_ports(drawing)
     density = current_report("if_buffer", currents, f"{FOLLOWER_MA} mA a follower at 85 C")
-    spacing = wide_space_report("if_buffer", wide_space_faults(drawing, paths["rules"]))
+    spacing = wide_space_report("if_buffer", drawing, paths["rules"])
     target = out / "if_buffer.gds"
     drawing.cell.write(str(target))
     print(f"layout: wrote {target}")
     if density > 1 + 1e-6:
         fail(f"a DC wire or via carries {density * 100:.0f} % of the kit's current limit")
-    if spacing:
-        fail(f"{spacing} places break the kit's space beside a wide line")
+    fail_on_wide_space(spacing)
 
 
 if __name__ == "__main__":

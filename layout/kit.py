@@ -321,8 +321,9 @@ def wide_space_faults(drawing, rules_path):
 
     Each rule asks a larger space where at least one of two lines is wider than its width and
     they run side by side for more than its length. The kit's deck checks each layer against
-    a copy of it cut down to its wide parts, and passes two lines that are both wide, since the
-    near line stands in that copy too. This reads the rules as the kit's manual words them.
+    a copy of it cut down to its wide parts, and passed two Metal2 lines that are both wide, since
+    the near line stands in that copy too; its checks of the other rules here are built the same
+    way. This reads the rules as the kit's manual words them.
     Returns (rule, x, y) for each place, in um.
     """
     import json
@@ -348,12 +349,18 @@ def wide_space_faults(drawing, rules_path):
     return sorted(faults)
 
 
-def wide_space_report(title, faults):
-    """Prints the places that wide_space_faults found; returns their count."""
+def wide_space_report(title, drawing, rules_path):
+    """Prints the places of the drawing that break the space beside a wide line; returns their count."""
+    faults = wide_space_faults(drawing, rules_path)
     print(f"{title}: space beside wide lines (the kit's M1.e, M1.f, Mn.e and Mn.f): {len(faults)} places")
     for rule, x, y in faults:
         print(f"  {rule} at ({x:.3f}, {y:.3f})")
     return len(faults)
+
+
+def fail_on_wide_space(count):
+    if count:
+        fail(f"{count} places break the kit's space beside a wide line")
 
 
 def current_report(title, check, conditions):

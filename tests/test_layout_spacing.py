@@ -6,6 +6,8 @@ import subprocess
 
 import pytest
 
+from test_layout_buffer import python_with_klayout
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # two lines side by side on one layer, drawn with layout/kit.py, then checked;
@@ -25,13 +27,6 @@ drawing.box(layer, first + space, 0, first + space + second, run)
 rules = Path(sys.argv[6]) if len(sys.argv) > 6 else kit_paths()["rules"]
 print(json.dumps(wide_space_faults(drawing, rules)))
 """
-
-
-def python_with_klayout():
-    executable = os.environ.get("PYTHON_EXE")
-    if not executable:
-        pytest.fail("PYTHON_EXE is not set; it names the Python that has the klayout module")
-    return executable
 
 
 def faults(layer, first, second, space, run, *extra):

@@ -107,7 +107,7 @@ Run the whole circuit at typical, with the logic in the loop, and print its gain
 make convert
 ```
 
-The command first draws the core, the replica and the IF buffer (`make gds`) and builds the logic for ngspice (`make logic`), because every bench that holds mixer_core, replica or if_buffer simulates their extracted netlists. `make gds` writes build/gds/mixer_core.gds, build/gds/replica.gds and build/gds/if_buffer.gds in seconds and prints each emitter path's wiring resistance, the buffer's ports, the worst DC current density on each layer and every place that breaks the kit's space beside a wide line (M1.e, M1.f, Mn.e, Mn.f), and fails on any such place. It checks those rules itself because the kit's deck, which `signoff` runs, passes two lines that are both wide. One convert run takes about 9 minutes on one core of the machine that ran the CI of 61663a0. Run the tests:
+The command first draws the core, the replica and the IF buffer (`make gds`) and builds the logic for ngspice (`make logic`), because every bench that holds mixer_core, replica or if_buffer simulates their extracted netlists. `make gds` writes build/gds/mixer_core.gds, build/gds/replica.gds and build/gds/if_buffer.gds in seconds and prints each emitter path's wiring resistance, the buffer's ports, the worst DC current density on each layer and every place that breaks the kit's space beside a wide line (M1.e, M1.f, Mn.e, Mn.f), and fails on any such place. It checks those rules itself because the kit's deck, which `signoff` runs, misses a pair of lines that are both wide. One convert run takes about 9 minutes on one core of the machine that ran the CI of 61663a0. Run the tests:
 
 ```
 make test
